@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------------
+# Makefile  netlists, logic and checks of ache-gauge
+# ------------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS    := comparator dlatch sense_divider ladder_foot bias_mirror
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+ENCODER  := build/rtl/ache_gauge_encoder.spice
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists rtl deps convert test pytest signoff clean
+
+all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ------------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# xschem wants ~/.xschem, and an empty HOME has none.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Encoder, synthesised to kit cells
+# ------------------------------------------------------------------------------
+rtl: $(ENCODER)
+
+$(ENCODER): rtl/ache_gauge_encoder.sv flow/synth.ys python/verilog_to_spice.py
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -s flow/synth.ys
+
+# ------------------------------------------------------------------------------
+# Set-up, main job and tests
+# ------------------------------------------------------------------------------
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+convert: deps all
+	$(SIGNOFF) sim signoff/ache_gauge.toml convert --corner tt
+
+pytest: deps
+	$(PYTHON) -m pytest -q python/tests
+
+signoff: deps all
+	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

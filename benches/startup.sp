@@ -1,0 +1,84 @@
+* startup: power-up from 0 V to the code centre nearest vdd
+* ------------------------------------------------------------------------------
+* startup.sp  settling of the code after the rail comes up
+* ------------------------------------------------------------------------------
+
+.include spice/slice.spice
+.include spice/ache_gauge.spice
+.include build/rtl/ache_gauge_encoder.spice
+.param period=4n supply_ramp=100n
+.include benches/fixture.inc
+
+* ------------------------------------------------------------------------------
+* Rail from 0 V to the nearest code centre inside 1.01 V to 1.31 V
+* ------------------------------------------------------------------------------
+* vdd = 1.20 V sits on threshold 9, so the rail stops at a code centre instead.
+.param level = {min(1.31, max(1.01, 1.01 + 0.02*floor((vdd - 1.01)/0.02 + 0.5)))}
+VRAIL RAIL 0 PWL(0 {supply_ramp > 0 ? 0 : level} {max(supply_ramp, 1p)} {level})
+
+.tran 4n 400n 0 50p uic
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+linearize v(vpin) v(code0) v(code1) v(code2) v(code3) v(brownout)
+wrdata samples.txt v(vpin) v(code0) v(code1) v(code2) v(code3) v(brownout)
+setplot tran1
+
+* self-bias nodes at the end of start-up
+meas tran start0 find v(xdut.xs0.xcmp.selfbias) at=396n
+meas tran start1 find v(xdut.xs1.xcmp.selfbias) at=396n
+meas tran start2 find v(xdut.xs2.xcmp.selfbias) at=396n
+meas tran start3 find v(xdut.xs3.xcmp.selfbias) at=396n
+meas tran start4 find v(xdut.xs4.xcmp.selfbias) at=396n
+meas tran start5 find v(xdut.xs5.xcmp.selfbias) at=396n
+meas tran start6 find v(xdut.xs6.xcmp.selfbias) at=396n
+meas tran start7 find v(xdut.xs7.xcmp.selfbias) at=396n
+meas tran start8 find v(xdut.xs8.xcmp.selfbias) at=396n
+meas tran start9 find v(xdut.xs9.xcmp.selfbias) at=396n
+meas tran start10 find v(xdut.xs10.xcmp.selfbias) at=396n
+meas tran start11 find v(xdut.xs11.xcmp.selfbias) at=396n
+meas tran start12 find v(xdut.xs12.xcmp.selfbias) at=396n
+meas tran start13 find v(xdut.xs13.xcmp.selfbias) at=396n
+meas tran start14 find v(xdut.xs14.xcmp.selfbias) at=396n
+
+* Reference run from the operating point at the same level. A monitor whose
+* self-biased stages failed to start would differ here, even where a dead
+* comparator happens to give the right code.
+alterparam supply_ramp=0
+reset
+tran 4n 40n 0 50p
+meas tran settled0 find v(xdut.xs0.xcmp.selfbias) at=36n
+meas tran settled1 find v(xdut.xs1.xcmp.selfbias) at=36n
+meas tran settled2 find v(xdut.xs2.xcmp.selfbias) at=36n
+meas tran settled3 find v(xdut.xs3.xcmp.selfbias) at=36n
+meas tran settled4 find v(xdut.xs4.xcmp.selfbias) at=36n
+meas tran settled5 find v(xdut.xs5.xcmp.selfbias) at=36n
+meas tran settled6 find v(xdut.xs6.xcmp.selfbias) at=36n
+meas tran settled7 find v(xdut.xs7.xcmp.selfbias) at=36n
+meas tran settled8 find v(xdut.xs8.xcmp.selfbias) at=36n
+meas tran settled9 find v(xdut.xs9.xcmp.selfbias) at=36n
+meas tran settled10 find v(xdut.xs10.xcmp.selfbias) at=36n
+meas tran settled11 find v(xdut.xs11.xcmp.selfbias) at=36n
+meas tran settled12 find v(xdut.xs12.xcmp.selfbias) at=36n
+meas tran settled13 find v(xdut.xs13.xcmp.selfbias) at=36n
+meas tran settled14 find v(xdut.xs14.xcmp.selfbias) at=36n
+echo "# start-up end and operating-point reference, comparators 0 to 14" > bias.txt
+echo "$&tran1.start0 $&settled0" >> bias.txt
+echo "$&tran1.start1 $&settled1" >> bias.txt
+echo "$&tran1.start2 $&settled2" >> bias.txt
+echo "$&tran1.start3 $&settled3" >> bias.txt
+echo "$&tran1.start4 $&settled4" >> bias.txt
+echo "$&tran1.start5 $&settled5" >> bias.txt
+echo "$&tran1.start6 $&settled6" >> bias.txt
+echo "$&tran1.start7 $&settled7" >> bias.txt
+echo "$&tran1.start8 $&settled8" >> bias.txt
+echo "$&tran1.start9 $&settled9" >> bias.txt
+echo "$&tran1.start10 $&settled10" >> bias.txt
+echo "$&tran1.start11 $&settled11" >> bias.txt
+echo "$&tran1.start12 $&settled12" >> bias.txt
+echo "$&tran1.start13 $&settled13" >> bias.txt
+echo "$&tran1.start14 $&settled14" >> bias.txt
+.endc
+.end

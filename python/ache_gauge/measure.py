@@ -1,0 +1,274 @@
+# ------------------------------------------------------------------------------
+# measure.py  figures of the convert, ramp, step, startup and slice benches
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .table import MeasureError
+from .transfer import (CODE_CENTRES, LSB, THRESHOLDS, flag_right, ideal_code,
+                       logic_high, registered_outputs)
+
+# The extra nanovolt keeps a rail printed exactly 2 mV off its centre settled.
+SETTLE_TOLERANCE  = 2e-3 + 1e-9
+SETTLED_ROWS_MIN  = 4
+THRESHOLD_LIMIT   = 8e-3
+SETTLE_RUN        = 8
+STEP_DROP_MIN     = 50e-3
+RISE_MARGIN       = 5e-3
+BIAS_LIMIT        = 20e-3
+
+
+@dataclass
+class Result:
+    figures: dict = field(default_factory=dict)
+    notes:   list = field(default_factory=list)
+    details: dict = field(default_factory=dict)
+    failure: str | None = None
+
+
+def _wrong_row_note(time, rail, code, flag, expected, row):
+    return (f"row {row}  t {time[row]:.6g} s  rail {rail[row - 1]:.4f} V  "
+            f"code {code[row]}  expected {expected}  brownout {int(flag[row])}")
+
+
+# ------------------------------------------------------------------------------
+# Convert
+# ------------------------------------------------------------------------------
+
+def convert(table, bo_code):
+    time, rail = table["time"], table["vpin"]
+    code, flag = registered_outputs(table)
+    rows = np.arange(2, len(rail))
+
+    level = np.clip(np.rint((rail - CODE_CENTRES[0]) / LSB), 0, 15).astype(int)
+    centre = CODE_CENTRES[level[rows - 1]]
+    settled = ((level[rows - 1] == level[rows - 2])
+               & (np.abs(rail[rows - 1] - centre) <= SETTLE_TOLERANCE)
+               & (np.abs(rail[rows - 2] - centre) <= SETTLE_TOLERANCE))
+    judged = rows[settled]
+
+    counts = np.bincount(level[judged - 1], minlength=16)
+    short = np.flatnonzero(counts < SETTLED_ROWS_MIN)
+    if short.size:
+        first = short[0]
+        raise MeasureError(f"{short.size} code centres have fewer than "
+                           f"{SETTLED_ROWS_MIN} settled rows, the first at "
+                           f"{CODE_CENTRES[first]:.3f} V with {counts[first]}")
+
+    expected = ideal_code(rail[judged - 1])
+    wrong = (code[judged] != expected) | ~flag_right(code[judged], flag[judged], bo_code)
+
+    result = Result()
+    result.figures["wrong_codes"] = int(np.count_nonzero(wrong))
+    result.figures["judged_samples"] = int(judged.size)
+    for row, want in zip(judged[wrong], expected[wrong]):
+        result.notes.append(_wrong_row_note(time, rail, code, flag, want, row))
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Ramp
+# ------------------------------------------------------------------------------
+
+def _transition(code, rows, threshold, rising):
+    above = code[rows] >= threshold + 1
+    start = ~above if rising else above
+    begun = np.flatnonzero(start)
+    if not begun.size:
+        return None
+    after = np.flatnonzero((above if rising else ~above)[begun[0]:])
+    if not after.size:
+        return None
+    return rows[begun[0] + after[0]]
+
+
+def ramp(table, bo_code):
+    rail = table["vpin"]
+    code, flag = registered_outputs(table)
+    count = len(rail)
+    rows = np.arange(2, count)
+
+    code_error = np.abs(code[rows] - ideal_code(rail[rows - 1]))
+    flag_errors = np.count_nonzero(~flag_right(code[rows], flag[rows], bo_code))
+
+    # Halves of the ramp
+    # Row k holds sample k - 1, so row peak + 1 belongs to both halves.
+    peak = int(np.argmax(rail))
+    halves = {
+        "rising":  np.arange(2, min(peak + 2, count)),
+        "falling": np.arange(peak + 1, count),
+    }
+
+    measured = {}
+    for direction, half in halves.items():
+        points = np.full(len(THRESHOLDS), np.nan)
+        for index in range(len(THRESHOLDS)):
+            row = _transition(code, half, index, direction == "rising")
+            if row is None:
+                raise MeasureError(f"threshold {index} ({THRESHOLDS[index]:.3f} V) "
+                                   f"is never crossed on the {direction} half")
+            points[index] = 0.5 * (rail[row - 2] + rail[row - 1])
+        measured[direction] = points
+
+    rising_error = (measured["rising"] - THRESHOLDS) * 1e3
+    falling_error = (measured["falling"] - THRESHOLDS) * 1e3
+    hysteresis = rising_error - falling_error
+    worst_hysteresis = hysteresis[np.argmax(np.abs(hysteresis))]
+
+    result = Result()
+    result.figures["code_error_lsb"] = int(code_error.max())
+    result.figures["flag_errors"] = int(flag_errors)
+    result.figures["threshold_error_mv"] = float(
+        max(np.abs(rising_error).max(), np.abs(falling_error).max()))
+    result.figures["hysteresis_mv"] = float(worst_hysteresis)
+    result.details.update(rising_error_mv=rising_error,
+                          falling_error_mv=falling_error,
+                          hysteresis_mv=hysteresis)
+    for index, nominal in enumerate(THRESHOLDS):
+        result.notes.append(f"threshold {index:2d}  {nominal:.3f} V  "
+                            f"rising {rising_error[index]:+7.2f} mV  "
+                            f"falling {falling_error[index]:+7.2f} mV  "
+                            f"hysteresis {hysteresis[index]:+7.2f} mV")
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Step
+# ------------------------------------------------------------------------------
+
+def _window_end(rail, first_sample, stop_sample):
+    # Close the window once the rail has risen a quarter LSB above its low, so
+    # that no sample taken on the way back up is judged.
+    low = np.minimum.accumulate(rail[first_sample:stop_sample])
+    risen = np.flatnonzero(rail[first_sample:stop_sample] - low > RISE_MARGIN)
+    return first_sample + risen[0] if risen.size else stop_sample
+
+
+def step(table, bo_code, period, steps):
+    time, rail = table["time"], table["vpin"]
+    code, flag = registered_outputs(table)
+    count = len(rail)
+
+    right = np.zeros(count, dtype=bool)
+    right[1:] = (code[1:] == ideal_code(rail[:-1])) & flag_right(code[1:], flag[1:], bo_code)
+
+    ordered = sorted(steps)
+    latencies, notes = [], []
+    for index, start in enumerate(ordered):
+        if not time[0] < start < time[-1]:
+            raise MeasureError(f"step at {start:.6g} s lies outside the run")
+
+        # Edge 1 is the first rising edge after the step
+        edge_sample = int(np.searchsorted(time + 0.5 * period, start, side="right"))
+        first_row = edge_sample + 1
+
+        first_sample = int(np.searchsorted(time, start, side="right"))
+        stop_sample = count
+        if index + 1 < len(ordered):
+            stop_sample = int(np.searchsorted(time, ordered[index + 1], side="left"))
+        end_sample = _window_end(rail, first_sample, stop_sample)
+        last_row = min(end_sample, count - 1)
+
+        # The edge takes 1 ns, so the rail is down by the second sample after it
+        drop = rail[first_sample - 1] - rail[first_sample:first_sample + 2].min()
+        if end_sample <= first_sample or drop < STEP_DROP_MIN:
+            raise MeasureError(f"the rail does not step down at {start:.6g} s")
+        if last_row < first_row:
+            raise MeasureError(f"step at {start:.6g} s has no row before the "
+                               f"rail goes back up")
+
+        window = right[first_row:last_row + 1]
+        if not window[-1]:
+            raise MeasureError(f"step at {start:.6g} s is never resolved: the code "
+                               f"is still wrong at {time[last_row]:.6g} s")
+        wrong = np.flatnonzero(~window)
+        latencies.append(int(wrong[-1]) + 2 if wrong.size else 1)
+        notes.append(f"step at {start:.6g} s  latency {latencies[-1]} cycles  "
+                     f"rows {first_row} to {last_row}")
+
+    result = Result(notes=notes)
+    result.figures["latency_cycles"] = max(latencies)
+    result.details["latency_cycles"] = latencies
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def startup(table, bo_code, period, level_time):
+    time, rail = table["time"], table["vpin"]
+    code, flag = registered_outputs(table)
+    count = len(rail)
+
+    allowed = np.zeros(count, dtype=bool)
+    low = ideal_code(rail[:-1] - THRESHOLD_LIMIT)
+    high = ideal_code(rail[:-1] + THRESHOLD_LIMIT)
+    allowed[1:] = ((code[1:] >= low) & (code[1:] <= high)
+                   & flag_right(code[1:], flag[1:], bo_code))
+
+    first = max(1, int(np.searchsorted(time, level_time - 1e-3 * period, side="left")))
+    for row in range(first, count - SETTLE_RUN + 1):
+        run = slice(row, row + SETTLE_RUN)
+        if allowed[run].all() and np.all(code[run] == code[row]):
+            result = Result()
+            result.figures["settle_ns"] = float((time[row] - level_time) * 1e9)
+            result.notes.append(f"code {code[row]} from {time[row]:.6g} s, "
+                                f"rail {rail[row - 1]:.4f} V")
+            return result
+    raise MeasureError(f"no run of {SETTLE_RUN} equal allowed codes after "
+                       f"{level_time:.6g} s")
+
+
+def bias(pairs):
+    difference = np.abs(pairs[:, 0] - pairs[:, 1])
+    worst = int(np.argmax(difference))
+
+    result = Result()
+    result.figures["bias_worst_mv"] = float(difference[worst] * 1e3)
+    for row, (value, reference) in enumerate(pairs, start=1):
+        result.notes.append(f"bias row {row}  {value:.4f} V  reference "
+                            f"{reference:.4f} V  {(value - reference) * 1e3:+.2f} mV")
+    if difference[worst] > BIAS_LIMIT:
+        over = np.count_nonzero(difference > BIAS_LIMIT)
+        result.failure = (f"bias row {worst + 1} is {difference[worst] * 1e3:.2f} mV "
+                          f"from its reference ({over} rows over "
+                          f"{BIAS_LIMIT * 1e3:.0f} mV)")
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Slice
+# ------------------------------------------------------------------------------
+
+def _switch(rail, bit, before, after):
+    last = np.flatnonzero(bit == before)
+    if not last.size:
+        return None
+    following = np.flatnonzero(bit[last[-1]:] == after)
+    if not following.size:
+        return None
+    return 0.5 * (rail[last[-1]] + rail[last[-1] + following[0]])
+
+
+def slice_threshold(table, shift):
+    rail = table["vpin"]
+    bit = logic_high(table["therm"], rail)
+    samples = len(rail) - shift
+    rail, bit = rail[:samples], bit[shift:shift + samples]
+
+    peak = int(np.argmax(rail))
+    rise = _switch(rail[:peak + 1], bit[:peak + 1], False, True)
+    fall = _switch(rail[peak:], bit[peak:], True, False)
+    if rise is None:
+        raise MeasureError("the latch output never switches to 1 on the rising half")
+    if fall is None:
+        raise MeasureError("the latch output never switches to 0 on the falling half")
+
+    result = Result()
+    result.figures["threshold_mv"] = float(0.5 * (rise + fall) * 1e3)
+    result.figures["hysteresis_mv"] = float((rise - fall) * 1e3)
+    result.notes.append(f"rising {rise * 1e3:.2f} mV  falling {fall * 1e3:.2f} mV")
+    return result

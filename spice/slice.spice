@@ -1,0 +1,26 @@
+* ------------------------------------------------------------------------------
+* slice.spice  comparator slice with its ladder unit and latch
+* ------------------------------------------------------------------------------
+
+.subckt slice VDD VSS VSENSE TAP_DN TAP VBN VBP VBC CLK THERM
+
+* ------------------------------------------------------------------------------
+* Ladder unit and tap capacitor
+* ------------------------------------------------------------------------------
+XUNIT   TAP TAP_DN VSS rppd w=4e-6 l=2.8e-6 m=1 b=0  $ 200 ohm, same unit as ladder_foot
+XCTAP   TAP VSS cap_cmim w=18e-6 l=18e-6 m=1  $ 0.5 pF absorbs kickback, tap network under 3 ns
+
+* ------------------------------------------------------------------------------
+* Comparator and latch
+* ------------------------------------------------------------------------------
+XCMP    VDD VSS VSENSE TAP VBN VBP VBC DEC comparator
+XLATCH  VDD VSS DEC CLK THERM dlatch
+
+* ------------------------------------------------------------------------------
+* Estimated wiring, 0.1 fF/um
+* ------------------------------------------------------------------------------
+CWTAP   TAP   VSS 3f  $ 30 um tap strap to the comparator
+CWDEC   DEC   VSS 2f  $ 20 um comparator to latch
+CWTHERM THERM VSS 10f  $ 100 um latch to encoder
+
+.ends slice
