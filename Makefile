@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
-# ============================================================================
+# ------------------------------------------------------------------------------
 # verilog_to_spice.py  gate netlist to SPICE in the kit's pin order
-# ============================================================================
-"""Convert a flat Yosys gate-level Verilog netlist into a SPICE subcircuit.
+# ------------------------------------------------------------------------------
 
-Yosys's own write_spice orders instance pins as its Liberty models do and
-leaves the supply pins out, whereas the ihp-sg13g2 SPICE cells put the output
-first and end on VDD VSS. The pin order is therefore read from the kit's
-.subckt lines here.
-"""
+# Yosys's write_spice orders pins as the Liberty does and drops VDD and VSS,
+# while the kit's SPICE cells put the output first and end on VDD VSS, so the
+# pin order is read from the kit's .subckt lines.
 
 import argparse
 import os
@@ -19,9 +16,9 @@ DEFAULT_KIT = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KEYWORDS    = {"input", "output", "inout", "wire", "assign", "module", "endmodule"}
 
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 # Kit cells
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 
 def read_kit_ports(path):
     ports = {}
@@ -35,9 +32,9 @@ def read_kit_ports(path):
     return ports
 
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 # Verilog netlist
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 
 def net_name(text):
     text = text.strip()
@@ -89,9 +86,9 @@ def parse_netlist(text):
     return net_name(name), ports, aliases, instances
 
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 # Net merging
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 
 def merge_aliases(ports, aliases):
     """Map every assigned net to one name, keeping port names."""
@@ -116,9 +113,9 @@ def merge_aliases(ports, aliases):
     return find
 
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 # SPICE writer
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 
 def wrap(words, width=78):
     lines, line = [], ""
@@ -158,12 +155,12 @@ def to_spice(text, kit_ports, supplies=("VDD", "VSS"), source="netlist"):
     return "\n".join(lines) + "\n"
 
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 # Command line
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="gate netlist to SPICE in the kit's pin order")
     parser.add_argument("verilog", help="flat gate-level netlist from Yosys")
     parser.add_argument("spice", help="output SPICE file")
     parser.add_argument("--kit", help="kit standard-cell SPICE netlist "
