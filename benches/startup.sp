@@ -13,7 +13,7 @@
 * Rail from 0 V to the nearest code centre inside 1.01 V to 1.31 V
 * ------------------------------------------------------------------------------
 * vdd = 1.20 V sits on threshold 9, so the rail stops at a code centre instead.
-.param level = {min(1.31, max(1.01, 1.01 + 0.02*floor((vdd - 1.01)/0.02 + 0.5)))}
+.param level = {min(1.31, max(1.01, 1.01 + 0.02*floor((vdd - 1.01)/0.02 + 0.5 + 1e-6)))}
 VRAIL RAIL 0 PWL(0 {supply_ramp > 0 ? 0 : level} {max(supply_ramp, 1p)} {level})
 
 .tran 4n 400n uic

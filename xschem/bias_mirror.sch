@@ -17,14 +17,14 @@ C {devices/opin.sym} -260 -140 0 0 {name=p5 lab=VBP}
 C {devices/opin.sym} -260 -100 0 0 {name=p6 lab=VBC}
 
 T {---- NMOS reference ----} -100 80 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MB1 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MB1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l1 lab=IBIAS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=IBIAS}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=VSS}
-T {Unit finger 8u/2u, the same as every NMOS tail,
-so a tail ratio is a finger count. L = 2u for
-output resistance at 0.1 V tail headroom.} -100 260 0 0 0.2 0.2 {}
+T {Unit finger 2u/0.5u, the same as every NMOS tail,
+so a tail ratio is a finger count. Short, so that
+the fifteen tail gates on VBN charge in tens of ns.} -100 260 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RBN w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l5 lab=IBIAS}
@@ -39,19 +39,19 @@ C {devices/lab_pin.sym} 480 230 0 1 {name=l8 lab=VSS}
 T {About 0.5 pF, VBN held to VSS} 440 320 0 0 0.2 0.2 {}
 
 T {---- PMOS reference ----} 600 -220 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MB2 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MB2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l9 lab=VBP}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l10 lab=VBN}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l12 lab=VSS}
 T {Copy of MB1, 10 uA into the PMOS diode} 640 260 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MB3 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MB3 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l14 lab=VBP}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l15 lab=VBP}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l16 lab=VDD}
-T {Unit finger 10u/1u, the same as the PMOS
+T {Unit finger 5u/0.5u, the same as the PMOS
 tail. Wide for a low source-gate drop, so
 the PMOS tail keeps its current down to a
 1.02 V rail at typical.} 600 -40 0 0 0.2 0.2 {}
@@ -63,7 +63,7 @@ T {About 0.1 pF. VBP held to VDD, so the PMOS tails
 keep their current through a rail step} 860 -10 0 0 0.2 0.2 {}
 
 T {---- Cascode bias ----} 1100 -220 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MB4 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MB4 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l20 lab=VBP}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l21 lab=VBC}

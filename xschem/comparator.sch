@@ -73,22 +73,22 @@ sigma per device. Weak inversion at L = 1u keeps
 VGS near 0.34 V at ss, -40 C, which leaves about
 0.16 V across the tail at INP = INN = 0.5 V.} 300 360 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 700 0 0 {name=MNT l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 700 0 0 {name=MNT l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 470 670 0 1 {name=l33 lab=TAILN}
 C {devices/lab_pin.sym} 430 700 0 0 {name=l34 lab=VBN}
 C {devices/lab_pin.sym} 470 730 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 470 700 0 1 {name=l36 lab=VSS}
-T {Six fingers of the bias unit 8u/2u, 30 uA.
+T {Six fingers of the bias unit 2u/0.5u, 30 uA.
 Knee near 80 mV at ss, -40 C, and 0.16 V is
 left across it at INP = INN = 0.5 V there.} 560 680 0 0 0.2 0.2 {}
 
 T {---- PMOS pair ----} 1150 -360 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -200 0 0 {name=MPT l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -200 0 0 {name=MPT l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1370 -230 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1330 -200 0 0 {name=l38 lab=VBP}
 C {devices/lab_pin.sym} 1370 -170 0 1 {name=l39 lab=TAILP}
 C {devices/lab_pin.sym} 1370 -200 0 1 {name=l40 lab=VDD}
-T {Four fingers of the bias unit 10u/1u, 20 uA} 1290 -130 0 0 0.2 0.2 {}
+T {Four fingers of the bias unit 5u/0.5u, 20 uA} 1290 -130 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MP1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 1 {name=l41 lab=TAILP}
