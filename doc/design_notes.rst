@@ -1,0 +1,131 @@
+..
+   ---------------------------------------------------------------------------
+   design_notes.rst  design failures met on the way, with cause and fix
+   ---------------------------------------------------------------------------
+
+Design notes
+============
+
+Each note gives a failure seen in simulation, its cause and the fix, or
+states plainly that it is still open. Figures come from the schematic
+(xschem netlists with estimated wire loads) unless a note says otherwise.
+
+1 Cost of the whole circuit in ngspice
+--------------------------------------
+
+The first run of the convert bench at typical took about 12 s of CPU for each
+clock cycle, with the sparse solver, reltol = 1e-4 and a 50 ps step limit, so
+the ramp bench alone would have taken over an hour at one corner. Matrix
+loading took about 90 % of the time: the circuit holds 1173 PSP transistors,
+594 of them in the synthesised encoder, and each Newton iteration evaluates
+all of them.
+
+The decks now run with KLU, reltol = 1e-3 and no step limit. Each run below
+covers the operating point and the first 10 cycles of the convert bench at
+typical, on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver, reltol, step limit
+     - Newton iterations
+     - Time
+   * - sparse, 1e-4, 50 ps
+     - not recorded
+     - 124 s
+   * - sparse, 1e-4, none
+     - not recorded
+     - 110 s
+   * - KLU, 1e-4, none
+     - 4860
+     - 75 s
+   * - sparse, 1e-3, none
+     - 2402
+     - 55 s
+   * - KLU, 1e-3, 50 ps
+     - 3252
+     - 49 s
+   * - KLU, 1e-3, none
+     - 2399
+     - 37 s
+
+COSTS_PER_CORNER
+
+2 Floating decision node on the ramp
+------------------------------------
+
+The first ramp runs at typical and ff_hot stopped with "timestep too small"
+after singular-matrix warnings at DECP of comparator 4. With the decision
+made, every device on that node can be off at once, and the PSP models then
+give it no conductance at all. Every node is now shunted with 1 Tohm
+(rshunt = 1e12 in the simulator options), far below any leakage that
+matters.
+
+RAMP_FIX_RESULT
+
+3 Slow start of the bias lines
+------------------------------
+
+The first startup bench at typical failed its self-bias check. At the end of
+the run the self-bias nodes sat up to 175 mV from their values in a run
+started from the operating point, and the code only settled 224 ns after the
+rail. The bias lines were the cause. VBN carried the gates of fifteen NMOS
+tails of 96 um2 each, about 10 pF, and VBP those of fifteen PMOS tails of
+40 um2, and both charged from the 10 uA reference alone, so VBN took about
+400 ns to reach its final 0.27 V.
+
+The NMOS unit finger is now 2u/0.5u and the PMOS unit 5u/0.5u, with the same
+W/L as before, so the tails keep their current and saturation voltage with a
+sixteenth and a quarter of the gate area. The startup bench then settled in
+120 ns at typical with every self-bias node within 1 mV of its reference.
+The tail's drain-source voltage at ss_cold and a 1.02 V rail is 171 to
+177 mV over 30 samples (slice bench), against the 80 mV knee.
+
+4 Start-up level off by one code
+--------------------------------
+
+The start-up rail ended at 1.19 V instead of 1.21 V at typical, because
+(1.2 - 1.01)/0.02 + 0.5 evaluates just below 10 in floating point and floor()
+returned 9. A margin of 1e-6 is added before floor().
+
+5 Load on VSENSE
+----------------
+
+Each comparator's INP input measures 235 fF at typical, not the 60 fF that
+the sense budget assumed, so fifteen of them load VSENSE with about 3.5 pF
+instead of 1.5 pF. The NMOS input devices of 40 um2 that the offset budget
+asks for are in weak inversion and their gate-to-bulk capacitance is not
+bootstrapped by the tail. The divider's time constant is therefore about
+1.6 ns at typical and longer at ss_cold. The offset budget and the sense
+budget cannot both hold with these input devices, and this stays open with
+the step row.
+
+6 Rail step latency
+-------------------
+
+STEP_RESULT
+
+7 Comparator decision time
+--------------------------
+
+On its own bench the comparator decides in 3.2 ns at 5 mV of overdrive at
+typical and in 6.8 to 8.9 ns at 1.5 mV at ss, -40 C and 1.05 V, against
+budgets of 2 ns and 3 ns. The pole of the PMOS mirrors that carry the NMOS
+pair's current and the slow recovery of the decision nodes from a saturated
+state limit it within about 100 uA. Faster sizings reached 2.5 ns and 6 ns
+but raised the input-referred sigma from 2.1 mV to about 3.5 mV. Still open.
+
+8 Encoder netlist for ngspice
+-----------------------------
+
+Yosys's write_spice orders cell pins as the Liberty does and leaves out VDD
+and VSS, while the kit's SPICE cells put the output first and end on VDD VSS.
+python/verilog_to_spice.py reads the pin order from the kit's .subckt lines,
+and flow/synth.ys calls it after writing the gate netlist.
+
+9 IBIAS and VBN on one net
+--------------------------
+
+A subcircuit cannot put two of its pins on one net, so VBN is taken from the
+IBIAS diode through a 10 kohm rppd with 0.5 pF on VBN. The filter also keeps
+the tails' kickback off the reference diode.
