@@ -13,7 +13,7 @@ states plainly that it is still open. Figures come from the schematic
 1 Cost of the whole circuit in ngspice
 --------------------------------------
 
-The first run of the convert bench at typical took about 12 s of CPU for each
+The first run of the convert bench at typical took about 10 s of CPU for each
 clock cycle, with the sparse solver, reltol = 1e-4 and a 50 ps step limit, so
 the ramp bench alone would have taken over an hour at one corner. Matrix
 loading took about 90 % of the time: the circuit holds 1173 PSP transistors,
@@ -49,7 +49,43 @@ typical, on one thread.
      - 2399
      - 37 s
 
-COSTS_PER_CORNER
+Whole benches then took the times below, each on one thread while up to
+eight other runs shared the machine's eight cores, so they are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (cycles)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - convert (131)
+     - 471 to 625 s
+     - 488 s
+     - 271 to 466 s
+   * - ramp (326)
+     - 1227 s
+     - RAMP_SS_TIME
+     - 985 s
+   * - step (103)
+     - 523 s
+     - 449 s
+     - 407 s
+   * - startup (100 and 10)
+     - 456 s
+     - 237 to 363 s
+     - 384 s
+   * - slice (166), each of 30 samples
+     - 26 to 33 s
+     - 26 to 33 s
+     - 26 to 33 s
+
+One clock cycle of the whole circuit costs about 3.7 s at ss_cold (convert
+bench). Summed over every bench, corner, mismatch sample and the planted
+fault, one sign-off run needs about 220 core-minutes, above the 200 that the
+plan allows for all of CI. The 90 slice runs of the sigma rows take about a
+fifth of it, because the rows hold 30 samples at each of the three corners.
+Still open.
 
 2 Floating decision node on the ramp
 ------------------------------------
@@ -61,7 +97,13 @@ give it no conductance at all. Every node is now shunted with 1 Tohm
 (rshunt = 1e12 in the simulator options), far below any leakage that
 matters.
 
-RAMP_FIX_RESULT
+That shunt alone was not enough. The convert bench at ff_hot and the startup
+bench at ss_cold still stopped, always with the trouble reported at VPIN,
+the monitor's supply pin behind the bench's 0.5 ohm source, which had no
+capacitance of its own. The benches now put 10 pF of local decoupling on the
+pin, a 5 ps time constant that leaves the 1 ns rail edges as they were, and
+both runs then completed. A tighter reltol of 1e-4 failed earlier than
+1e-3, and the sparse solver failed at the same point as KLU.
 
 3 Slow start of the bias lines
 ------------------------------
@@ -103,7 +145,24 @@ the step row.
 6 Rail step latency
 -------------------
 
-STEP_RESULT
+The step bench misses its row at every corner: the registered code is right
+only 7 cycles after the step at tt and ff_hot, and 9 at ss_cold, against 4.
+At the deadline, 9.5 ns after a step 0.1 ns before a rising edge, every tap
+lies 9 to 10 mV below its static value (18 to 19 mV at the rail), while
+VSENSE is within 1.1 mV (rail) of its final value at tt and 3.0 mV at
+ss_cold.
+
+A run of the comparators, divider, bias and ladder alone at tt shows the
+whole ladder dipping together, FOOT included, by about 10 mV within 4 ns of
+the step and recovering with a time constant of 15 to 20 ns. The charge,
+about 85 fC in all, comes through the input pairs. When the rail falls below
+a comparator's threshold, the NMOS pair's common source stops following
+VSENSE and drops to follow the tap, and the gate-source capacitance of the
+40 um2 input devices pulls that charge out of the tap. The ladder's Elmore
+time from VREF, about 200 ohm x 0.5 pF x (1 + 2 + ... + 15) plus 3 kohm x
+1 pF at FOOT, is about 15 ns, five times the 3 ns that the plan asks for,
+because the plan's estimate left out the series sum. Lower ladder units and
+a smaller coupling from the input pairs are the candidates. Still open.
 
 7 Comparator decision time
 --------------------------
