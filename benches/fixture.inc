@@ -8,10 +8,10 @@
 * ------------------------------------------------------------------------------
 * Rail and reference
 * ------------------------------------------------------------------------------
-* The pin gets 10 pF of local decoupling, 5 ps behind the 0.5 ohm source. A pin
-* with no capacitance at all made ngspice lose its time step.
+* The pin gets 100 pF of local decoupling, 50 ps behind the 0.5 ohm source. A
+* pin with no capacitance at all made ngspice lose its time step.
 RSRC    RAIL   VPIN   0.5
-CDEC    VPIN   0      10p
+CDEC    VPIN   0      100p
 VMEAS   VPIN   VDDIP  0
 VREFSRC VREFS  0      PWL(0 {supply_ramp > 0 ? 0 : 0.65} {max(supply_ramp, 1p)} 0.65)
 RREF    VREFS  VREF   5

@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 VRAIL   RAIL   0 PWL(0 0.98 {3*period} 0.98 {83*period} 1.06 {163*period} 0.98 {166*period} 0.98)
 RSRC    RAIL   VPIN   0.5
-CDEC    VPIN   0      10p
+CDEC    VPIN   0      100p
 VREFSRC VREFS  0      0.65
 RREF    VREFS  VREF   5
 IBIASSRC 0     IBIAS  10u

@@ -83,27 +83,39 @@ eight other runs shared the machine's eight cores, so they are upper bounds.
 One clock cycle of the whole circuit costs about 3.7 s at ss_cold (convert
 bench). Summed over every bench, corner, mismatch sample and the planted
 fault, one sign-off run needs about 220 core-minutes, above the 200 that the
-plan allows for all of CI. The 90 slice runs of the sigma rows take about a
+architecture allows for all of CI. The 90 slice runs of the sigma rows take about a
 fifth of it, because the rows hold 30 samples at each of the three corners.
 Still open.
 
-2 Floating decision node on the ramp
+2 Lost time step on the long benches
 ------------------------------------
 
-The first ramp runs at typical and ff_hot stopped with "timestep too small"
+The first ramp runs at typical and ff_hot stopped with "timestep too small",
 after singular-matrix warnings at DECP of comparator 4. With the decision
 made, every device on that node can be off at once, and the PSP models then
-give it no conductance at all. Every node is now shunted with 1 Tohm
-(rshunt = 1e12 in the simulator options), far below any leakage that
-matters.
-
-That shunt alone was not enough. The convert bench at ff_hot and the startup
-bench at ss_cold still stopped, always with the trouble reported at VPIN,
-the monitor's supply pin behind the bench's 0.5 ohm source, which had no
+give it almost no conductance. Shunting every node with 1 Tohm (rshunt) let
+the ramp at typical finish, but the convert bench at ff_hot and the startup
+bench at ss_cold still stopped, always with the trouble reported at VPIN, the
+monitor's supply pin behind the bench's 0.5 ohm source, which had no
 capacitance of its own. The benches now put 10 pF of local decoupling on the
 pin, a 5 ps time constant that leaves the 1 ns rail edges as they were, and
-both runs then completed. A tighter reltol of 1e-4 failed earlier than
-1e-3, and the sparse solver failed at the same point as KLU.
+both runs completed.
+
+The ramp at ff_hot still stopped at 731 ns, where the falling rail crosses
+threshold 13. Trapezoidal integration failed earlier, at 463 ns, and so did
+reltol = 1e-4 on the convert bench, while second-order Gear, and separately
+a 1 Gohm shunt on every node, each carried the ramp past that point. The
+simulator options are now reltol = 1e-3, Gear of order 2, KLU and
+rshunt = 1e9. A 1 Gohm shunt draws about 1 nA at the rail, against bias
+currents of microamperes in every node that it touches.
+
+With these options the ramp completes at ss_cold and ff_hot, but at typical
+it now stops at 540 ns, where the rising rail crosses threshold 12, although
+it had completed at typical with the 1 Tohm shunt and Gear of default order.
+An iteration limit of 100 per time point (itl4) stopped at the same instant,
+and a short ramp across threshold 12 alone ran through, so the failure
+depends on the run's history and cannot be tried in a short deck. The rows
+threshold_error and ramp_code_error stay open for it. Still open.
 
 3 Slow start of the bias lines
 ------------------------------
@@ -160,8 +172,8 @@ a comparator's threshold, the NMOS pair's common source stops following
 VSENSE and drops to follow the tap, and the gate-source capacitance of the
 40 um2 input devices pulls that charge out of the tap. The ladder's Elmore
 time from VREF, about 200 ohm x 0.5 pF x (1 + 2 + ... + 15) plus 3 kohm x
-1 pF at FOOT, is about 15 ns, five times the 3 ns that the plan asks for,
-because the plan's estimate left out the series sum. Lower ladder units and
+1 pF at FOOT, is about 15 ns, five times the 3 ns that the architecture asks for,
+because its estimate left out the series sum. Lower ladder units and
 a smaller coupling from the input pairs are the candidates. Still open.
 
 7 Comparator decision time

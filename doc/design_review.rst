@@ -1,14 +1,14 @@
 ..
    ---------------------------------------------------------------------------
-   design_review.rst  findings against the plan and their fixes
+   design_review.rst  findings against the architecture and their fixes
    ---------------------------------------------------------------------------
 
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the
-specification and the plan. Each finding below has a failing case worked by
-hand, the fix taken into the plan, and the run that covers it. No limit of the
+The architecture was reviewed before design work, from the specification and
+the architecture alone. Each finding below has a failing case, the fix taken
+into the architecture, and the run that covers it. No limit of the
 specification was eased.
 
 The table lists every finding.
@@ -57,7 +57,7 @@ The table lists every finding.
        bench states that comparator 9 sits at its threshold at 1.2 V.
      - startup bench at every corner (row startup); note in the power bench
    * - R4
-     - The plan's own CPU column gave 182 core-minutes of benches and up to
+     - The architecture's own CPU column gave 182 core-minutes of benches and up to
        110 more for faults, against 240 core-minutes in 30 minutes on 8 cores,
        before synthesis, layout and extraction.
      - serious

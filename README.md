@@ -27,7 +27,38 @@ THERM[14:0], CLKS, RST_N, BO_CODE[3:0] ─[encoder]─ CODE[3:0], BROWNOUT
 
 ## 1 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the xschem netlists of the leaf
+cells, the SPICE levels above them with estimated wire loads, and the
+synthesised encoder as kit standard cells, all in ngspice 45 on the kit's PSP
+and resistor models. Each was made by `signoff sim signoff/ache_gauge.toml
+BENCH --corner CORNER` with the bench and corner named in the table. Nothing
+has been drawn or extracted yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| function_typical | 0 wrong codes | 0 of 115 | | | convert | met |
+| function_corners | 0 wrong codes | 0 of 115 | 0 of 115 | 0 of 115 | convert | met |
+| threshold_error | 8 mV | 5.9 mV | 7.6 mV | RAMP_FF_T | ramp | RAMP_STATUS |
+| ramp_code_error | 1 LSB | 1 LSB | 1 LSB | RAMP_FF_C | ramp | RAMP_STATUS |
+| step_latency | 4 cycles | 7 | 9 | 7 | step | not met |
+| power | 4.2 mW | 2.51 mW | | | power | met |
+| startup | 500 ns | 120 ns | 0 ns | 28 ns | startup | met |
+| threshold_sigma | 5 mV | 3.57 mV | 3.59 mV | 3.80 mV | slice, 30 seeds | met |
+| threshold_sigma_stretch | 3.5 mV (stretch) | 3.57 mV | 3.59 mV | 3.80 mV | slice, 30 seeds | not met |
+| rate_500 | 1 LSB (stretch) | 1 LSB | | | ramp500 | met |
+| model_agreement | 8 mV | | | | model | not built |
+| logic_bench, logic_reset | 0 | | | | logic | not built |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 | | | | flow | not built |
+
+The startup figure at ss_cold is 0 ns because the rail settles at 1.01 V,
+where code 0 is right from the moment the rail arrives. The bench also
+checks that every comparator's self-bias node ends within 20 mV of its value
+in a run started from the operating point, and the worst case was 0.02 mV.
+At 1.2 V comparator 9 sits at its threshold, which is the worst case for the
+power figure. The step bench also prints the excursions at the deadline,
+9.5 ns after the worst-phase step: VSENSE lies 1.1 mV (tt) to 3.0 mV
+(ss_cold) from its final value at the rail, and the taps up to 18 to 19 mV.
+The causes of the step miss are in doc/design_notes.rst, Section 6.
 
 ## 2 Set-up and use
 
