@@ -31,7 +31,7 @@ VRAIL RAIL 0 PWL(0 1.01
 + 489n 1.29 490n 1.31
 + )
 
-.tran 4n 524n
+.tran 4n 524n 0 50p
 
 .control
 run

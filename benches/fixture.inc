@@ -4,6 +4,10 @@
 * The deck drives node RAIL and sets .param period and supply_ramp; the figures
 * read VPIN, the rail at the monitor's VDD pin. A supply_ramp above zero brings
 * the reference and the bias current up from 0 with the rail.
+*
+* Every deck limits the time step to 50 ps. The node inside each latch's input
+* stack floats while the latch holds, and a longer step across a slow
+* comparator edge loses Newton convergence there.
 
 * ------------------------------------------------------------------------------
 * Rail and reference

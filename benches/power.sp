@@ -13,7 +13,7 @@
 
 VRAIL RAIL 0 {vdd}
 
-.tran {period} {40*period}
+.tran {period} {40*period} 0 50p
 
 * ------------------------------------------------------------------------------
 * Average over 32 cycles after 8 of settling

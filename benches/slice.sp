@@ -65,7 +65,7 @@ XC13 TAP13 0 cap_cmim w=18e-6 l=18e-6 m=1
 XU14 VREF  TAP13 0 rppd w=4e-6 l=2.8e-6 m=1 b=0
 XC14 VREF  0 cap_cmim w=18e-6 l=18e-6 m=1
 
-.tran {period} {166*period}
+.tran {period} {166*period} 0 50p
 
 .control
 run

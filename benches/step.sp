@@ -20,7 +20,7 @@ VRAIL RAIL 0 PWL(0 1.2
 + 215.9n 1.2 216.9n 1.05 263.9n 1.05 264.9n 1.2
 + 310.9n 1.2 311.9n 1.05 358.9n 1.05 359.9n 1.2)
 
-.tran 4n 412n
+.tran 4n 412n 0 50p
 
 .control
 run

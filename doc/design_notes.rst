@@ -102,20 +102,24 @@ pin, a 5 ps time constant that leaves the 1 ns rail edges as they were, and
 both runs completed.
 
 The ramp at ff_hot still stopped at 731 ns, where the falling rail crosses
-threshold 13. Trapezoidal integration failed earlier, at 463 ns, and so did
-reltol = 1e-4 on the convert bench, while second-order Gear, and separately
-a 1 Gohm shunt on every node, each carried the ramp past that point. The
-simulator options are now reltol = 1e-3, Gear of order 2, KLU and
-rshunt = 1e9. A 1 Gohm shunt draws about 1 nA at the rail, against bias
-currents of microamperes in every node that it touches.
+threshold 13, and with second-order Gear and a 1 Gohm shunt on every node the
+ramp and the step bench at typical stopped instead, at 540 ns and 273 ns, as
+did the convert bench of the planted fault at 365 ns. The failure moves with
+any small change of the run, and an iteration limit of 100 per time point
+(itl4) stopped at the same instant, so it is a Newton convergence that only
+just fails, not a lack of iterations. On the convert bench that stopped at
+365 ns, each of these let the run through on its own: the 0 V ammeter at the
+pin replaced by 1 mohm, 100 pF of decoupling instead of 10 pF, vntol = 1e-5,
+abstol = 1e-9, and Gear of default order with a 1 Tohm shunt. The sparse
+solver stopped earlier, at 269 ns.
 
-With these options the ramp completes at ss_cold and ff_hot, but at typical
-it now stops at 540 ns, where the rising rail crosses threshold 12, although
-it had completed at typical with the 1 Tohm shunt and Gear of default order.
-An iteration limit of 100 per time point (itl4) stopped at the same instant,
-and a short ramp across threshold 12 alone ran through, so the failure
-depends on the run's history and cannot be tried in a short deck. The rows
-threshold_error and ramp_code_error stay open for it. Still open.
+The benches now run with reltol = 1e-3, vntol = 1e-5, abstol = 1e-9, Gear of
+order 2, KLU and rshunt = 1e9, and the pin gets 100 pF, a 50 ps time
+constant behind the 0.5 ohm source that leaves the 1 ns rail edges as they
+were. The absolute tolerances are far below the signals that the benches
+judge (10 uV against thresholds of 10 mV at the comparator inputs, 1 nA
+against bias currents of microamperes), and a 1 Gohm shunt draws about 1 nA
+at the rail. CI_SOLVER_RESULT
 
 3 Slow start of the bias lines
 ------------------------------
