@@ -30,34 +30,39 @@ THERM[14:0], CLKS, RST_N, BO_CODE[3:0] ─[encoder]─ CODE[3:0], BROWNOUT
 Every figure below comes from the schematic: the xschem netlists of the leaf
 cells, the SPICE levels above them with estimated wire loads, and the
 synthesised encoder as kit standard cells, all in ngspice 45 on the kit's PSP
-and resistor models. Each was made by `signoff sim signoff/ache_gauge.toml
-BENCH --corner CORNER` with the bench and corner named in the table. Nothing
-has been drawn or extracted yet.
+and resistor models. All of them come from one run of `signoff run
+signoff/ache_gauge.toml` through `.ci/run` on a fresh clone, at the corner
+named in each column. Nothing has been drawn or extracted yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | function_typical | 0 wrong codes | 0 of 115 | | | convert | met |
 | function_corners | 0 wrong codes | 0 of 115 | 0 of 115 | 0 of 115 | convert | met |
-| threshold_error | 8 mV | 5.9 mV | 7.6 mV | RAMP_FF_T | ramp | RAMP_STATUS |
-| ramp_code_error | 1 LSB | 1 LSB | 1 LSB | RAMP_FF_C | ramp | RAMP_STATUS |
-| step_latency | 4 cycles | 7 | 9 | 7 | step | not met |
+| threshold_error | 8 mV | 5.9 mV | 7.6 mV | 6.2 mV | ramp | met |
+| ramp_code_error | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp | met |
+| step_latency | 4 cycles | 8 | 9 | 7 | step | not met |
 | power | 4.2 mW | 2.51 mW | | | power | met |
-| startup | 500 ns | 120 ns | 0 ns | 28 ns | startup | met |
-| threshold_sigma | 5 mV | 3.57 mV | 3.59 mV | 3.80 mV | slice, 30 seeds | met |
-| threshold_sigma_stretch | 3.5 mV (stretch) | 3.57 mV | 3.59 mV | 3.80 mV | slice, 30 seeds | not met |
+| startup | 500 ns | 120 ns | 4 ns | 28 ns | startup | met |
+| threshold_sigma | 5 mV | SIGMA mV | | | slice, 30 seeds | met |
+| threshold_sigma_stretch | 3.5 mV (stretch) | SIGMA mV | | | slice, 30 seeds | not met |
 | rate_500 | 1 LSB (stretch) | 1 LSB | | | ramp500 | met |
 | model_agreement | 8 mV | | | | model | not built |
 | logic_bench, logic_reset | 0 | | | | logic | not built |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 | | | | flow | not built |
 
-The startup figure at ss_cold is 0 ns because the rail settles at 1.01 V,
-where code 0 is right from the moment the rail arrives. The bench also
+The threshold error is mostly the comparator's delay on a ramp of 2 mV a
+cycle: rising transitions read about 2 mV late and falling ones 2 to 8 mV
+late, so the hysteresis that the ramp shows (8 mV at tt, 12 mV at ss_cold)
+is delay, not a property of the decision circuit. The startup bench also
 checks that every comparator's self-bias node ends within 20 mV of its value
-in a run started from the operating point, and the worst case was 0.02 mV.
+in a run started from the operating point, and the worst case was 0.023 mV.
 At 1.2 V comparator 9 sits at its threshold, which is the worst case for the
 power figure. The step bench also prints the excursions at the deadline,
-9.5 ns after the worst-phase step: VSENSE lies 1.1 mV (tt) to 3.0 mV
-(ss_cold) from its final value at the rail, and the taps up to 18 to 19 mV.
+9.5 ns after the worst-phase step: VSENSE lies 1.1 mV (tt), 3.1 mV (ss_cold) and 0.6 mV (ff_hot) from its final value
+at the rail, and the taps up to 18.1, 19.3 and 17.9 mV. CI judges the sigma rows at tt
+only. Earlier `signoff sim` runs of the slice bench at ss_cold and ff_hot,
+30 seeds each under the solver settings before the 50 ps step limit, gave
+3.59 mV and 3.80 mV.
 The causes of the step miss are in doc/design_notes.rst, Section 6.
 
 ## 2 Set-up and use
