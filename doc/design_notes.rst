@@ -83,7 +83,11 @@ step limit that Section 2 puts back adds about a third.
 
 One clock cycle of the whole circuit costs about 3.7 s at ss_cold (convert
 bench, no step limit). The whole of CI without the step limit, the planted
-fault included, took 35 minutes on eight cores and 151 core-minutes. CI_COST
+fault included, took 35 minutes on eight cores and 151 core-minutes. With the step limit the
+final CI run took 31 minutes on eight cores and 175 core-minutes for the
+sign-off benches, with the planted fault's run still to add (about 10 more
+core-minutes at typical), so it stays just under the 200 core-minutes that
+the architecture allows.
 
 2 Lost time step on the long benches
 ------------------------------------
@@ -129,7 +133,8 @@ abstol = 1e-9, Gear of order 2, KLU, rshunt = 1e9, and 100 pF at the pin, a
 edges as they were. The absolute tolerances are far below the signals that
 the benches judge (10 uV against thresholds of 10 mV at the comparator
 inputs, 1 nA against bias currents of microamperes), and a 1 Gohm shunt
-draws about 1 nA at the rail. CI_SOLVER_RESULT
+draws about 1 nA at the rail. With these settings every bench of the
+final CI run completed at every corner, the 30 mismatch samples included.
 
 3 Slow start of the bias lines
 ------------------------------

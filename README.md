@@ -43,8 +43,8 @@ named in each column. Nothing has been drawn or extracted yet.
 | step_latency | 4 cycles | 8 | 9 | 7 | step | not met |
 | power | 4.2 mW | 2.51 mW | | | power | met |
 | startup | 500 ns | 120 ns | 4 ns | 28 ns | startup | met |
-| threshold_sigma | 5 mV | SIGMA mV | | | slice, 30 seeds | met |
-| threshold_sigma_stretch | 3.5 mV (stretch) | SIGMA mV | | | slice, 30 seeds | not met |
+| threshold_sigma | 5 mV | 3.65 mV | | | slice, 30 seeds | met |
+| threshold_sigma_stretch | 3.5 mV (stretch) | 3.65 mV | | | slice, 30 seeds | not met |
 | rate_500 | 1 LSB (stretch) | 1 LSB | | | ramp500 | met |
 | model_agreement | 8 mV | | | | model | not built |
 | logic_bench, logic_reset | 0 | | | | logic | not built |
