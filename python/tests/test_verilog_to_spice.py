@@ -8,7 +8,6 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import verilog_to_spice as converter
 
 ROOT  = Path(__file__).resolve().parents[2]
