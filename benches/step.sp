@@ -1,6 +1,6 @@
-* step: rail steps from 1.20 V to 1.05 V, 250 MS/s
+* step: rail steps from 1.20 V to 1.05 V and back, 250 MS/s
 * ------------------------------------------------------------------------------
-* step.sp  latency of a rail step, sense and tap excursions
+* step.sp  latency of rail steps, sense and tap excursions
 * ------------------------------------------------------------------------------
 
 .include spice/slice.spice
@@ -10,74 +10,141 @@
 .include benches/fixture.inc
 
 * ------------------------------------------------------------------------------
-* Four steps, 0.1, 1.1, 2.1 and 3.1 ns before a rising edge
+* Four steps down and up, 0.1, 1.1, 2.1 and 3.1 ns before a rising edge
 * ------------------------------------------------------------------------------
-* Each step holds 12 cycles low and 12 cycles back at 1.20 V. The first one is
-* the worst phase, so the deadline excursions are taken after it.
+* Each level holds 8 cycles. The first step down and the first step back up
+* are the worst phase, so the excursions are taken after them.
 VRAIL RAIL 0 PWL(0 1.2
-+ 25.9n 1.2  26.9n 1.05  73.9n 1.05  74.9n 1.2
-+ 120.9n 1.2 121.9n 1.05 168.9n 1.05 169.9n 1.2
-+ 215.9n 1.2 216.9n 1.05 263.9n 1.05 264.9n 1.2
-+ 310.9n 1.2 311.9n 1.05 358.9n 1.05 359.9n 1.2)
++ 25.9n  1.2   26.9n 1.05   57.9n 1.05   58.9n 1.2
++ 88.9n  1.2   89.9n 1.05  120.9n 1.05  121.9n 1.2
++ 151.9n 1.2  152.9n 1.05  183.9n 1.05  184.9n 1.2
++ 214.9n 1.2  215.9n 1.05  246.9n 1.05  247.9n 1.2)
 
-.tran 4n 412n 0 50p
+.tran 4n 279n 0 50p
 
 .control
+save v(vpin) v(code0) v(code1) v(code2) v(code3) v(brownout) v(xdut.vsense) v(xdut.vbn) v(xdut.tap_0) v(xdut.tap_1) v(xdut.tap_2) v(xdut.tap_3) v(xdut.tap_4) v(xdut.tap_5) v(xdut.tap_6) v(xdut.tap_7) v(xdut.tap_8) v(xdut.tap_9) v(xdut.tap_10) v(xdut.tap_11) v(xdut.tap_12) v(xdut.tap_13) v(vref)
 run
 
-* excursions 9.5 ns after the first step
-meas tran sense_deadline find v(xdut.vsense) at=35.4n
-meas tran sense_final    find v(xdut.vsense) at=71.9n
-let sense_excursion_mv = 2000*abs(sense_deadline - sense_final)
-echo "sense_excursion_mv = $&sense_excursion_mv"
-let tap_worst = 0
-meas tran tap_before find v(xdut.tap_0) at=24.9n
-meas tran tap_deadline find v(xdut.tap_0) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_1) at=24.9n
-meas tran tap_deadline find v(xdut.tap_1) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_2) at=24.9n
-meas tran tap_deadline find v(xdut.tap_2) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_3) at=24.9n
-meas tran tap_deadline find v(xdut.tap_3) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_4) at=24.9n
-meas tran tap_deadline find v(xdut.tap_4) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_5) at=24.9n
-meas tran tap_deadline find v(xdut.tap_5) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_6) at=24.9n
-meas tran tap_deadline find v(xdut.tap_6) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_7) at=24.9n
-meas tran tap_deadline find v(xdut.tap_7) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_8) at=24.9n
-meas tran tap_deadline find v(xdut.tap_8) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_9) at=24.9n
-meas tran tap_deadline find v(xdut.tap_9) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_10) at=24.9n
-meas tran tap_deadline find v(xdut.tap_10) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_11) at=24.9n
-meas tran tap_deadline find v(xdut.tap_11) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_12) at=24.9n
-meas tran tap_deadline find v(xdut.tap_12) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(xdut.tap_13) at=24.9n
-meas tran tap_deadline find v(xdut.tap_13) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-meas tran tap_before find v(vref) at=24.9n
-meas tran tap_deadline find v(vref) at=35.4n
-let tap_worst = max(tap_worst, abs(tap_deadline - tap_before))
-let tap_excursion_mv = 2000*tap_worst
-echo "tap_excursion_mv = $&tap_excursion_mv"
+* ------------------------------------------------------------------------------
+* VSENSE against its final value, 4.5 ns and 9.5 ns after each first step
+* ------------------------------------------------------------------------------
+* Signed and referred to the rail: positive means VSENSE lags above its
+* final value.
+meas tran sense_down_final find v(xdut.vsense) at=55.9n
+meas tran sense_down_budget find v(xdut.vsense) at=30.4n
+meas tran sense_down_late find v(xdut.vsense) at=35.4n
+meas tran sense_up_final find v(xdut.vsense) at=87.9n
+meas tran sense_up_budget find v(xdut.vsense) at=62.4n
+meas tran sense_up_late find v(xdut.vsense) at=67.4n
+let sense_budget_down_mv = 2000*(sense_down_budget - sense_down_final)
+let sense_deadline_down_mv = 2000*(sense_down_late - sense_down_final)
+let sense_budget_up_mv = 2000*(sense_up_budget - sense_up_final)
+let sense_deadline_up_mv = 2000*(sense_up_late - sense_up_final)
+echo "sense_budget_down_mv = $&sense_budget_down_mv"
+echo "sense_deadline_down_mv = $&sense_deadline_down_mv"
+echo "sense_budget_up_mv = $&sense_budget_up_mv"
+echo "sense_deadline_up_mv = $&sense_deadline_up_mv"
+
+* ------------------------------------------------------------------------------
+* Taps against their values before the first step
+* ------------------------------------------------------------------------------
+let tap_worst_budget = 0
+let tap_worst_late = 0
+meas tran tap_before  find v(xdut.tap_0) at=24.9n
+meas tran tap_budget  find v(xdut.tap_0) at=30.4n
+meas tran tap_late    find v(xdut.tap_0) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_1) at=24.9n
+meas tran tap_budget  find v(xdut.tap_1) at=30.4n
+meas tran tap_late    find v(xdut.tap_1) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_2) at=24.9n
+meas tran tap_budget  find v(xdut.tap_2) at=30.4n
+meas tran tap_late    find v(xdut.tap_2) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_3) at=24.9n
+meas tran tap_budget  find v(xdut.tap_3) at=30.4n
+meas tran tap_late    find v(xdut.tap_3) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_4) at=24.9n
+meas tran tap_budget  find v(xdut.tap_4) at=30.4n
+meas tran tap_late    find v(xdut.tap_4) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_5) at=24.9n
+meas tran tap_budget  find v(xdut.tap_5) at=30.4n
+meas tran tap_late    find v(xdut.tap_5) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_6) at=24.9n
+meas tran tap_budget  find v(xdut.tap_6) at=30.4n
+meas tran tap_late    find v(xdut.tap_6) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_7) at=24.9n
+meas tran tap_budget  find v(xdut.tap_7) at=30.4n
+meas tran tap_late    find v(xdut.tap_7) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_8) at=24.9n
+meas tran tap_budget  find v(xdut.tap_8) at=30.4n
+meas tran tap_late    find v(xdut.tap_8) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_9) at=24.9n
+meas tran tap_budget  find v(xdut.tap_9) at=30.4n
+meas tran tap_late    find v(xdut.tap_9) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_10) at=24.9n
+meas tran tap_budget  find v(xdut.tap_10) at=30.4n
+meas tran tap_late    find v(xdut.tap_10) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_11) at=24.9n
+meas tran tap_budget  find v(xdut.tap_11) at=30.4n
+meas tran tap_late    find v(xdut.tap_11) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_12) at=24.9n
+meas tran tap_budget  find v(xdut.tap_12) at=30.4n
+meas tran tap_late    find v(xdut.tap_12) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(xdut.tap_13) at=24.9n
+meas tran tap_budget  find v(xdut.tap_13) at=30.4n
+meas tran tap_late    find v(xdut.tap_13) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+meas tran tap_before  find v(vref) at=24.9n
+meas tran tap_budget  find v(vref) at=30.4n
+meas tran tap_late    find v(vref) at=35.4n
+let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
+let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
+let tap_budget_mv = 2000*tap_worst_budget
+let tap_deadline_mv = 2000*tap_worst_late
+echo "tap_budget_mv = $&tap_budget_mv"
+echo "tap_deadline_mv = $&tap_deadline_mv"
+
+* ------------------------------------------------------------------------------
+* Comparator 1 margin and VBN after the first step
+* ------------------------------------------------------------------------------
+* The margin is VSENSE minus TAP1 at the comparator inputs. Comparator 1 must
+* never switch on this step.
+let margin = v(xdut.vsense) - v(xdut.tap_1)
+meas tran margin_low min margin from=25.9n to=57.9n
+let comparator1_margin_mv = 1000*margin_low
+echo "comparator1_margin_mv = $&comparator1_margin_mv"
+meas tran vbn_before find v(xdut.vbn) at=24.9n
+meas tran vbn_low min v(xdut.vbn) from=25.9n to=57.9n
+meas tran vbn_high max v(xdut.vbn) from=25.9n to=57.9n
+let vbn_excursion_mv = 1000*max(abs(vbn_low - vbn_before), abs(vbn_high - vbn_before))
+echo "vbn_excursion_mv = $&vbn_excursion_mv"
 
 set wr_singlescale
 set wr_vecnames

@@ -11,6 +11,7 @@
 XDIV    VDD VSS VSENSE sense_divider
 XBIAS   VDD VSS IBIAS VBN VBP VBC bias_mirror
 XFOOT   TAP_FOOT VSS ladder_foot
+XCREF   VREF VSS cap_cmim w=40e-6 l=40e-6 m=1  $ 2.4 pF at the VREF pin
 
 * ------------------------------------------------------------------------------
 * Slices, threshold 1.02 V + 20 mV per step

@@ -5,10 +5,11 @@
 .subckt slice VDD VSS VSENSE TAP_DN TAP VBN VBP VBC CLK THERM
 
 * ------------------------------------------------------------------------------
-* Ladder unit and tap capacitor
+* Ladder unit
 * ------------------------------------------------------------------------------
-XUNIT   TAP TAP_DN VSS rppd w=4e-6 l=2.8e-6 m=1 b=0  $ 200 ohm, same unit as ladder_foot
-XCTAP   TAP VSS cap_cmim w=18e-6 l=18e-6 m=1  $ 0.5 pF holds the tap against kickback
+* 16.6 ohm with contacts, 0.6 mA in the ladder. No tap capacitor: with the
+* comparator inputs on the tap it only stretched the recovery from kickback.
+XUNIT   TAP TAP_DN VSS rppd w=20e-6 l=1e-6 m=1 b=0  $ same unit as ladder_foot
 
 * ------------------------------------------------------------------------------
 * Comparator and latch
