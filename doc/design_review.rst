@@ -103,6 +103,169 @@ The table lists every finding.
        20 mV from that reference.
      - startup bench at every corner (row startup), printing bias_worst_mv
 
+The rows below come from the review of the first cut (C) and of the revised
+architecture (V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - On the worst-phase step at typical, tap 2 fell 11.4 mV at the
+       comparator input within 4 ns and was still 9 mV low at the 9.5 ns
+       deadline, so comparator 2 switched 22 ns after the step. The 3 ns line
+       for the tap network had left out the series sum of 200 ohm units with
+       0.5 pF on every tap.
+     - serious
+     - Ladder of 16.6 ohm units at 0.6 mA from VREF, with no tap and no FOOT
+       capacitor. Every tap must be back within 0.5 mV (rail) of its static
+       value 4.5 ns after the step.
+     - step bench at every corner, tap_budget_mv and tap_deadline_mv (row
+       step_latency)
+   * - C2
+     - Fifteen comparator inputs put 3.5 pF on VSENSE against the 1.5 pF of
+       the divider line, so VSENSE was still 3.1 mV (rail) from its final
+       value at the deadline at ss_cold.
+     - serious
+     - Divider of 1.0 mA with a cap_cmim from VDD to VSENSE sized on the step
+       bench. VSENSE judged 4.5 ns after the step, in both step directions,
+       at every corner.
+     - step bench, sense_budget_down_mv, sense_budget_up_mv and the deadline
+       figures
+   * - C3
+     - The comparator needed about 4 ns at typical and 6.8 to 8.9 ns at 1.5
+       mV, 1.05 V, ss and -40 C, against 3 ns, with its self-biased stage at
+       about 2 uA there.
+     - serious
+     - Comparator bench with a real source impedance on each input and the
+       latch as load, and a row of the project's own (comparator_decision, 3
+       ns at every corner). The bench prints the current and gain of the
+       self-biased stage.
+     - comparator bench at every corner (row comparator_decision)
+   * - C4
+     - The clocked-inverter latch left its input-stack node floating while it
+       held, which made ngspice lose its time step and forced a 50 ps step
+       limit on every bench.
+     - minor
+     - Transmission-gate latch with a clocked feedback path, no node floating
+       while it holds.
+     - every bench at every corner, cost per cycle in the design notes
+   * - C5
+     - The first CI took 167 to 194 core-minutes and 34 to 45 minutes on 8
+       cores without model, layout or three of the four faults, with ramp
+       runs near the 30-minute limit of one run.
+     - serious
+     - CI capped at 150 core-minutes and a single run at 20 minutes. The ramp
+       benches run the encoder as its gate netlist in d_cosim, levels are
+       held shorter, and the slice sweep is halved.
+     - CI wall time and core-minutes in the design notes
+   * - C6
+     - A 5 ohm bench reference with a 0.4 mA ladder drops 2 mV at VREF and
+       moves every threshold by 3 to 4 mV at the rail.
+     - minor
+     - Bench reference of 0.650 V behind 1 ohm with the IP's own 2.4 pF
+       cap_cmim at the VREF pin. The ladder draws 0.6 mA from VREF.
+     - ramp bench at ff_hot (row threshold_error)
+   * - C7
+     - A model bench that ran the whole circuit up and down would add a full
+       ramp at every corner, and again for the fault that moves a model
+       figure.
+     - minor
+     - The transistor side of the model bench is the analog core alone on the
+       rising ramp, with transitions taken from THERM. Not built yet.
+     - model bench (row model_agreement), listed in signoff/pending
+   * - C8
+     - 30 seeds gave 3.65 mV while 60 other seeds gave 4.86 and 3.59 mV, so
+       the sigma margin to 5 mV is about 18 %, and a 30-seed estimate has
+       about 13 % standard error.
+     - minor
+     - Binding rows win over the stretch row. A change to the input devices
+       states its calculated sigma before the 30-seed run.
+     - slice bench, 30 seeds at typical (rows threshold_sigma and
+       threshold_sigma_stretch), sigma-corners outside CI
+   * - V1
+     - At 0.4 mA the tap-2 residual at 4.5 ns is 0.26 to 0.66 mV at the
+       comparator input against 0.25 mV, while 0.4 mA through 1 ohm moves
+       threshold 14 by 0.89 mV at the rail against a 0.5 mV line.
+     - serious
+     - Ladder at 0.6 mA, no tap or FOOT capacitor, VREF line booked at 1.2 mV
+       at the rail.
+     - step bench (taps at 4.5 ns), ramp at ff_hot (threshold 14)
+   * - V2
+     - The final rail of 1.0486 V is 8.6 mV above threshold 1, so an 8 mV
+       static error leaves comparator 1 only 0.6 mV, and VSENSE residuals
+       came off the same margin as the decision line.
+     - serious
+     - Static threshold error held to 4.5 mV at the rail. VSENSE within 1 mV
+       and taps within 0.5 mV at 4.5 ns. The step bench prints comparator 1's
+       smallest margin.
+     - step bench at every corner, comparator1_margin_mv (row step_latency)
+   * - V3
+     - Summed at the measured rates, the benches, the 30 seeds, the model at
+       three corners and the model fault come to 178 to 221 core-minutes.
+     - serious
+     - Aim at 150 core-minutes, never above 180. Slice sweep of +-20 mV. The
+       latch's saving measured before it is counted.
+     - CI wall time and core-minutes in the design notes
+   * - V4
+     - With 20 ohm units the metal of one slice pitch is in series with each
+       unit, and 0.25 ohm more in each slice's unit moves threshold 0 by
+       about 2 mV at the rail, which a capacitance-only extraction cannot
+       see.
+     - serious
+     - Unit drawn with its strap to the designed value, and one resistance
+       extraction of the ladder pitch outside CI (make ladder-rc) recording
+       what remains.
+     - make ladder-rc, recorded in the design notes
+   * - V5
+     - The common sources of the switching comparators pull VBN through the
+       tails' overlap by a few mV, about 10 % of the tail current for the
+       whole decision.
+     - minor
+     - The step bench prints VBN's excursion. The bias current may rise to 40
+       or 50 uA.
+     - step bench, vbn_excursion_mv
+   * - V6
+     - A compensated divider steps at once and then corrects with a 3 to 4 ns
+       tail, so a single-pole model misplaces VSENSE by up to 2 mV at the
+       rail.
+     - minor
+     - The model takes the capacitive step plus the measured residual. Not
+       built yet.
+     - model bench (row model_agreement), listed in signoff/pending
+   * - V7
+     - The slice sweep of +-40 mV takes the rail to 0.98 V, where the NMOS
+       common source at ss and -40 C sits below the tail's saturation
+       voltage.
+     - minor
+     - Slice sweep of +-20 mV around 1.02 V.
+     - slice bench
+   * - V8
+     - At 1.2 V the power bench's pin sits 1.4 mV below threshold 9.
+     - minor
+     - Handled as in R3. The power bench notes the comparator that sits at
+       its threshold.
+     - power bench
+   * - V9
+     - RST_N is released asynchronously, so a release in the recovery window
+       can give one mixed code, and BROWNOUT reset low reads no brown-out at
+       CODE = 0.
+     - minor
+     - Two-flop release of the reset in the encoder, BROWNOUT reset high,
+       RST_N constrained in the SDC. Not built yet.
+     - logic bench, reset test and flow, listed in signoff/pending
+   * - V10
+     - The PMOS pair's drains see the decision swing, and its overlap couples
+       about 1 fC per decision back into VSENSE, against comparator 2.
+     - minor
+     - The step bench's VSENSE figures at 4.5 and 9.5 ns show it.
+     - step bench, sense_budget_down_mv and sense_deadline_down_mv
+
 One concern was raised without a failing case: the hold race at the rising
 edge, where the latches open while the output registers capture. It is left to
 the latch design and to the flow's constraints, which must state both clock
