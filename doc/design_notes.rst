@@ -176,24 +176,107 @@ the step row.
 6 Rail step latency
 -------------------
 
-The step bench misses its row at every corner: the registered code is right
-only 7 cycles after the step at tt and ff_hot, and 9 at ss_cold, against 4.
-At the deadline, 9.5 ns after a step 0.1 ns before a rising edge, every tap
-lies 9 to 10 mV below its static value (18 to 19 mV at the rail), while
-VSENSE is within 1.1 mV (rail) of its final value at tt and 3.0 mV at
+The first cut missed its step row at every corner: the registered code was
+right only 8 cycles after the step at tt, 9 at ss_cold and 7 at ff_hot,
+against 4. At the deadline, 9.5 ns after a step 0.1 ns before a rising edge,
+every tap lay 9 to 10 mV below its static value (18 to 19 mV at the rail),
+while VSENSE was within 1.1 mV (rail) of its final value at tt and 3.0 mV at
 ss_cold.
 
-A run of the comparators, divider, bias and ladder alone at tt shows the
-whole ladder dipping together, FOOT included, by about 10 mV within 4 ns of
-the step and recovering with a time constant of 15 to 20 ns. The charge,
-about 85 fC in all, comes through the input pairs. When the rail falls below
-a comparator's threshold, the NMOS pair's common source stops following
-VSENSE and drops to follow the tap, and the gate-source capacitance of the
-40 um2 input devices pulls that charge out of the tap. The ladder's Elmore
-time from VREF, about 200 ohm x 0.5 pF x (1 + 2 + ... + 15) plus 3 kohm x
-1 pF at FOOT, is about 15 ns, five times the 3 ns that the architecture asks for,
-because its estimate left out the series sum. Lower ladder units and
-a smaller coupling from the input pairs are the candidates. Still open.
+A run of the analog core alone (divider, bias, ladder, fifteen slices and
+the clock buffer, without the encoder) at tt showed the whole ladder dipping
+together, FOOT included, by about 11 mV within 1 ns of the step. Current
+probes in series with every comparator's INN input gave 152 fC drawn from
+the taps in the first 1.5 ns, 39 fC from 1.5 to 3 ns and 14 fC from 3 to
+4.5 ns. Every comparator pulls charge, not only those that switch, and the
+ones above VSENSE pull the most (14 fC for comparator 14 against 7.5 fC for
+comparator 0). The PMOS pair's common source TAILP follows the lower gate,
+so it falls with VSENSE by about 70 mV in every comparator whose tap lies
+above VSENSE, and the tap-side PMOS, whose n-well sits on TAILP, loses its
+gate charge into the tap. The NMOS pair's common source falls by 20 to
+40 mV as its current moves from the INP side to the tap side. The first-cut
+ladder (200 ohm units, 0.5 pF on every tap and 1 pF on FOOT) then took
+15 to 20 ns to put that charge back.
+
+Each attempt below is a whole-circuit run of the step bench (schematic,
+encoder as transistors). The excursions are referred to the rail and taken
+after the first step down and the first step back up, 4.5 ns after the step
+(the budget) and 9.5 ns after it (the deadline).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1
+     - first cut
+     - 8 cycles
+     - 9 cycles
+     - 7 cycles
+   * - 2
+     - 16.6 ohm ladder units at 0.6 mA with no tap or FOOT capacitor, 1 ohm
+       reference with 2.4 pF at VREF, divider at 1.0 mA with 2.3 pF from
+       VDD to VSENSE, first-cut comparator and latch
+     - 4 cycles
+     - 4 cycles
+     - 3 cycles
+
+Attempt 2 meets the row at every corner. Its lines, from the same runs,
+are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Line
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VSENSE 4.5 ns after the step down (sense_budget_down_mv)
+     - within 1 mV
+     - +0.53 mV
+     - -0.56 mV
+     - -0.03 mV
+   * - VSENSE 4.5 ns after the step up (sense_budget_up_mv)
+     - within 1 mV
+     - -1.42 mV
+     - +0.66 mV
+     - -1.05 mV
+   * - worst tap 4.5 ns after the step down (tap_budget_mv)
+     - 0.5 mV
+     - 1.11 mV
+     - 1.38 mV
+     - 0.87 mV
+   * - worst tap 9.5 ns after the step down (tap_deadline_mv)
+     - none
+     - 0.04 mV
+     - 0.02 mV
+     - 0.06 mV
+   * - comparator 1 margin, least VSENSE minus TAP1 (comparator1_margin_mv)
+     - above 0
+     - not measured
+     - 4.97 mV
+     - 4.72 mV
+   * - VBN excursion (vbn_excursion_mv)
+     - none
+     - 2.45 mV
+     - 2.45 mV
+     - 2.49 mV
+
+With 16.6 ohm units the taps recover from the dip in two parts: most of it
+within about 1 ns, which is the ladder's own time constant with the
+comparator inputs on it, and a tail of about 1.8 ns that follows the
+comparators' common sources as they settle. The tail is what the 4.5 ns line
+sees. Analog-core runs at tt show the levers on the tail: a ladder at 0.8 mA
+brought the worst tap from 1.02 mV to 0.69 mV at 4.5 ns, and a PMOS input
+pair of a quarter of the area brought it to 0.62 mV, while a stiffer VBN
+filter (1 kohm and 2.4 pF) changed it by only 0.05 mV. The divider residual
+changes sign between tt and ss_cold at the same compensation, and between
+the step down and the step up, because the comparators' input capacitance
+depends on which pair conducts. A larger divider current shrinks both.
 
 7 Comparator decision time
 --------------------------
