@@ -10,28 +10,28 @@
 .include benches/fixture.inc
 
 * ------------------------------------------------------------------------------
-* Rail at 1.01 V + 20 mV per level, 8 cycles a level, 1 ns edges
+* Rail at 1.01 V + 20 mV per level, 5 cycles a level, 1 ns edges
 * ------------------------------------------------------------------------------
 * Levels change 1 ns after a falling edge, away from the sampling instant.
 VRAIL RAIL 0 PWL(0 1.01
-+ 41n 1.01 42n 1.03
-+ 73n 1.03 74n 1.05
-+ 105n 1.05 106n 1.07
-+ 137n 1.07 138n 1.09
-+ 169n 1.09 170n 1.11
-+ 201n 1.11 202n 1.13
-+ 233n 1.13 234n 1.15
-+ 265n 1.15 266n 1.17
-+ 297n 1.17 298n 1.19
-+ 329n 1.19 330n 1.21
-+ 361n 1.21 362n 1.23
-+ 393n 1.23 394n 1.25
-+ 425n 1.25 426n 1.27
-+ 457n 1.27 458n 1.29
-+ 489n 1.29 490n 1.31
++ 41n  1.01 42n  1.03
++ 61n  1.03 62n  1.05
++ 81n  1.05 82n  1.07
++ 101n 1.07 102n 1.09
++ 121n 1.09 122n 1.11
++ 141n 1.11 142n 1.13
++ 161n 1.13 162n 1.15
++ 181n 1.15 182n 1.17
++ 201n 1.17 202n 1.19
++ 221n 1.19 222n 1.21
++ 241n 1.21 242n 1.23
++ 261n 1.23 262n 1.25
++ 281n 1.25 282n 1.27
++ 301n 1.27 302n 1.29
++ 321n 1.29 322n 1.31
 + )
 
-.tran 4n 524n 0 50p
+.tran 4n 344n 0 50p
 
 .control
 run

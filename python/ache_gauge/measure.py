@@ -12,12 +12,13 @@ from .transfer import (CODE_CENTRES, LSB, THRESHOLDS, flag_right, ideal_code,
 
 # The extra nanovolt keeps a rail printed exactly 2 mV off its centre settled.
 SETTLE_TOLERANCE  = 2e-3 + 1e-9
-SETTLED_ROWS_MIN  = 4
+LEVEL_CYCLES      = 8
 THRESHOLD_LIMIT   = 8e-3
 SETTLE_RUN        = 8
-STEP_DROP_MIN     = 50e-3
-RISE_MARGIN       = 5e-3
+STEP_MIN          = 50e-3
+TURN_MARGIN       = 5e-3
 BIAS_LIMIT        = 20e-3
+SLICE_NOMINAL     = 1.02
 
 
 @dataclass
@@ -37,7 +38,7 @@ def _wrong_row_note(time, rail, code, flag, expected, row):
 # Convert
 # ------------------------------------------------------------------------------
 
-def convert(table, bo_code):
+def convert(table, bo_code, level_cycles=LEVEL_CYCLES):
     time, rail = table["time"], table["vpin"]
     code, flag = registered_outputs(table)
     rows = np.arange(2, len(rail))
@@ -49,12 +50,15 @@ def convert(table, bo_code):
                & (np.abs(rail[rows - 2] - centre) <= SETTLE_TOLERANCE))
     judged = rows[settled]
 
+    # The first sample of a level and the last sample of the run have no
+    # registered code to judge, so a level held n cycles gives n - 2 rows.
+    needed = level_cycles - 2
     counts = np.bincount(level[judged - 1], minlength=16)
-    short = np.flatnonzero(counts < SETTLED_ROWS_MIN)
+    short = np.flatnonzero(counts < needed)
     if short.size:
         first = short[0]
         raise MeasureError(f"{short.size} code centres have fewer than "
-                           f"{SETTLED_ROWS_MIN} settled rows, the first at "
+                           f"{needed} settled rows, the first at "
                            f"{CODE_CENTRES[first]:.3f} V with {counts[first]}")
 
     expected = ideal_code(rail[judged - 1])
@@ -138,25 +142,44 @@ def ramp(table, bo_code):
 # Step
 # ------------------------------------------------------------------------------
 
-def _window_end(rail, first_sample, stop_sample):
-    # Close the window once the rail has risen a quarter LSB above its low, so
-    # that no sample taken on the way back up is judged.
-    low = np.minimum.accumulate(rail[first_sample:stop_sample])
-    risen = np.flatnonzero(rail[first_sample:stop_sample] - low > RISE_MARGIN)
-    return first_sample + risen[0] if risen.size else stop_sample
+def _window_end(rail, first_sample, stop_sample, falling):
+    # Close the window once the rail has turned back by a quarter LSB, so that
+    # no sample taken on the way back is judged.
+    span = rail[first_sample:stop_sample]
+    turned = (span - np.minimum.accumulate(span) if falling
+              else np.maximum.accumulate(span) - span)
+    back = np.flatnonzero(turned > TURN_MARGIN)
+    return first_sample + back[0] if back.size else stop_sample
 
 
-def step(table, bo_code, period, steps):
+def _allowed(rail, code, flag, bo_code):
+    """Rows whose code the threshold limit allows at the sampled pin voltage."""
+    allowed = np.zeros(len(rail), dtype=bool)
+    low = ideal_code(rail[:-1] - THRESHOLD_LIMIT)
+    high = ideal_code(rail[:-1] + THRESHOLD_LIMIT)
+    allowed[1:] = ((code[1:] >= low) & (code[1:] <= high)
+                   & flag_right(code[1:], flag[1:], bo_code))
+    return allowed
+
+
+def step(table, bo_code, period, steps, up_steps=()):
     time, rail = table["time"], table["vpin"]
     code, flag = registered_outputs(table)
     count = len(rail)
 
-    right = np.zeros(count, dtype=bool)
-    right[1:] = (code[1:] == ideal_code(rail[:-1])) & flag_right(code[1:], flag[1:], bo_code)
+    exact = np.zeros(count, dtype=bool)
+    exact[1:] = (code[1:] == ideal_code(rail[:-1])) & flag_right(code[1:], flag[1:], bo_code)
+    allowed = _allowed(rail, code, flag, bo_code)
 
-    ordered = sorted(steps)
-    latencies, notes = [], []
-    for index, start in enumerate(ordered):
+    events = sorted([(start, True) for start in steps] + [(start, False) for start in up_steps])
+    starts = [start for start, _ in events]
+    if len(set(starts)) < len(starts):
+        raise MeasureError("two steps are given at the same time")
+
+    latencies = {True: [], False: []}
+    result = Result()
+    for index, (start, falling) in enumerate(events):
+        direction = "down" if falling else "up"
         if not time[0] < start < time[-1]:
             raise MeasureError(f"step at {start:.6g} s lies outside the run")
 
@@ -166,31 +189,42 @@ def step(table, bo_code, period, steps):
 
         first_sample = int(np.searchsorted(time, start, side="right"))
         stop_sample = count
-        if index + 1 < len(ordered):
-            stop_sample = int(np.searchsorted(time, ordered[index + 1], side="left"))
-        end_sample = _window_end(rail, first_sample, stop_sample)
+        if index + 1 < len(events):
+            stop_sample = int(np.searchsorted(time, events[index + 1][0], side="left"))
+        end_sample = _window_end(rail, first_sample, stop_sample, falling)
         last_row = min(end_sample, count - 1)
 
-        # The edge takes 1 ns, so the rail is down by the second sample after it
-        drop = rail[first_sample - 1] - rail[first_sample:first_sample + 2].min()
-        if end_sample <= first_sample or drop < STEP_DROP_MIN:
-            raise MeasureError(f"the rail does not step down at {start:.6g} s")
+        # The edge takes 1 ns, so the rail has moved by the second sample after it
+        before = rail[first_sample - 1]
+        after = rail[first_sample:first_sample + 2]
+        moved = before - after.min() if falling else after.max() - before
+        if end_sample <= first_sample or moved < STEP_MIN:
+            raise MeasureError(f"the rail does not step {direction} at {start:.6g} s")
         if last_row < first_row:
             raise MeasureError(f"step at {start:.6g} s has no row before the "
-                               f"rail goes back up")
+                               f"rail turns back")
 
-        window = right[first_row:last_row + 1]
+        # Down-steps are judged against the ideal code, up-steps against the
+        # codes that the threshold limit allows, as start-up is.
+        window = (exact if falling else allowed)[first_row:last_row + 1]
         if not window[-1]:
             raise MeasureError(f"step at {start:.6g} s is never resolved: the code "
                                f"is still wrong at {time[last_row]:.6g} s")
         wrong = np.flatnonzero(~window)
-        latencies.append(int(wrong[-1]) + 2 if wrong.size else 1)
-        notes.append(f"step at {start:.6g} s  latency {latencies[-1]} cycles  "
-                     f"rows {first_row} to {last_row}")
+        latency = int(wrong[-1]) + 2 if wrong.size else 1
+        latencies[falling].append(latency)
+        result.figures[f"latency_{index + 1}_cycles"] = latency
+        result.notes.append(f"step {index + 1} {direction} at {start:.6g} s  latency "
+                            f"{latency} cycles  rows {first_row} to {last_row}")
 
-    result = Result(notes=notes)
-    result.figures["latency_cycles"] = max(latencies)
-    result.details["latency_cycles"] = latencies
+    if not latencies[True]:
+        raise MeasureError("no down-step is given")
+    figures = {"latency_cycles": max(latencies[True])}
+    if latencies[False]:
+        figures["latency_up_cycles"] = max(latencies[False])
+    result.figures = {**figures, **result.figures}
+    result.details["latency_cycles"] = latencies[True]
+    result.details["latency_up_cycles"] = latencies[False]
     return result
 
 
@@ -203,11 +237,7 @@ def startup(table, bo_code, period, level_time):
     code, flag = registered_outputs(table)
     count = len(rail)
 
-    allowed = np.zeros(count, dtype=bool)
-    low = ideal_code(rail[:-1] - THRESHOLD_LIMIT)
-    high = ideal_code(rail[:-1] + THRESHOLD_LIMIT)
-    allowed[1:] = ((code[1:] >= low) & (code[1:] <= high)
-                   & flag_right(code[1:], flag[1:], bo_code))
+    allowed = _allowed(rail, code, flag, bo_code)
 
     first = max(1, int(np.searchsorted(time, level_time - 1e-3 * period, side="left")))
     for row in range(first, count - SETTLE_RUN + 1):
@@ -253,7 +283,7 @@ def _switch(rail, bit, before, after):
     return 0.5 * (rail[last[-1]] + rail[last[-1] + following[0]])
 
 
-def slice_threshold(table, shift):
+def slice_threshold(table, shift, nominal=SLICE_NOMINAL):
     rail = table["vpin"]
     bit = logic_high(table["therm"], rail)
     samples = len(rail) - shift
@@ -270,5 +300,6 @@ def slice_threshold(table, shift):
     result = Result()
     result.figures["threshold_mv"] = float(0.5 * (rise + fall) * 1e3)
     result.figures["hysteresis_mv"] = float((rise - fall) * 1e3)
+    result.figures["threshold_error_mv"] = float(max(abs(rise - nominal), abs(fall - nominal)) * 1e3)
     result.notes.append(f"rising {rise * 1e3:.2f} mV  falling {fall * 1e3:.2f} mV")
     return result

@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 
 from ache_gauge import MeasureError, measure, read_table
-from ache_gauge.synthetic import (monitor_columns, nominal_thresholds, register,
-                                  thermometer_codes, write_table)
 from ache_gauge.transfer import MONITOR_COLUMNS
+from synthetic import (monitor_columns, nominal_thresholds, register, thermometer_codes,
+                       write_table)
 
 PERIOD   = 4e-9
 BO_CODE  = 4
@@ -21,8 +21,8 @@ CENTRES  = [round(1.01 + 0.02 * level, 6) for level in range(16)]
 # Eight samples a level, each 1.5 mV under its centre as the pin drop would
 # leave it. Settled rows: seven a level, six on the last one, 111 in all.
 
-def convert_rail():
-    return np.repeat(np.array(CENTRES) - 1.5e-3, 8)
+def convert_rail(cycles=8):
+    return np.repeat(np.array(CENTRES) - 1.5e-3, cycles)
 
 
 def convert_table(tmp_path, rail=None, code=None, flag=None, extra=None):
@@ -36,8 +36,8 @@ def convert_table(tmp_path, rail=None, code=None, flag=None, extra=None):
     return read_table(path, MONITOR_COLUMNS)
 
 
-def run_convert(tmp_path, bo_code=BO_CODE, **planted):
-    return measure.convert(convert_table(tmp_path, **planted), bo_code).figures
+def run_convert(tmp_path, bo_code=BO_CODE, level_cycles=8, **planted):
+    return measure.convert(convert_table(tmp_path, **planted), bo_code, level_cycles).figures
 
 
 # ------------------------------------------------------------------------------
@@ -81,7 +81,15 @@ def test_unregistered_code_is_wrong_at_each_level_change(tmp_path):
 def test_rows_off_centre_are_not_judged(tmp_path):
     rail = convert_rail()
     rail[50] = CENTRES[6] + 2.5e-3
-    assert run_convert(tmp_path, rail=rail)["judged_samples"] == 109
+    assert run_convert(tmp_path, rail=rail, level_cycles=7)["judged_samples"] == 109
+
+
+def test_five_cycles_a_level(tmp_path):
+    # Four settled rows a level, three on the last one: 63 in all.
+    code = register(thermometer_codes(convert_rail(5), nominal_thresholds()))
+    code[[12, 47]] += 1
+    figures = run_convert(tmp_path, rail=convert_rail(5), code=code, level_cycles=5)
+    assert figures == {"wrong_codes": 2, "judged_samples": 63}
 
 
 # ------------------------------------------------------------------------------
@@ -93,6 +101,17 @@ def test_level_with_three_settled_rows_fails(tmp_path):
     rail[[57, 60]] = CENTRES[7] + 3e-3
     with pytest.raises(MeasureError, match="1.150 V with 3"):
         run_convert(tmp_path, rail=rail)
+
+
+def test_short_holds_fail_against_longer_level_cycles(tmp_path):
+    with pytest.raises(MeasureError, match="16 code centres have fewer than 6"):
+        run_convert(tmp_path, rail=convert_rail(5))
+
+
+def test_level_held_three_of_five_cycles_fails(tmp_path):
+    rail = np.delete(convert_rail(5), [31, 32])
+    with pytest.raises(MeasureError, match="1.130 V with 2"):
+        run_convert(tmp_path, rail=rail, level_cycles=5)
 
 
 def test_missing_level_fails(tmp_path):

@@ -5,11 +5,11 @@
 import numpy as np
 import pytest
 
-import judge
+import measure_bench
 from ache_gauge import MeasureError, measure, read_table
-from ache_gauge.synthetic import (monitor_columns, nominal_thresholds, register,
-                                  thermometer_codes, write_table)
 from ache_gauge.transfer import MONITOR_COLUMNS
+from synthetic import (monitor_columns, nominal_thresholds, register, thermometer_codes,
+                       write_table)
 
 PERIOD  = 4e-9
 BO_CODE = 4
@@ -168,7 +168,7 @@ def test_command_prints_figures_and_thresholds(tmp_path, capsys):
     ramp_table(tmp_path, hysteresis_mv={2: (4, 0)})
     arguments = ["ramp", "--period", "4e-9", "--bo-code", "4",
                  "--file", str(tmp_path / "samples.txt")]
-    assert judge.main(arguments) == 0
+    assert measure_bench.main(arguments) == 0
     captured = capsys.readouterr()
     assert captured.out.splitlines() == ["code_error_lsb = 1", "flag_errors = 0",
                                          "threshold_error_mv = 4.0000",
@@ -182,7 +182,7 @@ def test_command_fails_without_figures(tmp_path, capsys):
     ramp_table(tmp_path, rail=ramp_rail(top_mv=1299))
     arguments = ["ramp", "--period", "4e-9", "--bo-code", "4",
                  "--file", str(tmp_path / "samples.txt")]
-    assert judge.main(arguments) == 1
+    assert measure_bench.main(arguments) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert len(captured.err.splitlines()) == 1

@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import judge
+import measure_bench
 from ache_gauge import MeasureError, measure, read_table
-from ache_gauge.synthetic import monitor_columns, write_table
 from ache_gauge.transfer import MONITOR_COLUMNS
+from synthetic import monitor_columns, write_table
 
 PERIOD     = 4e-9
 BO_CODE    = 4
@@ -99,7 +99,7 @@ def run_startup(tmp_path, monkeypatch, capsys, bias):
     startup_table(tmp_path)
     arguments = ["startup", "--period", "4e-9", "--bo-code", "4",
                  "--level-time", "100e-9", "--bias", bias]
-    status = judge.main(arguments)
+    status = measure_bench.main(arguments)
     return status, capsys.readouterr()
 
 

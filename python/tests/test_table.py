@@ -11,23 +11,23 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import judge
+import measure_bench
 from ache_gauge import MeasureError, check_grid, ideal_code, read_pairs, read_table
-from ache_gauge.synthetic import (monitor_columns, nominal_thresholds, register,
-                                  thermometer_codes, write_table)
 from ache_gauge.transfer import registered_outputs
+from synthetic import (monitor_columns, nominal_thresholds, register, thermometer_codes,
+                       write_table)
 
 ROOT  = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
-JUDGE = ROOT / "python" / "judge.py"
+SCRIPT = ROOT / "python" / "measure_bench.py"
 
 
-def run_judge(*arguments, folder=None):
+def run_script(*arguments, folder=None):
     environment = {key: value for key, value in os.environ.items()
                    if key != "SIGNOFF_DIR"}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(JUDGE), *arguments], cwd=ROOT,
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
 
@@ -52,12 +52,25 @@ def hold_table(folder, rows=40):
 # slice_wrdata.txt was written by ngspice 45 (wrdata after linearize, with
 # wr_singlescale and wr_vecnames) from a rail ramp and a behavioural comparator.
 
-def test_wrdata_output_is_read():
-    table = read_table(CASES / "slice_wrdata.txt", ("time", "vpin", "therm"))
+def wrdata_text(rows):
+    # wrdata pads each name to 16 columns and ends each value with one space.
+    lines = [" time            v(vpin)         v(therm)       "]
+    for row in range(rows):
+        rail = 0.9805 + 1e-3 * row
+        values = (4e-9 * row, rail, rail if rail > 1.02 else 0.0)
+        lines.append(" " + "  ".join(f"{value:.8e}" for value in values) + " ")
+    return "\n".join(lines) + "\n"
+
+
+def test_wrdata_output_is_read(tmp_path):
+    path = tmp_path / "samples.txt"
+    path.write_text(wrdata_text(81))
+    table = read_table(path, ("time", "vpin", "therm"))
     assert sorted(table) == ["therm", "time", "vpin"]
-    assert len(table["time"]) == 161
+    assert len(table["time"]) == 81
     assert table["time"][1] == pytest.approx(4e-9)
     assert table["vpin"][0] == pytest.approx(0.9805)
+    assert table["therm"][40] == pytest.approx(1.0205)
     check_grid(table["time"], 4e-9)
 
 
@@ -142,30 +155,30 @@ def test_bits_compare_with_half_of_their_own_row():
     ("monitor_no_code2.txt", "lacks column v(code2)"),
 ])
 def test_bad_input_exits_non_zero(name, fragment):
-    completed = run_judge("convert", "--period", "4e-9", "--bo-code", "4",
+    completed = run_script("convert", "--period", "4e-9", "--bo-code", "4",
                           "--file", str(CASES / name))
     assert completed.returncode == 1
     assert_fails(completed, fragment)
 
 
 def test_missing_run_folder_fails(tmp_path):
-    assert_fails(run_judge("convert", "--period", "4e-9", "--bo-code", "4"),
+    assert_fails(run_script("convert", "--period", "4e-9", "--bo-code", "4"),
                  "SIGNOFF_DIR is not set")
-    assert_fails(run_judge("convert", "--period", "4e-9", "--bo-code", "4",
+    assert_fails(run_script("convert", "--period", "4e-9", "--bo-code", "4",
                            folder=tmp_path), "does not exist")
 
 
 def test_bad_arguments_exit_non_zero():
-    completed = run_judge("convert", "--period", "4e-9", "--bo-code", "16",
+    completed = run_script("convert", "--period", "4e-9", "--bo-code", "16",
                           "--file", str(CASES / "empty.txt"))
     assert completed.returncode == 2
     assert_fails(completed, "4-bit code")
-    assert_fails(run_judge("ramp", "--bo-code", "4"), "--period")
+    assert_fails(run_script("ramp", "--bo-code", "4"), "--period")
 
 
 def test_samples_read_from_run_folder(tmp_path):
     path = hold_table(tmp_path)
-    assert_fails(run_judge("slice", "--period", "4e-9", folder=tmp_path),
+    assert_fails(run_script("slice", "--period", "4e-9", folder=tmp_path),
                  f"{path} lacks column v(therm)")
 
 
@@ -176,9 +189,31 @@ def test_figures_printed_as_name_and_number(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "samples.txt",
                 monitor_columns(np.arange(130) * 4e-9, rail, code, code < 4))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert judge.main(["convert", "--period", "4e-9", "--bo-code", "4"]) == 0
+    assert measure_bench.main(["convert", "--period", "4e-9", "--bo-code", "4"]) == 0
     assert capsys.readouterr().out == "wrong_codes = 0\njudged_samples = 113\n"
 
-    completed = run_judge("convert", "--period", "4e-9", "--bo-code", "4", folder=tmp_path)
+    completed = run_script("convert", "--period", "4e-9", "--bo-code", "4", folder=tmp_path)
     assert completed.returncode == 0
     assert completed.stdout == "wrong_codes = 0\njudged_samples = 113\n"
+
+
+def test_level_cycles_reach_the_convert_figures(tmp_path, monkeypatch, capsys):
+    rail = np.repeat(np.round(1.01 + 0.02 * np.arange(16), 6), 5)
+    code = register(thermometer_codes(rail, nominal_thresholds()))
+    write_table(tmp_path / "samples.txt",
+                monitor_columns(np.arange(80) * 4e-9, rail, code, code < 4))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure_bench.main(["convert", "--period", "4e-9", "--bo-code", "4",
+                               "--level-cycles", "5"]) == 0
+    assert capsys.readouterr().out == "wrong_codes = 0\njudged_samples = 63\n"
+
+    completed = run_script("convert", "--period", "4e-9", "--bo-code", "4", folder=tmp_path)
+    assert_fails(completed, "fewer than 6 settled rows")
+
+
+@pytest.mark.parametrize("cycles", ["2", "five"])
+def test_bad_level_cycles_exit_non_zero(cycles):
+    completed = run_script("convert", "--period", "4e-9", "--bo-code", "4",
+                           "--level-cycles", cycles, "--file", str(CASES / "empty.txt"))
+    assert completed.returncode == 2
+    assert_fails(completed, "--level-cycles")

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# judge.py  figures from the monitor benches
+# measure_bench.py  figures from the monitor benches
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -43,6 +43,13 @@ def brownout_code(text):
     return value
 
 
+def level_cycles(text):
+    value = int(text)
+    if value < 3:
+        raise argparse.ArgumentTypeError(f"{text} cycles are too few to judge a level")
+    return value
+
+
 def time_list(text):
     times = [float(word) for word in text.split(",") if word.strip()]
     if not times:
@@ -61,17 +68,21 @@ def build_parser():
     coded.add_argument("--bo-code", type=brownout_code, required=True,
                        help="brown-out code set on the BO_CODE pins")
 
-    parser = Parser(prog="judge.py", description="figures from the monitor benches")
+    parser = Parser(prog="measure_bench.py", description="figures from the monitor benches")
     benches = parser.add_subparsers(dest="bench", required=True)
 
-    benches.add_parser("convert", parents=[common, coded],
-                       help="rail held at the sixteen code centres")
+    convert = benches.add_parser("convert", parents=[common, coded],
+                                 help="rail held at the sixteen code centres")
+    convert.add_argument("--level-cycles", type=level_cycles, default=measure.LEVEL_CYCLES,
+                         help="clock cycles that each level is held")
     benches.add_parser("ramp", parents=[common, coded],
                        help="slow rail ramp up and back down")
     step = benches.add_parser("step", parents=[common, coded],
                               help="rail steps from 1.20 V to 1.05 V")
     step.add_argument("--steps", type=time_list, required=True,
                       help="comma-separated times of the down-steps in seconds")
+    step.add_argument("--up-steps", type=time_list, default=[],
+                      help="comma-separated times of the up-steps in seconds")
     startup = benches.add_parser("startup", parents=[common, coded],
                                  help="rail ramps up from 0 V")
     startup.add_argument("--level-time", type=float, required=True,
@@ -82,6 +93,8 @@ def build_parser():
                                      help="one slice across its threshold")
     slice_bench.add_argument("--shift", type=int, choices=(0, 1), default=0,
                              help="rows between a sample and its latch output")
+    slice_bench.add_argument("--nominal", type=positive_float, default=measure.SLICE_NOMINAL,
+                             help="nominal threshold of the slice in volts")
     return parser
 
 
@@ -108,19 +121,20 @@ def bias_path(path):
 # Benches
 # ------------------------------------------------------------------------------
 
-def judge(arguments):
+def measure_bench(arguments):
     required = SLICE_COLUMNS if arguments.bench == "slice" else MONITOR_COLUMNS
     table = read_table(samples_path(arguments), required)
     check_grid(table["time"], arguments.period)
 
     if arguments.bench == "convert":
-        return measure.convert(table, arguments.bo_code)
+        return measure.convert(table, arguments.bo_code, arguments.level_cycles)
     if arguments.bench == "ramp":
         return measure.ramp(table, arguments.bo_code)
     if arguments.bench == "step":
-        return measure.step(table, arguments.bo_code, arguments.period, arguments.steps)
+        return measure.step(table, arguments.bo_code, arguments.period, arguments.steps,
+                            arguments.up_steps)
     if arguments.bench == "slice":
-        return measure.slice_threshold(table, arguments.shift)
+        return measure.slice_threshold(table, arguments.shift, arguments.nominal)
 
     result = measure.startup(table, arguments.bo_code, arguments.period,
                              arguments.level_time)
@@ -142,13 +156,13 @@ def main(argv=None):
     try:
         arguments = build_parser().parse_args(argv)
     except UsageError as error:
-        print(f"judge.py: {error}", file=sys.stderr)
+        print(f"measure_bench.py: {error}", file=sys.stderr)
         return 2
 
     try:
-        result = judge(arguments)
+        result = measure_bench(arguments)
     except MeasureError as error:
-        print(f"judge.py {arguments.bench}: {error}", file=sys.stderr)
+        print(f"measure_bench.py {arguments.bench}: {error}", file=sys.stderr)
         return 1
 
     for note in result.notes:
@@ -156,7 +170,7 @@ def main(argv=None):
     for name, value in result.figures.items():
         print(f"{name} = {format_value(value)}")
     if result.failure:
-        print(f"judge.py {arguments.bench}: {result.failure}", file=sys.stderr)
+        print(f"measure_bench.py {arguments.bench}: {result.failure}", file=sys.stderr)
         return 1
     return 0
 
