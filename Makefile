@@ -14,7 +14,7 @@ ENCODER  := build/rtl/ache_gauge_encoder.spice
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl deps convert test pytest signoff clean
+.PHONY: all netlists rtl cosim deps convert test pytest signoff clean
 
 all: netlists rtl
 
@@ -32,11 +32,32 @@ build/xschem/%.spice: xschem/%.sch
 # ------------------------------------------------------------------------------
 # Encoder, synthesised to kit cells
 # ------------------------------------------------------------------------------
-rtl: $(ENCODER)
+COSIM      := build/rtl/ache_gauge_encoder_cosim
+CELL_MODEL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+rtl: $(ENCODER) cosim
 
 $(ENCODER): rtl/ache_gauge_encoder.sv flow/synth.ys python/verilog_to_spice.py
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -s flow/synth.ys
+
+# ------------------------------------------------------------------------------
+# Cosimulated encoder for the ramp benches
+# ------------------------------------------------------------------------------
+# ngspice lowers the case of sim_args, so the deck names the compiled wrapper
+# under $ROOT and signoff links it into each run folder.
+cosim: $(COSIM).spice $(COSIM).vvp
+
+$(COSIM).spice $(COSIM).v &: $(ENCODER) python/encoder_cosim.py python/liberty.py python/verilog_to_spice.py
+	$(PYTHON) python/encoder_cosim.py build/rtl/ache_gauge_encoder.v \
+	  --spice $(COSIM).spice --verilog $(COSIM).v --vvp '$$ROOT/$(COSIM).vvp'
+
+# Icarus says sorry for each edge path with ifnone in the kit's models, and
+# ignores those specify blocks, so its messages go to a log.
+$(COSIM).vvp: $(COSIM).v $(ENCODER)
+	iverilog -g2012 -s ache_gauge_encoder_cosim -o $@ $(COSIM).v build/rtl/ache_gauge_encoder.v \
+	  $(CELL_MODEL)/sg13g2_stdcell.v $(CELL_MODEL)/sg13g2_udp.v 2> $(COSIM).log \
+	  || { cat $(COSIM).log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Set-up, main job and tests

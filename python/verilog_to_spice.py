@@ -50,6 +50,11 @@ def strip_comments(text):
 
 
 def parse_netlist(text):
+    name, ports, _, aliases, instances = parse_module(text)
+    return name, ports, aliases, instances
+
+
+def parse_module(text):
     text = strip_comments(text)
     modules = re.findall(r"\bmodule\s+(\\?\S+?)\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, re.S)
     if len(modules) != 1:
@@ -83,7 +88,7 @@ def parse_netlist(text):
     missing = [p for p in ports if p not in directions]
     if missing:
         raise ValueError(f"ports without direction: {missing}")
-    return net_name(name), ports, aliases, instances
+    return net_name(name), ports, directions, aliases, instances
 
 
 # ------------------------------------------------------------------------------
