@@ -16,6 +16,8 @@ import verilog_to_spice as gates
 KIT_CELLS   = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
+# Volts and nanoseconds. The 0.1 ns edge at every input stands in for the
+# latch outputs and the clock buffer, whose slews the Liberty cannot know.
 RAIL        = 1.2
 THRESHOLD   = 0.6
 INPUT_SLEW  = 0.1
@@ -24,7 +26,7 @@ LEAST_DELAY = 0.001
 STAGE_CELL  = "sg13g2_inv_1"
 LOAD_CELL   = "sg13g2_inv_1"
 
-# cap_cmim at typical, and the MIM layer's least width
+# cap_cmim at typical in fF/um2 and fF/um, and the MIM layer's least width
 CMIM_AREA   = 1.5
 CMIM_EDGE   = 0.04
 CMIM_WIDTH  = 1.14
@@ -123,6 +125,7 @@ def analyse(text, library, output_load=None):
             raise ValueError(f"input {port} drives no cell")
         inputs.append(entry)
 
+    # The bridge ramps rail to rail, so its 20 to 80 % edge is 0.6 of its ramp.
     stage = library.arcs(STAGE_CELL, "Y", "A")
     if not stage:
         raise ValueError(f"{STAGE_CELL} has no arc from A to Y")
@@ -182,6 +185,7 @@ def wrapper_verilog(view, name, source):
              "  // The output stage in SPICE is an inverter.",
              "  assign outputs_n = ~outputs;",
              "",
+             "  // ngspice hands the first node of each vector to its top bit.",
              f"  {view.module} gates ("]
     connections = [f"    .{port}(inputs[{width_in - 1 - index}])" for index, port in enumerate(inputs)]
     connections += [f"    .{port}(outputs[{width_out - 1 - index}])" for index, port in enumerate(outputs)]
