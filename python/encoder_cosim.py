@@ -242,7 +242,7 @@ def view_spice(view, vvp, kit_ports, sources):
 
     worst = max(view.outputs, key=lambda output: output.delay)
     lines += ["", rule, "* Gate netlist", rule,
-              *_comment(f"Register clock to output {_ps(max(worst.rise, worst.fall))}s "
+              *_comment(f"Register clock to output {max(worst.rise, worst.fall) * 1e3:.1f} ps "
                         f"({worst.driver}), less the output stage and half the bridge edge."),
               gates.wrap(["AGATES", *_vector(f"{name}_d" for name in inputs),
                           *_vector(f"{name}_n" for name in outputs), "gates"]),
