@@ -133,6 +133,13 @@ gain below one, so the hysteresis stays well under 0.5 mV, and
 leaves enough net current to pull a saturated node back within
 about 2 ns. A larger ratio adds gain but slows that recovery.} 1840 460 0 0 0.2 0.2 {}
 
+T {Input-referred sigma at slice 0, typical, from the kit's VT mismatch
+(3.9 mV um NMOS, 2.2 mV um PMOS) and the gm of each pair over the
+0.49 mS of both input pairs: NMOS pair 0.56 mV, PMOS pair 0.35 mV,
+loads and mirrors 0.54 mV each, diodes 1.03 mV, cross-coupled pair
+0.72 mV, self-biased inputs through a preamp gain of 6.2, 0.82 mV
+NMOS and 0.28 mV PMOS. In all 1.83 mV, or 3.7 mV at the rail.} 1840 600 0 0 0.2 0.2 {}
+
 T {---- Self-biased gain stage ----} 3200 -360 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -200 0 0 {name=MSP l=0.35u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -230 0 1 {name=l65 lab=VDD}
