@@ -31,7 +31,7 @@ VRAIL RAIL 0 PWL(0 1.01
 + 321n 1.29 322n 1.31
 + )
 
-.tran 4n 344n 0 50p
+.tran 4n 344n 0 100p
 
 .control
 run

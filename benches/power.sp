@@ -13,7 +13,7 @@
 
 VRAIL RAIL 0 {vdd}
 
-.tran {period} {40*period} 0 50p
+.tran {period} {40*period} 0 100p
 
 * ------------------------------------------------------------------------------
 * Average over 32 cycles after 8 of settling

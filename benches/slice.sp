@@ -42,7 +42,7 @@ XU12 TAP12 TAP11 0 rppd w=20e-6 l=1e-6 m=1 b=0
 XU13 TAP13 TAP12 0 rppd w=20e-6 l=1e-6 m=1 b=0
 XU14 VREF  TAP13 0 rppd w=20e-6 l=1e-6 m=1 b=0
 
-.tran {period} {86*period} 0 50p
+.tran {period} {86*period} 0 100p
 
 .control
 run

@@ -16,7 +16,7 @@
 .param level = {min(1.31, max(1.01, 1.01 + 0.02*floor((vdd - 1.01)/0.02 + 0.5 + 1e-6)))}
 VRAIL RAIL 0 PWL(0 {supply_ramp > 0 ? 0 : level} {max(supply_ramp, 1p)} {level})
 
-.tran 4n 400n 0 50p uic
+.tran 4n 400n 0 100p uic
 
 .control
 run
@@ -48,7 +48,7 @@ meas tran start14 find v(xdut.xs14.xcmp.selfbias) at=396n
 * comparator happens to give the right code.
 alterparam supply_ramp=0
 reset
-tran 4n 40n 0 50p
+tran 4n 40n 0 100p
 meas tran settled0 find v(xdut.xs0.xcmp.selfbias) at=36n
 meas tran settled1 find v(xdut.xs1.xcmp.selfbias) at=36n
 meas tran settled2 find v(xdut.xs2.xcmp.selfbias) at=36n

@@ -20,7 +20,7 @@ VRAIL RAIL 0 PWL(0 1.2
 + 151.9n 1.2  152.9n 1.05  183.9n 1.05  184.9n 1.2
 + 214.9n 1.2  215.9n 1.05  246.9n 1.05  247.9n 1.2)
 
-.tran 4n 279n 0 50p
+.tran 4n 279n 0 100p
 
 .control
 save v(vpin) v(code0) v(code1) v(code2) v(code3) v(brownout) v(xdut.vsense) v(xdut.vbn) v(xdut.tap_0) v(xdut.tap_1) v(xdut.tap_2) v(xdut.tap_3) v(xdut.tap_4) v(xdut.tap_5) v(xdut.tap_6) v(xdut.tap_7) v(xdut.tap_8) v(xdut.tap_9) v(xdut.tap_10) v(xdut.tap_11) v(xdut.tap_12) v(xdut.tap_13) v(vref)
