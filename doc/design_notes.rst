@@ -281,12 +281,93 @@ depends on which pair conducts. A larger divider current shrinks both.
 7 Comparator decision time
 --------------------------
 
-On its own bench the comparator decides in 3.2 ns at 5 mV of overdrive at
-typical and in 6.8 to 8.9 ns at 1.5 mV at ss, -40 C and 1.05 V, against
-budgets of 2 ns and 3 ns. The pole of the PMOS mirrors that carry the NMOS
-pair's current and the slow recovery of the decision nodes from a saturated
-state limit it within about 100 uA. Faster sizings reached 2.5 ns and 6 ns
-but raised the input-referred sigma from 2.1 mV to about 3.5 mV. Still open.
+The comparator bench (benches/comparator.sp) holds the rail at 1.05 V, the
+final rail of the step, drives INP through 460 ohm and INN at 0.53 V
+through 150 ohm, and loads the comparator with its latch. INP steps 75 mV
+to 1.3 mV below INN, and later back up to 1.3 mV above it, with 1 ns edges.
+On the first-cut comparator with the transmission-gate latch it gives the
+figures below (schematic, `signoff sim` at each corner). The row
+comparator_decision is the project's own and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - decision, falling and rising input (ns)
+     - 8.12 and 6.36
+     - 10.77 and 8.02
+     - 7.22 and 6.31
+   * - offset at the inputs (mV)
+     - -0.52
+     - -0.40
+     - -0.35
+   * - INP capacitance at the trip point (fF)
+     - 220
+     - 222
+     - 227
+   * - charge into INN on the step down (fC)
+     - 6.39
+     - 5.45
+     - 7.17
+   * - self-biased stage at a 1.0 V rail, current (uA)
+     - 9.3
+     - 2.46
+     - 20.0
+   * - self-biased stage at a 1.0 V rail, gain
+     - 28.1
+     - 35.9
+     - 22.9
+   * - NMOS tail VDS at 1.0 V, inputs at 0.51 V (mV)
+     - 250
+     - 175
+     - 332
+
+The time goes to overload recovery rather than to small-signal gain. The
+75 mV step drives DECP and DECN about 0.5 V apart, because the cross-coupled
+pair reinforces the swing, and they come back with the preamp's pole
+(gain 6.2 at 96 MHz, about 130 fF on each decision node). The self-biased
+stage then needs 2 to 3 ns more with 5 to 7 mV at its inputs. Even at 20 mV
+of overdrive the comparator needs 3.85 ns and 3.34 ns at ss_cold.
+
+Three attempts are recorded against the 3 ns line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - first cut
+     - 6.8 to 8.9 ns at 1.5 mV, ss_cold
+   * - 2
+     - about 200 sizings of the same topology (decision device sizes and
+       ratio, mirrors, tails, self-biased stage lengths, inverter)
+     - 7.0 to 7.9 ns at ss_cold and 4.2 to 7 ns at tt at best. The fastest
+       had a preamp gain of 2.9 and a calculated sigma of 2.86 mV at the
+       inputs, and was rejected for the sigma row
+   * - 3
+     - bleed currents into the decision nodes, longer channels in the
+       self-biased stage, and a decision circuit turned over (cascodes into
+       PMOS diode and cross-coupled loads, PMOS pair through NMOS mirrors)
+     - bleeds moved the offset to -1.2 to -2.3 mV. Longer channels did not
+       raise the stage's current. The turned-over circuit reached 9.3 ns at
+       ss_cold with a calculated sigma of 1.30 mV at the inputs but 12.6 ns
+       and -1.5 mV of offset at ff_hot
+
+The input-referred sigma of the first cut, computed from the kit's VT
+mismatch (3.9 mV um NMOS, 2.2 mV um PMOS) and each pair's gm at slice 0 at
+typical, is 1.83 mV at the inputs (3.66 mV at the rail), close to the
+measured 3.65 mV. The decision diodes (1.03 mV), the self-biased NMOS inputs
+(0.82 mV) and the cross-coupled pair (0.73 mV) dominate, not the input pairs
+(0.56 mV NMOS, 0.35 mV PMOS), so the input devices cannot shrink to cut the
+load on VSENSE and the taps. The step row is met in spite of the slow
+decision because comparator 2 sees about 5.7 mV of overdrive at the nominal
+corners. A clamp on the decision-node swing, or a preamp with about 40 fF
+on each decision node, is the remaining lever.
 
 8 Encoder netlist for ngspice
 -----------------------------
@@ -302,3 +383,19 @@ and flow/synth.ys calls it after writing the gate netlist.
 A subcircuit cannot put two of its pins on one net, so VBN is taken from the
 IBIAS diode through a 10 kohm rppd with 0.5 pF on VBN. The filter also keeps
 the tails' kickback off the reference diode.
+
+10 Latch without a floating node
+--------------------------------
+
+The dlatch is now a transmission gate from D to the storage node, an
+inverter, a weak feedback inverter and a second transmission gate that
+closes the loop while CLK is low. Every node is driven in both phases. The
+storage node overshoots the rails by up to 0.13 V from clock feedthrough,
+and the latch's load on the comparator output adds about 0.3 ns to the
+decision at ss_cold.
+
+With this latch the step bench at tt ran through without any step limit
+only until 59.3 ns, where it stopped with "timestep too small" at VPIN on
+the rail edge back up to 1.20 V. With a 100 ps limit it completed in 214 s
+of CPU against 267 s at 50 ps with the first-cut latch, for the same
+latency. Every deck now limits the step to 100 ps.

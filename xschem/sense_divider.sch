@@ -7,19 +7,20 @@ E {}
 T {-------------------------------------------------------------
 sense_divider.sch  rail to half-rail sense divider
 -------------------------------------------------------------} -300 -260 0 0 0.3 0.3 {}
-T {1.2 kohm in all, 1.0 mA at 1.2 V. The fifteen comparator
-inputs put about 3 pF on VSENSE, so the resistors alone
-would leave a 1.4 ns time constant at typical.} -300 -160 0 0 0.2 0.2 {}
-T {1560 um2 each for well under 1 mV of ratio sigma at the rail} 40 -60 0 0 0.2 0.2 {}
+T {0.8 kohm in all, 1.5 mA at 1.2 V. The fifteen comparator
+inputs put about 3.3 pF on VSENSE, and their share changes
+with which pair conducts, so the residual after compensation
+shrinks only with the divider's own resistance.} -300 -160 0 0 0.2 0.2 {}
+T {1880 um2 each, about 0.8 mV of ratio sigma at the rail} 40 -60 0 0 0.2 0.2 {}
 T {equal twin of RTOP} 40 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 -60 0 0 {name=RTOP w=60e-6 l=26e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 70 0 0 {name=RBOT w=60e-6 l=26e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {Compensation, 2.3 pF from the rail. It matches the share of the
+C {sg13g2_pr/rhigh.sym} 0 -60 0 0 {name=RTOP w=80e-6 l=23.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 70 0 0 {name=RBOT w=80e-6 l=23.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {Compensation, 2.4 pF from the rail. It matches the share of the
 comparator load that does not follow VSENSE, so a rail step moves
 VSENSE by half at once and the resistors correct only the rest.
-Sized on the step bench at tt and ss_cold, where the residual
-4.5 ns after the step changes sign.} 160 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -60 0 0 {name=CTOP model=cap_cmim w=39e-6 l=39e-6 m=1 spiceprefix=X}
+Sized on steps down and up at tt, ss_cold and ff_hot, where the
+residual 4.5 ns after the step changes sign.} 160 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -60 0 0 {name=CTOP model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -90 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l6 lab=VSENSE}
 C {devices/lab_pin.sym} 0 -90 0 0 {name=l1 lab=VDD}
