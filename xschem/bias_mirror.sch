@@ -61,8 +61,8 @@ N 20 460 500 460 {lab=VSS}
 N 500 460 920 460 {lab=VSS}
 N 920 460 1320 460 {lab=VSS}
 N 1320 460 1800 460 {lab=VSS}
-T {ports} -300 -370 0 0 0.3 0.3 {}
-T {NMOS reference} -40 -370 0 0 0.3 0.3 {}
+T {ports} -300 -370 0 0 0.35 0.35 {}
+T {NMOS reference} -40 -370 0 0 0.35 0.35 {}
 T {Unit finger 2u/0.5u, the same as every NMOS tail,
 so a tail ratio is a finger count. Short, so that
 the fifteen tail gates on VBN charge in tens of ns.} 130 260 0 0 0.2 0.2 {}
@@ -70,7 +70,7 @@ T {About 10 kohm. Carries no DC current; with CBN it
 filters the tail kickback of fifteen comparators
 off the VBN line.} 170 160 0 0 0.2 0.2 {}
 T {About 0.5 pF, VBN held to VSS} 630 270 0 0 0.2 0.2 {}
-T {PMOS reference} 560 -370 0 0 0.3 0.3 {}
+T {PMOS reference} 560 -370 0 0 0.35 0.35 {}
 T {Copy of MB1, 10 uA into the PMOS diode} 1020 270 0 0 0.2 0.2 {}
 T {Unit finger 5u/0.5u, the same as the PMOS
 tail. Wide for a low source-gate drop, so
@@ -78,7 +78,7 @@ the PMOS tail keeps its current down to a
 1.02 V rail at typical.} 560 -170 0 0 0.2 0.2 {}
 T {About 0.1 pF. VBP held to VDD, so the PMOS tails
 keep their current through a rail step} 1000 -310 0 0 0.2 0.2 {}
-T {cascode bias} 1240 -370 0 0 0.3 0.3 {}
+T {cascode bias} 1240 -370 0 0 0.35 0.35 {}
 T {Copy of MB3, 10 uA into the VBC diode} 1390 -150 0 0 0.2 0.2 {}
 T {Long and narrow, in strong inversion, so VBC
 moves with the cascode VGS over the corners.
