@@ -332,7 +332,8 @@ pair reinforces the swing, and they come back with the preamp's pole
 stage then needs 2 to 3 ns more with 5 to 7 mV at its inputs. Even at 20 mV
 of overdrive the comparator needs 3.85 ns and 3.34 ns at ss_cold.
 
-Three attempts are recorded against the 3 ns line.
+Four attempts are recorded against the 3 ns line. None is taken into the
+design.
 
 .. list-table::
    :header-rows: 1
@@ -357,6 +358,14 @@ Three attempts are recorded against the 3 ns line.
        raise the stage's current. The turned-over circuit reached 9.3 ns at
        ss_cold with a calculated sigma of 1.30 mV at the inputs but 12.6 ns
        and -1.5 mV of offset at ff_hot
+   * - 4
+     - swing clamps on DECP and DECN (followers from VDD on a replica of
+       the decision common mode, diodes and devices between the nodes), a
+       cross-coupled ratio of 0.75, self-biased stage at L = 0.25 um
+     - 6.13, 8.22 and 6.59 ns at tt, ss_cold and ff_hot with offsets within
+       0.4 mV, but a calculated sigma of 2.20 mV at the inputs against
+       1.92 mV for the first cut by the same method, so not taken. Doubling
+       every current (231 uA) still gave 7.85 ns at ss_cold
 
 The input-referred sigma of the first cut, computed from the kit's VT
 mismatch (3.9 mV um NMOS, 2.2 mV um PMOS) and each pair's gm at slice 0 at
@@ -366,8 +375,14 @@ measured 3.65 mV. The decision diodes (1.03 mV), the self-biased NMOS inputs
 (0.56 mV NMOS, 0.35 mV PMOS), so the input devices cannot shrink to cut the
 load on VSENSE and the taps. The step row is met in spite of the slow
 decision because comparator 2 sees about 5.7 mV of overdrive at the nominal
-corners. A clamp on the decision-node swing, or a preamp with about 40 fF
-on each decision node, is the remaining lever.
+corners. With the step cut to 1.3 mV either side, so that nothing
+overloads, the first cut still needs 4.4, 6.3 and 3.7 ns, and the clamped
+design 3.19, 4.91 and 3.35 ns. At ss_cold two things set that floor: the
+decision nodes carry about 45 fF each and settle more slowly as the
+feedback gain rises, and the self-biased stage runs on about 2.5 uA, so OUTB
+creeps toward the inverter's threshold instead of crossing it. Every change
+that cut the sigma made the comparator slower, and with this topology, rail
+and current the 3 ns line and the 1.3 mV sigma line do not hold together.
 
 8 Encoder netlist for ngspice
 -----------------------------
