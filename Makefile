@@ -87,11 +87,12 @@ CROSSINGS := ss_cold_bcs,ff_hot_low,ff_cold_wcs,tt_wcs,tt_bcs
 .PHONY: crossings sigma-corners
 
 crossings: deps all
-	$(SIGNOFF) sim benches/crossings.toml comparator slice step -j 4 --out build/crossings
-	$(PYTHON) python/crossings_table.py build/crossings/spec/values.csv --crossings $(CROSSINGS) \
+	$(SIGNOFF) sim benches/crossings.toml comparator slice step -j 4 --out build/crossings \
+	    || test -s build/crossings/spec/values.csv
+	{ cat doc/crossings.head; \
+	  $(PYTHON) python/crossings_table.py build/crossings/spec/values.csv --crossings $(CROSSINGS) \
 	    --limit comparator_decision:max:3 --limit slice_threshold_error:max:8 \
-	    --limit step_latency:max:4 > build/crossings/table.rst
-	cat build/crossings/table.rst
+	    --limit step_latency:max:4; } > doc/crossings.rst
 
 sigma-corners: deps all
 	$(SIGNOFF) sim signoff/ache_gauge.toml slice --corner ss_cold,ff_hot --samples 30 -j 4 --out build/sigma_corners

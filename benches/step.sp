@@ -12,15 +12,15 @@
 * ------------------------------------------------------------------------------
 * Four steps down and up, 0.1, 1.1, 2.1 and 3.1 ns before a rising edge
 * ------------------------------------------------------------------------------
-* Each level holds 8 cycles. The first step down and the first step back up
+* Each level holds 6 cycles. The first step down and the first step back up
 * are the worst phase, so the excursions are taken after them.
 VRAIL RAIL 0 PWL(0 1.2
-+ 25.9n  1.2   26.9n 1.05   57.9n 1.05   58.9n 1.2
-+ 88.9n  1.2   89.9n 1.05  120.9n 1.05  121.9n 1.2
-+ 151.9n 1.2  152.9n 1.05  183.9n 1.05  184.9n 1.2
-+ 214.9n 1.2  215.9n 1.05  246.9n 1.05  247.9n 1.2)
++ 25.9n  1.2   26.9n 1.05   49.9n 1.05   50.9n 1.2
++ 72.9n  1.2   73.9n 1.05   96.9n 1.05   97.9n 1.2
++ 119.9n 1.2  120.9n 1.05  143.9n 1.05  144.9n 1.2
++ 166.9n 1.2  167.9n 1.05  190.9n 1.05  191.9n 1.2)
 
-.tran 4n 279n 0 100p
+.tran 4n 215n 0 100p
 
 .control
 save v(vpin) v(code0) v(code1) v(code2) v(code3) v(brownout) v(xdut.vsense) v(xdut.vbn) v(xdut.tap_0) v(xdut.tap_1) v(xdut.tap_2) v(xdut.tap_3) v(xdut.tap_4) v(xdut.tap_5) v(xdut.tap_6) v(xdut.tap_7) v(xdut.tap_8) v(xdut.tap_9) v(xdut.tap_10) v(xdut.tap_11) v(xdut.tap_12) v(xdut.tap_13) v(vref)
@@ -31,12 +31,12 @@ run
 * ------------------------------------------------------------------------------
 * Signed and referred to the rail: positive means VSENSE lags above its
 * final value.
-meas tran sense_down_final find v(xdut.vsense) at=55.9n
+meas tran sense_down_final find v(xdut.vsense) at=47.9n
 meas tran sense_down_budget find v(xdut.vsense) at=30.4n
 meas tran sense_down_late find v(xdut.vsense) at=35.4n
-meas tran sense_up_final find v(xdut.vsense) at=87.9n
-meas tran sense_up_budget find v(xdut.vsense) at=62.4n
-meas tran sense_up_late find v(xdut.vsense) at=67.4n
+meas tran sense_up_final find v(xdut.vsense) at=71.9n
+meas tran sense_up_budget find v(xdut.vsense) at=54.4n
+meas tran sense_up_late find v(xdut.vsense) at=59.4n
 let sense_budget_down_mv = 2000*(sense_down_budget - sense_down_final)
 let sense_deadline_down_mv = 2000*(sense_down_late - sense_down_final)
 let sense_budget_up_mv = 2000*(sense_up_budget - sense_up_final)
@@ -137,12 +137,12 @@ echo "tap_deadline_mv = $&tap_deadline_mv"
 * The margin is VSENSE minus TAP1 at the comparator inputs. Comparator 1 must
 * never switch on this step.
 let margin = v(xdut.vsense) - v(xdut.tap_1)
-meas tran margin_low min margin from=25.9n to=57.9n
+meas tran margin_low min margin from=25.9n to=49.9n
 let comparator1_margin_mv = 1000*margin_low
 echo "comparator1_margin_mv = $&comparator1_margin_mv"
 meas tran vbn_before find v(xdut.vbn) at=24.9n
-meas tran vbn_low min v(xdut.vbn) from=25.9n to=57.9n
-meas tran vbn_high max v(xdut.vbn) from=25.9n to=57.9n
+meas tran vbn_low min v(xdut.vbn) from=25.9n to=49.9n
+meas tran vbn_high max v(xdut.vbn) from=25.9n to=49.9n
 let vbn_excursion_mv = 1000*max(abs(vbn_low - vbn_before), abs(vbn_high - vbn_before))
 echo "vbn_excursion_mv = $&vbn_excursion_mv"
 

@@ -1,0 +1,89 @@
+..
+   ---------------------------------------------------------------------------
+   crossings.rst  block benches at the crossings of the ranges
+   ---------------------------------------------------------------------------
+   Written by `make crossings` from doc/crossings.head and the table that
+   python/crossings_table.py makes of the run's values. Edit the head, not
+   this file.
+
+Crossings
+=========
+
+The three sign-off corners hold process, supply, temperature and passives
+together. The shortest bench of each block was also run at the crossings
+below, outside CI, from benches/crossings.toml with `signoff sim`, on the
+schematic (xschem leaf netlists with estimated wire loads, encoder as
+transistors in the step bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - Rail (vdd)
+     - Temperature
+     - Passives
+   * - ss_cold_bcs
+     - ss
+     - 1.0 V
+     - -40 C
+     - bcs
+   * - ff_hot_low
+     - ff
+     - 1.0 V
+     - 105 C
+     - bcs
+   * - ff_cold_wcs
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - tt_wcs
+     - tt
+     - 1.2 V
+     - 27 C
+     - wcs
+   * - tt_bcs
+     - tt
+     - 1.2 V
+     - 27 C
+     - bcs
+
+The comparator bench holds its rail at 1.05 V, the slice bench sweeps the
+rail across 1.02 V and the step bench steps it between 1.20 V and 1.05 V,
+so vdd sets only the clock source's swing there. Each figure is the worst
+over the bench's runs. The comparator's decision row is the project's own
+and is missed at every crossing as at the sign-off corners; it stands in
+signoff/pending. The other rows hold at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_bcs
+     - ff_hot_low
+     - ff_cold_wcs
+     - tt_wcs
+     - tt_bcs
+   * - comparator_decision
+     - at most 3 ns
+     - 10.8 (missed)
+     - 7.22 (missed)
+     - 5.97 (missed)
+     - 8.12 (missed)
+     - 8.12 (missed)
+   * - slice_threshold_error
+     - at most 8 mV
+     - 4.25
+     - 3.57
+     - 1.98
+     - 3.05
+     - 3.38
+   * - step_latency
+     - at most 4 cycles
+     - 4
+     - 3
+     - 3
+     - 4
+     - 4
