@@ -57,3 +57,26 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Slice layout
+# ------------------------------------------------------------------------------
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUTPY ?= $(or $(PYTHON_EXE),python3)
+LAYOUT    := build/layout/slice.gds build/layout/slice_lvs.spice
+
+.PHONY: layout ladder-rc
+all: layout
+
+layout: $(LAYOUT)
+
+build/layout/slice.gds: layout/slice.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/slice.tcl slice_magic.gds > magic.log 2>&1
+	@grep -a "slice size" $(@D)/magic.log
+	$(KLAYOUTPY) layout/extblock.py $(@D)/slice_magic.gds $@
+
+# The schematic of the slice with the subcircuits that it instantiates.
+build/layout/slice_lvs.spice: build/xschem/comparator.spice build/xschem/dlatch.spice spice/slice.spice
+	@mkdir -p $(@D)
+	cat $^ > $@

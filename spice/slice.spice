@@ -16,11 +16,4 @@ XCTAP   TAP VSS cap_cmim w=18e-6 l=18e-6 m=1  $ 0.5 pF holds the tap against kic
 XCMP    VDD VSS VSENSE TAP VBN VBP VBC DEC comparator
 XLATCH  VDD VSS DEC CLK THERM dlatch
 
-* ------------------------------------------------------------------------------
-* Estimated wiring, 0.1 fF/um
-* ------------------------------------------------------------------------------
-CWTAP   TAP   VSS 3f  $ 30 um tap strap to the comparator
-CWDEC   DEC   VSS 2f  $ 20 um comparator to latch
-CWTHERM THERM VSS 10f  $ 100 um latch to encoder
-
 .ends slice

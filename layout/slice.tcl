@@ -1,0 +1,418 @@
+# ------------------------------------------------------------------------------
+# slice.tcl  comparator slice with ladder unit, drawn in Magic
+# ------------------------------------------------------------------------------
+
+random seed 1
+drc off
+cellname rename (UNNAMED) slice
+set out [lindex $argv end]
+
+# ------------------------------------------------------------------------------
+# Size table
+# ------------------------------------------------------------------------------
+# Ladder unit, drawn l shortened so that the unit with its straps equals the
+# schematic unit, and tap capacitor (empty for none).
+set unit_w     4
+set unit_l     2.8
+set ctap_w     18
+set ctap_l     18
+
+# Devices in placement order: name, w of one finger, l, fingers, then the nets
+# of drain, gate and source. Columns alternate drain and source from the left.
+# NMOS input pair in common centroid between dummies.
+set nrow {
+    {dn0    10    1    1  VSS      VSS      VSS}
+    {mn1a   10    1    2  DRAINP   VSENSE   TAILN}
+    {mn2a   10    1    2  DRAINN   TAP      TAILN}
+    {mn2b   10    1    2  DRAINN   TAP      TAILN}
+    {mn1b   10    1    2  DRAINP   VSENSE   TAILN}
+    {dn1    10    1    1  VSS      VSS      VSS}
+    {mnc1   5     0.5  2  LOADP    VBC      DRAINP}
+    {mnc2   5     0.5  2  LOADN    VBC      DRAINN}
+    {mnt    2     0.5  6  TAILN    VBN      VSS}
+    {mda1   1     1    1  DECP     DECP     VSS}
+    {mdb1   1     1    1  DECN     DECN     VSS}
+    {mca    1     1    1  DECP     DECN     VSS}
+    {mcb    1     1    1  DECN     DECP     VSS}
+    {mdb2   1     1    1  DECN     DECN     VSS}
+    {mda2   1     1    1  DECP     DECP     VSS}
+    {mnb    1     0.35 1  SELFBIAS DECN     SOURCEN}
+    {mno    1     0.35 1  OUTB     DECP     SOURCEN}
+    {msn    3     0.35 1  SOURCEN  SELFBIAS VSS}
+    {min    0.3   0.13 1  DEC      OUTB     VSS}
+    {ln1    0.15  0.13 1  CLKN     CLK      VSS}
+    {ln2    0.15  0.13 1  CLKB     CLKN     VSS}
+    {ln3    0.15  0.13 1  STACKN   DEC      VSS}
+    {ln4    0.15  0.13 1  STORE    CLKB     STACKN}
+    {ln6    0.15  0.13 1  STORE    CLKN     KEEPN}
+    {ln5    0.15  0.13 1  KEEPN    THERM    VSS}
+    {ln7    0.3   0.13 1  THERM    STORE    VSS}
+}
+
+# PMOS, the input pair in its own well tied to TAILP.
+set prow {
+    {mpt    5     0.5  4  TAILP    VBP      VDD}
+    {mpl1   4     0.5  1  LOADP    LOADP    VDD}
+    {mpm1   4     0.5  1  DECP     LOADP    VDD}
+    {mpm2   4     0.5  1  DECN     LOADN    VDD}
+    {mpl2   4     0.5  1  LOADN    LOADN    VDD}
+    {msp    6     0.35 1  SOURCEP  SELFBIAS VDD}
+    {mpb    2     0.35 1  SELFBIAS DECN     SOURCEP}
+    {mpo    2     0.35 1  OUTB     DECP     SOURCEP}
+    {mip    0.6   0.13 1  DEC      OUTB     VDD}
+    {lp1    0.3   0.13 1  CLKN     CLK      VDD}
+    {lp2    0.3   0.13 1  CLKB     CLKN     VDD}
+    {lp3    0.45  0.13 1  STACKP   DEC      VDD}
+    {lp4    0.45  0.13 1  STORE    CLKN     STACKP}
+    {lp5    0.15  0.13 1  KEEPP    THERM    VDD}
+    {lp6    0.15  0.13 1  STORE    CLKB     KEEPP}
+    {lp7    0.45  0.13 1  THERM    STORE    VDD}
+    well
+    {dp0    5     0.5  1  TAILP    TAILP    TAILP}
+    {mp1a   5     0.5  2  DECN     VSENSE   TAILP}
+    {mp2a   5     0.5  2  DECP     TAP      TAILP}
+    {mp2b   5     0.5  2  DECP     TAP      TAILP}
+    {mp1b   5     0.5  2  DECN     VSENSE   TAILP}
+    {dp1    5     0.5  1  TAILP    TAILP    TAILP}
+}
+
+
+# Through-lines on Metal4, left to right after the ladder.
+set ports {VSS VDD VSENSE VBN VBP VBC CLK}
+
+# ------------------------------------------------------------------------------
+# Pitches
+# ------------------------------------------------------------------------------
+set track      0.5
+set gap        0.6
+set well_gap   4.0
+set port_pitch 1.2
+set link_pitch 0.6
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    set xa [snap [expr {min($x0, $x1)}]]
+    set xb [snap [expr {max($x0, $x1)}]]
+    set ya [snap [expr {min($y0, $y1)}]]
+    set yb [snap [expr {max($y0, $y1)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc vwire {layer x y0 y1 {w 0.26}} {
+    rect $layer [expr {$x - $w / 2}] $y0 [expr {$x + $w / 2}] $y1
+}
+
+proc hwire {layer y x0 x1 {w 0.26}} {
+    rect $layer $x0 [expr {$y - $w / 2}] $x1 [expr {$y + $w / 2}]
+}
+
+# Vias from one metal up to another at one point. Inner pads are longer in x
+# so that every cut has its end-of-line enclosure.
+proc stack {x y from to} {
+    for {set m $from} {$m < $to} {incr m} {
+        if {$m > $from} {
+            rect m$m [expr {$x - 0.3}] [expr {$y - 0.13}] [expr {$x + 0.3}] [expr {$y + 0.13}]
+        }
+        rect via$m [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+}
+
+proc place {cell name x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$cell $name {*}$args
+    select cell $name
+    set b [box values]
+    select clear
+    return $b
+}
+
+# Column and gate positions of a placed transistor, read from the labels of
+# its generated cell.
+proc terminals {name nf} {
+    select cell $name
+    lassign [box values] ix0 iy0
+    select clear
+    load [instance list celldef $name]
+    select top cell
+    lassign [box values] cx0 cy0
+    set first [expr {$nf == 1 ? "D" : "D0"}]
+    set second [expr {$nf == 1 ? "S" : "S1"}]
+    set found {}
+    foreach label [list $first $second G] {
+        box -1000um -1000um -1000um -1000um
+        findlabel $label
+        lassign [box values] lx ly
+        if {$lx == -1000} { error "$name has no label $label" }
+        lappend found $lx $ly
+    }
+    load slice
+    lassign $found dx dy sx sy gx gy
+    set ox [expr {$ix0 - $cx0}]
+    set oy [expr {$iy0 - $cy0}]
+    set pitch [expr {$sx - $dx}]
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$ox + $dx + $k * $pitch}] }
+    set centre [expr {$ox + $dx + $nf * $pitch / 2.0}]
+    return [list $cols [expr {$oy + $dy}] $centre [expr {$oy + $gy}]]
+}
+
+proc lmax {values} { return [tcl::mathfunc::max {*}$values] }
+proc lmin {values} { return [tcl::mathfunc::min {*}$values] }
+
+# ------------------------------------------------------------------------------
+# Floorplan in x
+# ------------------------------------------------------------------------------
+set ladder_width [expr {max($unit_w, $ctap_w > 0 ? $ctap_w + 1.2 : 0) + 1.0}]
+set unit_x0      [expr {($ladder_width - $unit_w) / 2}]
+set port_x0      [expr {$ladder_width + 1.5}]
+set link_x0      [expr {$port_x0 + [llength $ports] * $port_pitch + 0.6}]
+
+# Nets that appear in both rows and are no port join through a Metal3 link.
+set nnets {}
+foreach dev $nrow { foreach net [lrange $dev 4 6] { if {$net ni $nnets} { lappend nnets $net } } }
+set pnets {}
+foreach dev $prow {
+    if {$dev eq "well"} continue
+    foreach net [lrange $dev 4 6] { if {$net ni $pnets} { lappend pnets $net } }
+}
+set links {}
+foreach net $nnets {
+    if {$net in $pnets && $net ni $ports && $net ne "TAP"} { lappend links $net }
+}
+set dev_x0 [expr {$link_x0 + [llength $links] * $link_pitch + 1.0}]
+
+set port_x {}
+foreach net $ports { dict set port_x $net [expr {$port_x0 + [lsearch $ports $net] * $port_pitch}] }
+dict set port_x TAP [expr {$unit_x0 + $unit_w - 1.0}]
+set link_x {}
+foreach net $links { dict set link_x $net [expr {$link_x0 + [lsearch $links $net] * $link_pitch}] }
+
+# ------------------------------------------------------------------------------
+# NMOS row
+# ------------------------------------------------------------------------------
+# A pin is {net kind x y}: a diffusion column (col) leaves its device on
+# Metal1, a gate or well tap (rise) on Metal3.
+set nrail_y 0.65
+set nrow_y  2.0
+set npins {}
+set x $dev_x0
+set ntop 0
+foreach dev $nrow {
+    lassign $dev name w l nf drain gate source
+    lassign [place sg13_lv_nmos $name $x $nrow_y w $w l $l nf $nf guard 0 \
+        topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] x0 y0 x1 y1
+    lassign [terminals $name $nf] cols cy gx gy
+    foreach cx $cols net [lrange [lrepeat $nf $drain $source] 0 $nf] {
+        lappend npins [list $net col $cx $cy]
+    }
+    rect m1 [expr {$gx - 0.2}] [expr {$gy - 0.72}] [expr {$gx + 0.2}] [expr {$gy + 0.08}]
+    rect m2 [expr {$gx - 0.2}] [expr {$gy - 0.72}] [expr {$gx + 0.2}] [expr {$gy - 0.2}]
+    stack $gx [expr {$gy - 0.46}] 1 3
+    lappend npins [list $gate rise $gx [expr {$gy - 0.65}]]
+    set ntop [expr {max($ntop, $y1)}]
+    set x [expr {$x1 + $gap}]
+}
+set nrow_x1 [expr {$x - $gap}]
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+set ntrack {}
+set y [expr {$ntop + 0.7}]
+foreach net $nnets { dict set ntrack $net $y; set y [expr {$y + $track}] }
+set y [expr {$y + 0.6 + ([llength $pnets] - 1) * $track}]
+set ptrack {}
+set ptrack_top $y
+foreach net $pnets { dict set ptrack $net $y; set y [expr {$y - $track}] }
+
+# ------------------------------------------------------------------------------
+# PMOS row, tops aligned
+# ------------------------------------------------------------------------------
+set prow_top [expr {$ptrack_top + 0.7 + [lmax [lmap dev $prow {
+    expr {$dev eq "well" ? 0 : [lindex $dev 1] + 0.55}}]]}]
+set ppins {}
+set wells {}
+set x $dev_x0
+set wx0 $x
+set pbottom $prow_top
+foreach dev $prow {
+    if {$dev eq "well"} {
+        lappend wells [list $wx0 [expr {$x - $gap}]]
+        set x [expr {$x - $gap + $well_gap}]
+        set wx0 $x
+        continue
+    }
+    lassign $dev name w l nf drain gate source
+    lassign [place sg13_lv_pmos $name $x 0 w $w l $l nf $nf guard 0 \
+        topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0] x0 y0 x1 y1
+    set dy [expr {$prow_top - $y1}]
+    select cell $name
+    move n ${dy}um
+    select clear
+    set y0 [expr {$y0 + $dy}]
+    lassign [terminals $name $nf] cols cy gx gy
+    foreach cx $cols net [lrange [lrepeat $nf $drain $source] 0 $nf] {
+        lappend ppins [list $net col $cx $cy]
+    }
+    rect m1 [expr {$gx - 0.2}] [expr {$gy - 0.08}] [expr {$gx + 0.2}] [expr {$gy + 0.72}]
+    rect m2 [expr {$gx - 0.2}] [expr {$gy + 0.2}] [expr {$gx + 0.2}] [expr {$gy + 0.72}]
+    stack $gx [expr {$gy + 0.46}] 1 3
+    lappend ppins [list $gate rise $gx [expr {$gy + 0.65}]]
+    set pbottom [expr {min($pbottom, $y0)}]
+    set last_x1 $x1
+    set x [expr {$x1 + $gap}]
+}
+lappend wells [list $wx0 [expr {$x - $gap}]]
+set prow_x1 [expr {$x - $gap}]
+
+# ------------------------------------------------------------------------------
+# Wells, taps and rails
+# ------------------------------------------------------------------------------
+set prail_y [expr {$prow_top + 1.2}]
+set height  [snap [expr {$prail_y + 0.25 + 0.5 + 0.4}]]
+set width   [snap [expr {max($nrow_x1, $prow_x1) + 0.8}]]
+
+foreach well $wells {
+    lassign $well wx0 wx1
+    rect nwell [expr {$wx0 - 0.8}] [expr {$pbottom - 0.6}] [expr {$wx1 + 0.8}] [expr {$prail_y + 0.25 + 0.5}]
+    rect nsd $wx0 [expr {$prail_y - 0.25}] $wx1 [expr {$prail_y + 0.25}]
+    rect nsc [expr {$wx0 + 0.1}] [expr {$prail_y - 0.15}] [expr {$wx1 - 0.1}] [expr {$prail_y + 0.15}]
+}
+rect psd $dev_x0 [expr {$nrail_y - 0.25}] $nrow_x1 [expr {$nrail_y + 0.25}]
+rect psc [expr {$dev_x0 + 0.1}] [expr {$nrail_y - 0.15}] [expr {$nrow_x1 - 0.1}] [expr {$nrail_y + 0.15}]
+
+# Rails to their through-lines, the input pair's well to TAILP.
+hwire m1 $nrail_y [expr {[dict get $port_x VSS] - 0.3}] [expr {$dev_x0 + 0.3}] 0.3
+stack [dict get $port_x VSS] $nrail_y 1 4
+lassign [lindex $wells 0] wx0 wx1
+hwire m1 $prail_y [expr {[dict get $port_x VDD] - 0.3}] [expr {$wx0 + 0.3}] 0.3
+stack [dict get $port_x VDD] $prail_y 1 4
+lassign [lindex $wells end] wx0 wx1
+set tx [expr {$wx0 - 0.3}]
+rect m1 [expr {$tx - 0.18}] [expr {$prail_y - 0.15}] [expr {$wx0 + 0.3}] [expr {$prail_y + 0.15}]
+stack $tx $prail_y 1 3
+lappend ppins [list TAILP rise $tx [expr {$prail_y + 0.19}]]
+
+# ------------------------------------------------------------------------------
+# Pins to tracks
+# ------------------------------------------------------------------------------
+set reach {}
+foreach {pins tracks dir} [list $npins $ntrack 1 $ppins $ptrack -1] {
+    foreach pin $pins {
+        lassign $pin net kind px py
+        set ty [dict get $tracks $net]
+        set end [expr {$ty + $dir * 0.19}]
+        if {$kind eq "col"} {
+            vwire m1 $px $py $end
+            stack $px $ty 1 2
+        } else {
+            vwire m3 $px $py $end
+            stack $px $ty 2 3
+        }
+        dict lappend reach "$dir $net" $px
+    }
+}
+
+foreach net $links {
+    set lx [dict get $link_x $net]
+    vwire m3 $lx [expr {[dict get $ntrack $net] - 0.19}] [expr {[dict get $ptrack $net] + 0.19}]
+    stack $lx [dict get $ntrack $net] 2 3
+    stack $lx [dict get $ptrack $net] 2 3
+    dict lappend reach "1 $net" $lx
+    dict lappend reach "-1 $net" $lx
+}
+
+foreach {dir tracks} [list 1 $ntrack -1 $ptrack] {
+    dict for {net ty} $tracks {
+        if {[dict exists $port_x $net]} {
+            set px [dict get $port_x $net]
+            if {$net ne "TAP"} { stack $px $ty 2 4 }
+            dict lappend reach "$dir $net" $px
+        }
+        set xs [dict get $reach "$dir $net"]
+        hwire m2 $ty [expr {[lmin $xs] - 0.25}] [expr {[lmax $xs] + 0.25}]
+    }
+}
+
+foreach net $ports {
+    set w [expr {$net in {VSS VDD} ? 0.8 : 0.5}]
+    vwire m4 [dict get $port_x $net] 0 $height $w
+}
+
+# ------------------------------------------------------------------------------
+# Ladder unit and its straps
+# ------------------------------------------------------------------------------
+# TAP_DN runs from the bottom edge to the lower contact, TAP from the upper
+# contact to the top edge, each on Metal1 to Metal4 the width of the unit.
+lassign [place rppd xunit $unit_x0 1.2 w $unit_w l $unit_l bar 0 guard 0] ux0 uy0 ux1 uy1
+set sx0 [expr {$ux0 + 0.02}]
+set sx1 [expr {$ux1 - 0.02}]
+foreach m {m1 m2 m3 m4} {
+    rect $m $sx0 0 $sx1 [expr {$uy0 + 0.33}]
+    rect $m $sx0 [expr {$uy1 - 0.33}] $sx1 $height
+}
+foreach v {via1 via2 via3} {
+    rect $v [expr {$sx0 + 0.1}] 0.1 [expr {$sx1 - 0.1}] [expr {$uy0 - 0.1}]
+    rect $v [expr {$sx0 + 0.1}] [expr {$uy1 + 0.1}] [expr {$sx1 - 0.1}] [expr {$height - 0.1}]
+}
+foreach v {via2 via3} {
+    rect $v [expr {$sx0 + 0.1}] [expr {$uy0 + 0.05}] [expr {$sx1 - 0.1}] [expr {$uy0 + 0.31}]
+    rect $v [expr {$sx0 + 0.1}] [expr {$uy1 - 0.31}] [expr {$sx1 - 0.1}] [expr {$uy1 - 0.05}]
+}
+
+# ------------------------------------------------------------------------------
+# Tap capacitor
+# ------------------------------------------------------------------------------
+# Bottom plate on Metal5 to the VSS line, top plate on TopMetal1 down to a
+# Metal5 island over the TAP strap.
+if {$ctap_w > 0} {
+    set cx0 [expr {($ladder_width - $ctap_w - 1.2) / 2}]
+    set cy0 [expr {$height - 0.8 - $ctap_l - 1.2}]
+    lassign [place cap_cmim xctap $cx0 $cy0 w $ctap_w l $ctap_l] cx0 cy0 cx1 cy1
+    set vx [dict get $port_x VSS]
+    rect m5 $cx1 [expr {$cy0 + 1.0}] [expr {$vx + 0.4}] [expr {$cy1 - 1.0}]
+    rect via4 [expr {$vx - 0.25}] [expr {$cy0 + 1.2}] [expr {$vx + 0.25}] [expr {$cy1 - 1.2}]
+    set iy1 [expr {$cy0 - 0.6}]
+    set iy0 [expr {$iy1 - 2.6}]
+    rect m5 [expr {$cx0 + 0.6}] $iy0 [expr {$cx1 - 0.6}] $iy1
+    rect via4 [expr {$cx0 + 0.8}] [expr {$iy0 + 0.2}] [expr {$cx1 - 0.8}] [expr {$iy1 - 0.2}]
+    rect via5 [expr {$cx0 + 1.0}] [expr {$iy0 + 0.5}] [expr {$cx1 - 1.0}] [expr {$iy1 - 0.5}]
+    rect m6 [expr {$cx0 + 0.6}] $iy0 [expr {$cx1 - 0.6}] [expr {$cy1 - 0.6}]
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+proc pin {name layer x y index} {
+    set xs [snap $x]
+    set ys [snap $y]
+    box ${xs}um ${ys}um ${xs}um ${ys}um
+    label $name c $layer
+    port make $index
+}
+
+set ymid [expr {$height / 2}]
+set strap_x [expr {($sx0 + $sx1) / 2}]
+pin VDD    m4 [dict get $port_x VDD] $ymid 1
+pin VSS    m4 [dict get $port_x VSS] $ymid 2
+pin VSENSE m4 [dict get $port_x VSENSE] $ymid 3
+pin TAP_DN m4 $strap_x 0.5 4
+pin TAP    m4 $strap_x [expr {$height - 0.5}] 5
+pin VBN    m4 [dict get $port_x VBN] $ymid 6
+pin VBP    m4 [dict get $port_x VBP] $ymid 7
+pin VBC    m4 [dict get $port_x VBC] $ymid 8
+pin CLK    m4 [dict get $port_x CLK] $ymid 9
+set therm_x [lmax [dict get $reach "1 THERM"]]
+pin THERM  m2 $therm_x [dict get $ntrack THERM] 10
+
+# ------------------------------------------------------------------------------
+# Outline and output
+# ------------------------------------------------------------------------------
+puts "slice size $width x $height um"
+gds write $out
+quit -noprompt
