@@ -80,3 +80,29 @@ build/layout/slice.gds: layout/slice.tcl layout/extblock.py
 build/layout/slice_lvs.spice: build/xschem/comparator.spice build/xschem/dlatch.spice spice/slice.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
+
+# ------------------------------------------------------------------------------
+# Resistance of one ladder pitch, outside CI
+# ------------------------------------------------------------------------------
+RCDIR := build/layout/ladder_rc
+NGSPICE_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
+ladder-rc: build/layout/slice.gds build/xschem/ladder_foot.spice
+	@mkdir -p $(RCDIR)
+	for count in 0 2 3; do \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/ladder_rc.tcl \
+	        build/layout/slice.gds $$count $(RCDIR)/column$$count.spice > $(RCDIR)/magic$$count.log 2>&1 || exit 1; \
+	done
+	{ echo ".lib $(NGSPICE_MODELS)/cornerRES.lib res_typ"; \
+	  echo ".lib $(NGSPICE_MODELS)/cornerCAP.lib cap_typ"; \
+	  echo ".subckt unit_drawn a b"; \
+	  sed -n 's/^XUNIT *[^ ]* *[^ ]* *[^ ]* *\(rppd[^$$]*\).*/XR a b 0 \1/p' spice/slice.spice; \
+	  echo ".ends"; \
+	  echo ".subckt unit_foot a b"; \
+	  sed -n 's/^XRU1 *[^ ]* *[^ ]* *[^ ]* *\(rppd.*\)/XR a b 0 \1/p' build/xschem/ladder_foot.spice; \
+	  echo ".ends"; } > $(RCDIR)/setup.spice
+	@test `grep -c '^XR ' $(RCDIR)/setup.spice` -eq 2
+	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice \
+	    ngspice -b layout/ladder_rc.sp > $(RCDIR)/ngspice.log 2>&1
+	@grep -E '^[a-z_]+ = ' $(RCDIR)/ngspice.log
+	@test `grep -cE '^[a-z_]+ = [-0-9.e+]+$$' $(RCDIR)/ngspice.log` -eq 6
