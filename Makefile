@@ -89,7 +89,7 @@ NGSPICE_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
 ladder-rc: build/layout/slice.gds build/xschem/ladder_foot.spice
 	@mkdir -p $(RCDIR)
-	cd $(RCDIR) && for count in 0 2 3; do \
+	cd $(RCDIR) && for count in 2 3; do \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ladder_rc.tcl \
 	        $(CURDIR)/build/layout/slice.gds $$count column$$count.spice > magic$$count.log 2>&1 || exit 1; \
 	done

@@ -4,19 +4,16 @@
 * ------------------------------------------------------------------------------
 
 .include build/layout/ladder_rc/setup.spice
-.include build/layout/ladder_rc/column0.spice
 .include build/layout/ladder_rc/column2.spice
 .include build/layout/ladder_rc/column3.spice
 .option rshunt=1e12
 
 * ------------------------------------------------------------------------------
-* Bare unit, columns of two and three slices, drawn and foot unit at 1 V
+* Columns of two and three slices, drawn and foot unit at 1 V
 * ------------------------------------------------------------------------------
 * The difference of the two columns is one unit with its straps to the next
-* slice, free of the end pieces. The bare unit gives the poly contact cuts
-* that Magic adds to the model's heads, which the strap leaves out.
-VC0   TOP0  0 1
-XC0   0 TOP0 column_rc0
+* slice, free of the end pieces. The strap leaves out the poly contact cuts
+* that Magic adds to the model's own head resistance.
 VC2   TOP2  0 1
 XC2   0 TOP2 column_rc2
 VC3   TOP3  0 1
@@ -25,6 +22,7 @@ VUNIT UNIT  0 1
 XUNIT UNIT  0 unit_drawn
 VFOOT FOOT  0 1
 XFOOT FOOT  0 unit_foot
+VCUT  CUT   0 {cut_ohm_3 - cut_ohm_2}
 
 .control
 set num_threads=1
@@ -33,7 +31,7 @@ let pitch_ohm  = 1 / i(vc3) - 1 / i(vc2)
 let pitch_ohm  = -pitch_ohm
 let unit_ohm   = -1 / i(vunit)
 let foot_ohm   = -1 / i(vfoot)
-let cut_ohm    = -1 / i(vc0) - unit_ohm
+let cut_ohm    = v(cut)
 let strap_ohm  = pitch_ohm - unit_ohm - cut_ohm
 let with_ohm   = unit_ohm + strap_ohm
 let error_ohm  = with_ohm - foot_ohm

@@ -19,52 +19,28 @@ if {$cut < 0} { error "no VSS line found in $gds" }
 # ------------------------------------------------------------------------------
 # Column of abutted slices, cut down to the ladder
 # ------------------------------------------------------------------------------
-# A count of 0 keeps the bare unit with its contact heads, whose poly contact
-# cuts Magic counts again on top of the model's head resistance.
-set rows [expr {max($count, 1)}]
 cellname create column
 load column
-for {set i 0} {$i < $rows} {incr i} {
+for {set i 0} {$i < $count} {incr i} {
     box 0um [expr {$i * $pitch}]um 0um [expr {$i * $pitch}]um
     getcell slice
 }
 flatten column_rc$count
 load column_rc$count
-set far [expr {$rows * $pitch + 10}]
+set far [expr {$count * $pitch + 10}]
 box ${cut}um -10um 1000um ${far}um
 erase
 box -10um -10um 1000um ${far}um
 erase labels
 
-if {$count == 0} {
-    box -10um -10um ${cut}um ${far}um
-    select area pres
-    lassign [select bbox] bx0 by0 bx1 by1
-    select clear
-    foreach {ex0 ey0 ex1 ey1} [list -10 -10 $cut [expr {$by0 - 0.5}] \
-            -10 [expr {$by1 + 0.5}] $cut $far \
-            -10 -10 [expr {$bx0 - 0.2}] $far \
-            [expr {$bx1 + 0.2}] -10 $cut $far] {
-        box ${ex0}um ${ey0}um ${ex1}um ${ey1}um
-        erase m1,m2,m3,m4,m5,m6,m7,via1,via2,via3,via4,via5,via6
-    }
-    set strap_x [expr {($bx0 + $bx1) / 2}]
-    set bottom [expr {$by0 - 0.25}]
-    set top [expr {$by1 + 0.25}]
-    set layer via1
-} else {
-    set strap_x [expr {$cut / 2}]
-    set bottom 0.2
-    set top [expr {$rows * $pitch - 0.2}]
-    set layer m2
-}
-
 # Ends of the column only.
-box ${strap_x}um ${bottom}um ${strap_x}um ${bottom}um
-label BOTTOM c $layer
+set strap_x [expr {$cut / 2}]
+set top [expr {$count * $pitch - 0.2}]
+box ${strap_x}um 0.2um ${strap_x}um 0.2um
+label BOTTOM c m2
 port make 1
 box ${strap_x}um ${top}um ${strap_x}um ${top}um
-label TOP c $layer
+label TOP c m2
 port make 2
 
 # ------------------------------------------------------------------------------
@@ -80,5 +56,43 @@ ext2spice extresist on
 ext2spice cthresh 0
 ext2spice subcircuit top on
 ext2spice -o $out
-puts "pitch $pitch um, $count slices"
+
+# ------------------------------------------------------------------------------
+# Contact cuts of the inner units
+# ------------------------------------------------------------------------------
+# Magic puts its own resistance of every poly contact cut between each unit
+# terminal and the strap, on top of the head resistance that the rppd model
+# already holds. Sum it over the units with no end of the column, so that the
+# deck can take it out of the strap.
+set netlist [open $out]
+set lines [split [read $netlist] "\n"]
+close $netlist
+set terminals {}
+foreach line $lines {
+    if {[regexp {^X\S+ (\S+) (\S+) \S+ rppd } $line -> a b]
+            && ![regexp {^(TOP|BOTTOM)\.} $a] && ![regexp {^(TOP|BOTTOM)\.} $b]} {
+        dict set terminals $a 0.0
+        dict set terminals $b 0.0
+    }
+}
+foreach line $lines {
+    if {[regexp {^R\S+ (\S+) (\S+) ([0-9.eE+-]+)} $line -> a b ohm]} {
+        foreach node [list $a $b] {
+            if {[dict exists $terminals $node]} {
+                dict set terminals $node [expr {[dict get $terminals $node] + 1.0 / $ohm}]
+            }
+        }
+    }
+}
+set cuts 0.0
+dict for {node siemens} $terminals {
+    if {$siemens <= 0} { error "no contact resistance found at $node" }
+    set cuts [expr {$cuts + 1.0 / $siemens}]
+}
+set inner [expr {[dict size $terminals] / 2}]
+if {$inner != $count - 2} { error "found $inner inner units in a column of $count" }
+set param [open $out a]
+puts $param ".param cut_ohm_$count = $cuts"
+close $param
+puts "pitch $pitch um, $count slices, contact cuts of $inner inner units $cuts ohm"
 quit -noprompt

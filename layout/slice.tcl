@@ -12,9 +12,9 @@ set out [lindex $argv end]
 # ------------------------------------------------------------------------------
 # Ladder unit, drawn l shortened so that the unit with its straps equals the
 # schematic unit, and tap capacitor (empty for none).
-set unit_w     4
-set unit_l     2.8
-set ctap_w     18
+set unit_w     20
+set unit_l     1
+set ctap_w     0
 set ctap_l     18
 
 # Devices in placement order: name, w of one finger, l, fingers, then the nets
@@ -348,21 +348,27 @@ foreach net $ports {
 # Ladder unit and its straps
 # ------------------------------------------------------------------------------
 # TAP_DN runs from the bottom edge to the lower contact, TAP from the upper
-# contact to the top edge, each on Metal1 to Metal4 the width of the unit.
+# contact to the top edge, each the width of the unit on every metal that the
+# tap capacitor leaves free.
+set strap_metals {m1 m2 m3 m4}
+if {$ctap_w == 0} { lappend strap_metals m5 }
+set strap_vias [lrange {via1 via2 via3 via4} 0 [llength $strap_metals]-2]
+
 lassign [place rppd xunit $unit_x0 1.2 w $unit_w l $unit_l bar 0 guard 0] ux0 uy0 ux1 uy1
 set sx0 [expr {$ux0 + 0.02}]
 set sx1 [expr {$ux1 - 0.02}]
-foreach m {m1 m2 m3 m4} {
+foreach m $strap_metals {
     rect $m $sx0 0 $sx1 [expr {$uy0 + 0.33}]
     rect $m $sx0 [expr {$uy1 - 0.33}] $sx1 $height
 }
-foreach v {via1 via2 via3} {
-    rect $v [expr {$sx0 + 0.1}] 0.1 [expr {$sx1 - 0.1}] [expr {$uy0 - 0.1}]
-    rect $v [expr {$sx0 + 0.1}] [expr {$uy1 + 0.1}] [expr {$sx1 - 0.1}] [expr {$height - 0.1}]
-}
-foreach v {via2 via3} {
-    rect $v [expr {$sx0 + 0.1}] [expr {$uy0 + 0.05}] [expr {$sx1 - 0.1}] [expr {$uy0 + 0.31}]
-    rect $v [expr {$sx0 + 0.1}] [expr {$uy1 - 0.31}] [expr {$sx1 - 0.1}] [expr {$uy1 - 0.05}]
+# Via1 stops short of the contact rows, whose own Via1 the generator draws.
+# The upper vias run over them as one array each, since two arrays side by
+# side would need the wider spacing of V2.b1.
+rect via1 [expr {$sx0 + 0.1}] 0.1 [expr {$sx1 - 0.1}] [expr {$uy0 - 0.1}]
+rect via1 [expr {$sx0 + 0.1}] [expr {$uy1 + 0.1}] [expr {$sx1 - 0.1}] [expr {$height - 0.1}]
+foreach v [lrange $strap_vias 1 end] {
+    rect $v [expr {$sx0 + 0.1}] 0.1 [expr {$sx1 - 0.1}] [expr {$uy0 + 0.31}]
+    rect $v [expr {$sx0 + 0.1}] [expr {$uy1 - 0.31}] [expr {$sx1 - 0.1}] [expr {$height - 0.1}]
 }
 
 # ------------------------------------------------------------------------------
