@@ -59,6 +59,23 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+CROSSINGS := ss_cold_bcs,ff_hot_low,ff_cold_wcs,tt_wcs,tt_bcs
+
+.PHONY: crossings sigma-corners
+
+crossings: deps all
+	$(SIGNOFF) sim benches/crossings.toml comparator slice step -j 4 --out build/crossings
+	$(PYTHON) python/crossings_table.py build/crossings/spec/values.csv --crossings $(CROSSINGS) \
+	    --limit comparator_decision:max:3 --limit slice_threshold_error:max:8 \
+	    --limit step_latency:max:4 > build/crossings/table.rst
+	cat build/crossings/table.rst
+
+sigma-corners: deps all
+	$(SIGNOFF) sim signoff/ache_gauge.toml slice --corner ss_cold,ff_hot --samples 30 -j 4 --out build/sigma_corners
+
+# ------------------------------------------------------------------------------
 # Slice layout
 # ------------------------------------------------------------------------------
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -99,7 +116,7 @@ ladder-rc: build/layout/slice.gds build/xschem/ladder_foot.spice
 	  sed -n 's/^XUNIT *[^ ]* *[^ ]* *[^ ]* *\(rppd[^$$]*\).*/XR a b 0 \1/p' spice/slice.spice; \
 	  echo ".ends"; \
 	  echo ".subckt unit_foot a b"; \
-	  sed -n 's/^XRU1 *[^ ]* *[^ ]* *[^ ]* *\(rppd.*\)/XR a b 0 \1/p' build/xschem/ladder_foot.spice; \
+	  sed -n 's/^XRU1  *[^ ]* *[^ ]* *[^ ]* *\(rppd.*\)/XR a b 0 \1/p' build/xschem/ladder_foot.spice; \
 	  echo ".ends"; } > $(RCDIR)/setup.spice
 	@test `grep -c '^XR ' $(RCDIR)/setup.spice` -eq 2
 	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice \

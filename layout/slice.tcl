@@ -12,7 +12,7 @@ set out [lindex $argv end]
 # ------------------------------------------------------------------------------
 # Ladder unit, drawn l shortened so that the unit with its straps equals the
 # schematic unit, and tap capacitor (empty for none).
-set unit_w     20
+set unit_w     20.1
 set unit_l     1
 set ctap_w     0
 set ctap_l     18
