@@ -10,8 +10,8 @@ set out [lindex $argv end]
 # ------------------------------------------------------------------------------
 # Size table
 # ------------------------------------------------------------------------------
-# Ladder unit, drawn l shortened so that the unit with its straps equals the
-# schematic unit, and tap capacitor (empty for none).
+# Ladder unit drawn 0.1 um wider than the foot's, so that with its straps to
+# the next slice it equals one foot unit. A tap capacitor of 0 is none.
 set unit_w     20.1
 set unit_l     1
 set ctap_w     0
@@ -19,7 +19,8 @@ set ctap_l     18
 
 # Devices in placement order: name, w of one finger, l, fingers, then the nets
 # of drain, gate and source. Columns alternate drain and source from the left.
-# NMOS input pair in common centroid between dummies.
+# Input pairs sit in common centroid between dummies, cascode, mirror and
+# decision pairs interdigitated.
 set nrow {
     {dn0    10    1    1  VSS      VSS      VSS}
     {mn1a   10    1    2  DRAINP   VSENSE   TAILN}
@@ -27,8 +28,10 @@ set nrow {
     {mn2b   10    1    2  DRAINN   TAP      TAILN}
     {mn1b   10    1    2  DRAINP   VSENSE   TAILN}
     {dn1    10    1    1  VSS      VSS      VSS}
-    {mnc1   5     0.5  2  LOADP    VBC      DRAINP}
-    {mnc2   5     0.5  2  LOADN    VBC      DRAINN}
+    {mnc1a  5     0.5  1  LOADP    VBC      DRAINP}
+    {mnc2a  5     0.5  1  LOADN    VBC      DRAINN}
+    {mnc2b  5     0.5  1  LOADN    VBC      DRAINN}
+    {mnc1b  5     0.5  1  LOADP    VBC      DRAINP}
     {mnt    2     0.5  6  TAILN    VBN      VSS}
     {mda1   1     1    1  DECP     DECP     VSS}
     {mdb1   1     1    1  DECN     DECN     VSS}
@@ -52,10 +55,14 @@ set nrow {
 # PMOS, the input pair in its own well tied to TAILP.
 set prow {
     {mpt    5     0.5  4  TAILP    VBP      VDD}
-    {mpl1   4     0.5  1  LOADP    LOADP    VDD}
-    {mpm1   4     0.5  1  DECP     LOADP    VDD}
-    {mpm2   4     0.5  1  DECN     LOADN    VDD}
-    {mpl2   4     0.5  1  LOADN    LOADN    VDD}
+    {mpl1a  2     0.5  1  LOADP    LOADP    VDD}
+    {mpm1a  2     0.5  1  DECP     LOADP    VDD}
+    {mpl1b  2     0.5  1  LOADP    LOADP    VDD}
+    {mpm1b  2     0.5  1  DECP     LOADP    VDD}
+    {mpm2a  2     0.5  1  DECN     LOADN    VDD}
+    {mpl2a  2     0.5  1  LOADN    LOADN    VDD}
+    {mpm2b  2     0.5  1  DECN     LOADN    VDD}
+    {mpl2b  2     0.5  1  LOADN    LOADN    VDD}
     {msp    6     0.35 1  SOURCEP  SELFBIAS VDD}
     {mpb    2     0.35 1  SELFBIAS DECN     SOURCEP}
     {mpo    2     0.35 1  OUTB     DECP     SOURCEP}
@@ -84,8 +91,8 @@ set ports {VSS VDD VSENSE VBN VBP VBC CLK}
 # Pitches
 # ------------------------------------------------------------------------------
 set track      0.5
-set gap        0.6
-set well_gap   4.0
+set gap        0.4
+set well_gap   3.6
 set port_pitch 1.2
 set link_pitch 0.6
 
