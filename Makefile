@@ -123,3 +123,7 @@ ladder-rc: build/layout/slice.gds build/xschem/ladder_foot.spice
 	    ngspice -b layout/ladder_rc.sp > $(RCDIR)/ngspice.log 2>&1
 	@grep -E '^[a-z_]+ = ' $(RCDIR)/ngspice.log
 	@test `grep -cE '^[a-z_]+ = [-0-9.e+]+$$' $(RCDIR)/ngspice.log` -eq 6
+
+# Picture of the slice for the documents, committed with its generator.
+doc/slice_layout.png: build/layout/slice.gds layout/plot_slice.py
+	$(KLAYOUTPY) layout/plot_slice.py $< $@

@@ -8,7 +8,7 @@ import sys
 import klayout.lay as lay
 
 WIDTH_PX = 1400
-HIDDEN = {(189, 4), (63, 0), (128, 0), (52, 0), (28, 0), (14, 0), (111, 0)}
+HIDDEN = {(189, 4), (63, 0), (52, 0), (28, 0), (14, 0), (111, 0)}
 
 
 def plot(gds, png, lyp):
