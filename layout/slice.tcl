@@ -6,16 +6,15 @@ random seed 1
 drc off
 cellname rename (UNNAMED) slice
 set out [lindex $argv end]
+if {![string match *.gds $out]} { error "usage: magic ... slice.tcl OUT.gds" }
 
 # ------------------------------------------------------------------------------
 # Size table
 # ------------------------------------------------------------------------------
 # Ladder unit drawn 0.1 um wider than the foot's, so that with its straps to
-# the next slice it equals one foot unit. A tap capacitor of 0 is none.
+# the next slice it equals one foot unit.
 set unit_w     20.1
 set unit_l     1
-set ctap_w     0
-set ctap_l     18
 
 # Devices in placement order: name, w of one finger, l, fingers, then the nets
 # of drain, gate and source. Columns alternate drain and source from the left.
@@ -82,7 +81,6 @@ set prow {
     {mp1b   5     0.5  2  DECN     VSENSE   TAILP}
     {dp1    5     0.5  1  TAILP    TAILP    TAILP}
 }
-
 
 # Through-lines on Metal4, left to right after the ladder.
 set ports {VSS VDD VSENSE VBN VBP VBC CLK}
@@ -174,7 +172,7 @@ proc lmin {values} { return [tcl::mathfunc::min {*}$values] }
 # ------------------------------------------------------------------------------
 # Floorplan in x
 # ------------------------------------------------------------------------------
-set ladder_width [expr {max($unit_w, $ctap_w > 0 ? $ctap_w + 1.2 : 0) + 1.0}]
+set ladder_width [expr {$unit_w + 1.0}]
 set unit_x0      [expr {($ladder_width - $unit_w) / 2}]
 set port_x0      [expr {$ladder_width + 1.5}]
 set link_x0      [expr {$port_x0 + [llength $ports] * $port_pitch + 0.6}]
@@ -241,7 +239,7 @@ foreach net $pnets { dict set ptrack $net $y; set y [expr {$y - $track}] }
 # PMOS row, tops aligned
 # ------------------------------------------------------------------------------
 set prow_top [expr {$ptrack_top + 0.7 + [lmax [lmap dev $prow {
-    expr {$dev eq "well" ? 0 : [lindex $dev 1] + 0.55}}]]}]
+    expr {$dev eq "well" ? 0 : [lindex $dev 1] + 0.7}}]]}]
 set ppins {}
 set wells {}
 set x $dev_x0
@@ -271,18 +269,15 @@ foreach dev $prow {
     stack $gx [expr {$gy + 0.46}] 1 3
     lappend ppins [list $gate rise $gx [expr {$gy + 0.65}]]
     set pbottom [expr {min($pbottom, $y0)}]
-    set last_x1 $x1
     set x [expr {$x1 + $gap}]
 }
 lappend wells [list $wx0 [expr {$x - $gap}]]
-set prow_x1 [expr {$x - $gap}]
 
 # ------------------------------------------------------------------------------
 # Wells, taps and rails
 # ------------------------------------------------------------------------------
 set prail_y [expr {$prow_top + 1.2}]
 set height  [snap [expr {$prail_y + 0.25 + 0.5 + 0.4}]]
-set width   [snap [expr {max($nrow_x1, $prow_x1) + 0.8}]]
 
 foreach well $wells {
     lassign $well wx0 wx1
@@ -355,11 +350,9 @@ foreach net $ports {
 # Ladder unit and its straps
 # ------------------------------------------------------------------------------
 # TAP_DN runs from the bottom edge to the lower contact, TAP from the upper
-# contact to the top edge, each the width of the unit on every metal that the
-# tap capacitor leaves free.
-set strap_metals {m1 m2 m3 m4}
-if {$ctap_w == 0} { lappend strap_metals m5 }
-set strap_vias [lrange {via1 via2 via3 via4} 0 [llength $strap_metals]-2]
+# contact to the top edge, each the width of the unit on Metal1 to Metal5.
+set strap_metals {m1 m2 m3 m4 m5}
+set strap_vias   {via1 via2 via3 via4}
 
 lassign [place rppd xunit $unit_x0 1.2 w $unit_w l $unit_l bar 0 guard 0] ux0 uy0 ux1 uy1
 set sx0 [expr {$ux0 + 0.02}]
@@ -376,26 +369,6 @@ rect via1 [expr {$sx0 + 0.1}] [expr {$uy1 + 0.1}] [expr {$sx1 - 0.1}] [expr {$he
 foreach v [lrange $strap_vias 1 end] {
     rect $v [expr {$sx0 + 0.1}] 0.1 [expr {$sx1 - 0.1}] [expr {$uy0 + 0.31}]
     rect $v [expr {$sx0 + 0.1}] [expr {$uy1 - 0.31}] [expr {$sx1 - 0.1}] [expr {$height - 0.1}]
-}
-
-# ------------------------------------------------------------------------------
-# Tap capacitor
-# ------------------------------------------------------------------------------
-# Bottom plate on Metal5 to the VSS line, top plate on TopMetal1 down to a
-# Metal5 island over the TAP strap.
-if {$ctap_w > 0} {
-    set cx0 [expr {($ladder_width - $ctap_w - 1.2) / 2}]
-    set cy0 [expr {$height - 0.8 - $ctap_l - 1.2}]
-    lassign [place cap_cmim xctap $cx0 $cy0 w $ctap_w l $ctap_l] cx0 cy0 cx1 cy1
-    set vx [dict get $port_x VSS]
-    rect m5 $cx1 [expr {$cy0 + 1.0}] [expr {$vx + 0.4}] [expr {$cy1 - 1.0}]
-    rect via4 [expr {$vx - 0.25}] [expr {$cy0 + 1.2}] [expr {$vx + 0.25}] [expr {$cy1 - 1.2}]
-    set iy1 [expr {$cy0 - 0.6}]
-    set iy0 [expr {$iy1 - 2.6}]
-    rect m5 [expr {$cx0 + 0.6}] $iy0 [expr {$cx1 - 0.6}] $iy1
-    rect via4 [expr {$cx0 + 0.8}] [expr {$iy0 + 0.2}] [expr {$cx1 - 0.8}] [expr {$iy1 - 0.2}]
-    rect via5 [expr {$cx0 + 1.0}] [expr {$iy0 + 0.5}] [expr {$cx1 - 1.0}] [expr {$iy1 - 0.5}]
-    rect m6 [expr {$cx0 + 0.6}] $iy0 [expr {$cx1 - 0.6}] [expr {$cy1 - 0.6}]
 }
 
 # ------------------------------------------------------------------------------
@@ -426,6 +399,8 @@ pin THERM  m2 $therm_x [dict get $ntrack THERM] 10
 # ------------------------------------------------------------------------------
 # Outline and output
 # ------------------------------------------------------------------------------
-puts "slice size $width x $height um"
+select top cell
+lassign [box values] x0 y0 x1 y1
+puts "slice size [expr {$x1 - $x0}] x [expr {$y1 - $y0}] um, pitch $height um"
 gds write $out
 quit -noprompt
