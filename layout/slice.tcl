@@ -21,27 +21,6 @@ set unit_l     1
 # Input pairs sit in common centroid between dummies, cascode, mirror and
 # decision pairs interdigitated.
 set nrow {
-    {dn0    10    1    1  VSS      VSS      VSS}
-    {mn1a   10    1    2  DRAINP   VSENSE   TAILN}
-    {mn2a   10    1    2  DRAINN   TAP      TAILN}
-    {mn2b   10    1    2  DRAINN   TAP      TAILN}
-    {mn1b   10    1    2  DRAINP   VSENSE   TAILN}
-    {dn1    10    1    1  VSS      VSS      VSS}
-    {mnc1a  5     0.5  1  LOADP    VBC      DRAINP}
-    {mnc2a  5     0.5  1  LOADN    VBC      DRAINN}
-    {mnc2b  5     0.5  1  LOADN    VBC      DRAINN}
-    {mnc1b  5     0.5  1  LOADP    VBC      DRAINP}
-    {mnt    2     0.5  6  TAILN    VBN      VSS}
-    {mda1   1     1    1  DECP     DECP     VSS}
-    {mdb1   1     1    1  DECN     DECN     VSS}
-    {mca    1     1    1  DECP     DECN     VSS}
-    {mcb    1     1    1  DECN     DECP     VSS}
-    {mdb2   1     1    1  DECN     DECN     VSS}
-    {mda2   1     1    1  DECP     DECP     VSS}
-    {mnb    1     0.35 1  SELFBIAS DECN     SOURCEN}
-    {mno    1     0.35 1  OUTB     DECP     SOURCEN}
-    {msn    3     0.35 1  SOURCEN  SELFBIAS VSS}
-    {min    0.3   0.13 1  DEC      OUTB     VSS}
     {ln1    0.15  0.13 1  CLKN     CLK      VSS}
     {ln2    0.15  0.13 1  CLKB     CLKN     VSS}
     {ln3    0.15  0.13 1  STACKN   DEC      VSS}
@@ -49,11 +28,42 @@ set nrow {
     {ln6    0.15  0.13 1  STORE    CLKN     KEEPN}
     {ln5    0.15  0.13 1  KEEPN    THERM    VSS}
     {ln7    0.3   0.13 1  THERM    STORE    VSS}
+    {min    0.3   0.13 1  DEC      OUTB     VSS}
+    {mnb    1     0.35 1  SELFBIAS DECN     SOURCEN}
+    {mno    1     0.35 1  OUTB     DECP     SOURCEN}
+    {msn    3     0.35 1  SOURCEN  SELFBIAS VSS}
+    {mda1   1     1    1  DECP     DECP     VSS}
+    {mdb1   1     1    1  DECN     DECN     VSS}
+    {mca    1     1    1  DECP     DECN     VSS}
+    {mcb    1     1    1  DECN     DECP     VSS}
+    {mdb2   1     1    1  DECN     DECN     VSS}
+    {mda2   1     1    1  DECP     DECP     VSS}
+    {mnt    2     0.5  6  TAILN    VBN      VSS}
+    {mnc1a  5     0.5  1  LOADP    VBC      DRAINP}
+    {mnc2a  5     0.5  1  LOADN    VBC      DRAINN}
+    {mnc2b  5     0.5  1  LOADN    VBC      DRAINN}
+    {mnc1b  5     0.5  1  LOADP    VBC      DRAINP}
+    {dn0    10    1    1  VSS      VSS      VSS}
+    {mn1a   10    1    2  DRAINP   VSENSE   TAILN}
+    {mn2a   10    1    2  DRAINN   TAP      TAILN}
+    {mn2b   10    1    2  DRAINN   TAP      TAILN}
+    {mn1b   10    1    2  DRAINP   VSENSE   TAILN}
+    {dn1    10    1    1  VSS      VSS      VSS}
 }
 
 # PMOS, the input pair in its own well tied to TAILP.
 set prow {
-    {mpt    5     0.5  4  TAILP    VBP      VDD}
+    {lp1    0.3   0.13 1  CLKN     CLK      VDD}
+    {lp2    0.3   0.13 1  CLKB     CLKN     VDD}
+    {lp3    0.45  0.13 1  STACKP   DEC      VDD}
+    {lp4    0.45  0.13 1  STORE    CLKN     STACKP}
+    {lp5    0.15  0.13 1  KEEPP    THERM    VDD}
+    {lp6    0.15  0.13 1  STORE    CLKB     KEEPP}
+    {lp7    0.45  0.13 1  THERM    STORE    VDD}
+    {mip    0.6   0.13 1  DEC      OUTB     VDD}
+    {msp    6     0.35 1  SOURCEP  SELFBIAS VDD}
+    {mpb    2     0.35 1  SELFBIAS DECN     SOURCEP}
+    {mpo    2     0.35 1  OUTB     DECP     SOURCEP}
     {mpl1a  2     0.5  1  LOADP    LOADP    VDD}
     {mpm1a  2     0.5  1  DECP     LOADP    VDD}
     {mpl1b  2     0.5  1  LOADP    LOADP    VDD}
@@ -62,17 +72,7 @@ set prow {
     {mpl2a  2     0.5  1  LOADN    LOADN    VDD}
     {mpm2b  2     0.5  1  DECN     LOADN    VDD}
     {mpl2b  2     0.5  1  LOADN    LOADN    VDD}
-    {msp    6     0.35 1  SOURCEP  SELFBIAS VDD}
-    {mpb    2     0.35 1  SELFBIAS DECN     SOURCEP}
-    {mpo    2     0.35 1  OUTB     DECP     SOURCEP}
-    {mip    0.6   0.13 1  DEC      OUTB     VDD}
-    {lp1    0.3   0.13 1  CLKN     CLK      VDD}
-    {lp2    0.3   0.13 1  CLKB     CLKN     VDD}
-    {lp3    0.45  0.13 1  STACKP   DEC      VDD}
-    {lp4    0.45  0.13 1  STORE    CLKN     STACKP}
-    {lp5    0.15  0.13 1  KEEPP    THERM    VDD}
-    {lp6    0.15  0.13 1  STORE    CLKB     KEEPP}
-    {lp7    0.45  0.13 1  THERM    STORE    VDD}
+    {mpt    5     0.5  4  TAILP    VBP      VDD}
     well
     {dp0    5     0.5  1  TAILP    TAILP    TAILP}
     {mp1a   5     0.5  2  DECN     VSENSE   TAILP}
@@ -85,6 +85,18 @@ set prow {
 # Through-lines on Metal4, left to right after the ladder.
 set ports {VSS VDD VSENSE VBN VBP VBC CLK}
 
+# Channel tracks from each row towards the middle. The inputs lie next to
+# their devices and the supply track shields them from the switching nets,
+# since a few fF from THERM onto VSENSE already shows as hysteresis.
+set ntracks {
+    VSENSE TAP DRAINP DRAINN TAILN LOADP LOADN VBC VBN VSS
+    DEC STACKN OUTB SOURCEN DECP SELFBIAS DECN KEEPN STORE CLKN THERM CLK CLKB
+}
+set ptracks {
+    VSENSE TAP TAILP VBP LOADP LOADN VDD
+    DEC STACKP OUTB SOURCEP DECP SELFBIAS DECN KEEPP STORE CLKN THERM CLK CLKB
+}
+
 # ------------------------------------------------------------------------------
 # Pitches
 # ------------------------------------------------------------------------------
@@ -92,7 +104,6 @@ set track      0.5
 set gap        0.4
 set well_gap   3.6
 set port_pitch 1.2
-set link_pitch 0.6
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -175,7 +186,6 @@ proc lmin {values} { return [tcl::mathfunc::min {*}$values] }
 set ladder_width [expr {$unit_w + 1.0}]
 set unit_x0      [expr {($ladder_width - $unit_w) / 2}]
 set port_x0      [expr {$ladder_width + 1.5}]
-set link_x0      [expr {$port_x0 + [llength $ports] * $port_pitch + 0.6}]
 
 # Nets that appear in both rows and are no port join through a Metal3 link.
 set nnets {}
@@ -189,28 +199,32 @@ set links {}
 foreach net $nnets {
     if {$net in $pnets && $net ni $ports && $net ne "TAP"} { lappend links $net }
 }
-set dev_x0 [expr {$link_x0 + [llength $links] * $link_pitch + 1.0}]
+set dev_x0 [expr {$port_x0 + [llength $ports] * $port_pitch + 0.6}]
 
 set port_x {}
 foreach net $ports { dict set port_x $net [expr {$port_x0 + [lsearch $ports $net] * $port_pitch}] }
 dict set port_x TAP [expr {$unit_x0 + $unit_w - 1.0}]
-set link_x {}
-foreach net $links { dict set link_x $net [expr {$link_x0 + [lsearch $links $net] * $link_pitch}] }
 
 # ------------------------------------------------------------------------------
-# NMOS row
+# NMOS row, tops aligned
 # ------------------------------------------------------------------------------
 # A pin is {net kind x y}: a diffusion column (col) leaves its device on
 # Metal1, a gate or well tap (rise) on Metal3.
 set nrail_y 0.65
 set nrow_y  2.0
 set npins {}
+set gaps {}
 set x $dev_x0
-set ntop 0
+set nrow_top [expr {$nrow_y + [lmax [lmap dev $nrow {expr {[lindex $dev 1] + 0.55}}]]}]
 foreach dev $nrow {
     lassign $dev name w l nf drain gate source
     lassign [place sg13_lv_nmos $name $x $nrow_y w $w l $l nf $nf guard 0 \
         topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] x0 y0 x1 y1
+    set dy [expr {$nrow_top - $y1}]
+    select cell $name
+    move n ${dy}um
+    select clear
+    set y1 $nrow_top
     lassign [terminals $name $nf] cols cy gx gy
     foreach cx $cols net [lrange [lrepeat $nf $drain $source] 0 $nf] {
         lappend npins [list $net col $cx $cy]
@@ -219,7 +233,7 @@ foreach dev $nrow {
     rect m2 [expr {$gx - 0.2}] [expr {$gy - 0.72}] [expr {$gx + 0.2}] [expr {$gy - 0.2}]
     stack $gx [expr {$gy - 0.46}] 1 3
     lappend npins [list $gate rise $gx [expr {$gy - 0.65}]]
-    set ntop [expr {max($ntop, $y1)}]
+    lappend gaps [expr {$x1 + $gap / 2}]
     set x [expr {$x1 + $gap}]
 }
 set nrow_x1 [expr {$x - $gap}]
@@ -227,13 +241,18 @@ set nrow_x1 [expr {$x - $gap}]
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
+foreach {row nets order} [list NMOS $nnets $ntracks PMOS $pnets $ptracks] {
+    if {[lsort $nets] ne [lsort $order]} {
+        error "$row tracks {$order} do not match the nets of its devices {$nets}"
+    }
+}
 set ntrack {}
-set y [expr {$ntop + 0.7}]
-foreach net $nnets { dict set ntrack $net $y; set y [expr {$y + $track}] }
-set y [expr {$y + 0.6 + ([llength $pnets] - 1) * $track}]
+set y [expr {$nrow_top + 0.7}]
+foreach net $ntracks { dict set ntrack $net $y; set y [expr {$y + $track}] }
+set y [expr {$y + 0.6 + ([llength $ptracks] - 1) * $track}]
 set ptrack {}
 set ptrack_top $y
-foreach net $pnets { dict set ptrack $net $y; set y [expr {$y - $track}] }
+foreach net $ptracks { dict set ptrack $net $y; set y [expr {$y - $track}] }
 
 # ------------------------------------------------------------------------------
 # PMOS row, tops aligned
@@ -269,6 +288,7 @@ foreach dev $prow {
     stack $gx [expr {$gy + 0.46}] 1 3
     lappend ppins [list $gate rise $gx [expr {$gy + 0.65}]]
     set pbottom [expr {min($pbottom, $y0)}]
+    lappend gaps [expr {$x1 + $gap / 2}]
     set x [expr {$x1 + $gap}]
 }
 lappend wells [list $wx0 [expr {$x - $gap}]]
@@ -318,6 +338,39 @@ foreach {pins tracks dir} [list $npins $ntrack 1 $ppins $ptrack -1] {
         }
         dict lappend reach "$dir $net" $px
     }
+}
+
+# Each link takes the free gap between devices nearest its pins, clear of
+# every gate riser and earlier link whose span it would cross.
+set risers {}
+foreach {pins tracks dir} [list $npins $ntrack 1 $ppins $ptrack -1] {
+    foreach pin $pins {
+        lassign $pin net kind px py
+        if {$kind eq "rise"} {
+            set ty [expr {[dict get $tracks $net] + $dir * 0.19}]
+            lappend risers [list $px [expr {min($py, $ty)}] [expr {max($py, $ty)}]]
+        }
+    }
+}
+set link_x {}
+foreach net $links {
+    set ly0 [expr {[dict get $ntrack $net] - 0.2}]
+    set ly1 [expr {[dict get $ptrack $net] + 0.2}]
+    set xs {}
+    foreach pin [concat $npins $ppins] { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 2] } }
+    set target [expr {([lmin $xs] + [lmax $xs]) / 2}]
+    set best {}
+    foreach cx [lsort -real -unique $gaps] {
+        set clear 1
+        foreach r $risers {
+            lassign $r rx ry0 ry1
+            if {abs($rx - $cx) < 0.55 && $ry0 < $ly1 && $ry1 > $ly0} { set clear 0; break }
+        }
+        if {$clear && ($best eq "" || abs($cx - $target) < abs($best - $target))} { set best $cx }
+    }
+    if {$best eq ""} { error "no free gap for the link of $net" }
+    dict set link_x $net $best
+    lappend risers [list $best $ly0 $ly1]
 }
 
 foreach net $links {
