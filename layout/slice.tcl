@@ -21,49 +21,47 @@ set unit_l     1
 # Input pairs sit in common centroid between dummies, cascode, mirror and
 # decision pairs interdigitated.
 set nrow {
-    {ln1    0.15  0.13 1  CLKN     CLK      VSS}
-    {ln2    0.15  0.13 1  CLKB     CLKN     VSS}
-    {ln3    0.15  0.13 1  STACKN   DEC      VSS}
-    {ln4    0.15  0.13 1  STORE    CLKB     STACKN}
-    {ln6    0.15  0.13 1  STORE    CLKN     KEEPN}
-    {ln5    0.15  0.13 1  KEEPN    THERM    VSS}
-    {ln7    0.3   0.13 1  THERM    STORE    VSS}
-    {min    0.3   0.13 1  DEC      OUTB     VSS}
-    {mnb    1     0.35 1  SELFBIAS DECN     SOURCEN}
-    {mno    1     0.35 1  OUTB     DECP     SOURCEN}
-    {msn    3     0.35 1  SOURCEN  SELFBIAS VSS}
-    {mda1   1     1    1  DECP     DECP     VSS}
-    {mdb1   1     1    1  DECN     DECN     VSS}
-    {mca    1     1    1  DECP     DECN     VSS}
-    {mcb    1     1    1  DECN     DECP     VSS}
-    {mdb2   1     1    1  DECN     DECN     VSS}
-    {mda2   1     1    1  DECP     DECP     VSS}
-    {mnt    2     0.5  6  TAILN    VBN      VSS}
-    {mnc1a  5     0.5  1  LOADP    VBC      DRAINP}
-    {mnc2a  5     0.5  1  LOADN    VBC      DRAINN}
-    {mnc2b  5     0.5  1  LOADN    VBC      DRAINN}
-    {mnc1b  5     0.5  1  LOADP    VBC      DRAINP}
     {dn0    10    1    1  VSS      VSS      VSS}
     {mn1a   10    1    2  DRAINP   VSENSE   TAILN}
     {mn2a   10    1    2  DRAINN   TAP      TAILN}
     {mn2b   10    1    2  DRAINN   TAP      TAILN}
     {mn1b   10    1    2  DRAINP   VSENSE   TAILN}
     {dn1    10    1    1  VSS      VSS      VSS}
+    {mnc1a  5     0.5  1  LOADP    VBC      DRAINP}
+    {mnc2a  5     0.5  1  LOADN    VBC      DRAINN}
+    {mnc2b  5     0.5  1  LOADN    VBC      DRAINN}
+    {mnc1b  5     0.5  1  LOADP    VBC      DRAINP}
+    {mnt    2     0.5  6  TAILN    VBN      VSS}
+    {mda1   1     1    1  DECP     DECP     VSS}
+    {mdb1   1     1    1  DECN     DECN     VSS}
+    {mca    1     1    1  DECP     DECN     VSS}
+    {mcb    1     1    1  DECN     DECP     VSS}
+    {mdb2   1     1    1  DECN     DECN     VSS}
+    {mda2   1     1    1  DECP     DECP     VSS}
+    {mnb    1     0.35 1  SELFBIAS DECN     SOURCEN}
+    {mno    1     0.35 1  OUTB     DECP     SOURCEN}
+    {msn    3     0.35 1  SOURCEN  SELFBIAS VSS}
+    {min    0.3   0.13 1  DEC      OUTB     VSS}
+    {ln3    0.15  0.13 1  STACKN   DEC      VSS}
+    {ln4    0.15  0.13 1  STORE    CLKB     STACKN}
+    {ln6    0.15  0.13 1  STORE    CLKN     KEEPN}
+    {ln5    0.15  0.13 1  KEEPN    THERM    VSS}
+    {ln7    0.3   0.13 1  THERM    STORE    VSS}
+    {ln1    0.15  0.13 1  CLKN     CLK      VSS}
+    {ln2    0.15  0.13 1  CLKB     CLKN     VSS}
 }
 
-# PMOS, the input pair in its own well tied to TAILP.
+# PMOS in two wells, each opened by the net that it is tied to.
 set prow {
-    {lp1    0.3   0.13 1  CLKN     CLK      VDD}
-    {lp2    0.3   0.13 1  CLKB     CLKN     VDD}
-    {lp3    0.45  0.13 1  STACKP   DEC      VDD}
-    {lp4    0.45  0.13 1  STORE    CLKN     STACKP}
-    {lp5    0.15  0.13 1  KEEPP    THERM    VDD}
-    {lp6    0.15  0.13 1  STORE    CLKB     KEEPP}
-    {lp7    0.45  0.13 1  THERM    STORE    VDD}
-    {mip    0.6   0.13 1  DEC      OUTB     VDD}
-    {msp    6     0.35 1  SOURCEP  SELFBIAS VDD}
-    {mpb    2     0.35 1  SELFBIAS DECN     SOURCEP}
-    {mpo    2     0.35 1  OUTB     DECP     SOURCEP}
+    {well TAILP}
+    {dp0    5     0.5  1  TAILP    TAILP    TAILP}
+    {mp1a   5     0.5  2  DECN     VSENSE   TAILP}
+    {mp2a   5     0.5  2  DECP     TAP      TAILP}
+    {mp2b   5     0.5  2  DECP     TAP      TAILP}
+    {mp1b   5     0.5  2  DECN     VSENSE   TAILP}
+    {dp1    5     0.5  1  TAILP    TAILP    TAILP}
+    {well VDD}
+    {mpt    5     0.5  4  TAILP    VBP      VDD}
     {mpl1a  2     0.5  1  LOADP    LOADP    VDD}
     {mpm1a  2     0.5  1  DECP     LOADP    VDD}
     {mpl1b  2     0.5  1  LOADP    LOADP    VDD}
@@ -72,22 +70,24 @@ set prow {
     {mpl2a  2     0.5  1  LOADN    LOADN    VDD}
     {mpm2b  2     0.5  1  DECN     LOADN    VDD}
     {mpl2b  2     0.5  1  LOADN    LOADN    VDD}
-    {mpt    5     0.5  4  TAILP    VBP      VDD}
-    well
-    {dp0    5     0.5  1  TAILP    TAILP    TAILP}
-    {mp1a   5     0.5  2  DECN     VSENSE   TAILP}
-    {mp2a   5     0.5  2  DECP     TAP      TAILP}
-    {mp2b   5     0.5  2  DECP     TAP      TAILP}
-    {mp1b   5     0.5  2  DECN     VSENSE   TAILP}
-    {dp1    5     0.5  1  TAILP    TAILP    TAILP}
+    {mpb    2     0.35 1  SELFBIAS DECN     SOURCEP}
+    {mpo    2     0.35 1  OUTB     DECP     SOURCEP}
+    {msp    6     0.35 1  SOURCEP  SELFBIAS VDD}
+    {mip    0.6   0.13 1  DEC      OUTB     VDD}
+    {lp3    0.45  0.13 1  STACKP   DEC      VDD}
+    {lp4    0.45  0.13 1  STORE    CLKN     STACKP}
+    {lp6    0.15  0.13 1  STORE    CLKB     KEEPP}
+    {lp5    0.15  0.13 1  KEEPP    THERM    VDD}
+    {lp7    0.45  0.13 1  THERM    STORE    VDD}
+    {lp1    0.3   0.13 1  CLKN     CLK      VDD}
+    {lp2    0.3   0.13 1  CLKB     CLKN     VDD}
 }
 
 # Through-lines on Metal4, left to right after the ladder.
 set ports {VSS VDD VSENSE VBN VBP VBC CLK}
 
 # Channel tracks from each row towards the middle. The inputs lie next to
-# their devices and the supply track shields them from the switching nets,
-# since a few fF from THERM onto VSENSE already shows as hysteresis.
+# their devices and the supply track shields them from the switching nets.
 set ntracks {
     VSENSE TAP DRAINP DRAINN TAILN LOADP LOADN VBC VBN VSS
     DEC STACKN OUTB SOURCEN DECP SELFBIAS DECN KEEPN STORE CLKN THERM CLK CLKB
@@ -192,7 +192,7 @@ set nnets {}
 foreach dev $nrow { foreach net [lrange $dev 4 6] { if {$net ni $nnets} { lappend nnets $net } } }
 set pnets {}
 foreach dev $prow {
-    if {$dev eq "well"} continue
+    if {[lindex $dev 0] eq "well"} continue
     foreach net [lrange $dev 4 6] { if {$net ni $pnets} { lappend pnets $net } }
 }
 set links {}
@@ -258,17 +258,16 @@ foreach net $ptracks { dict set ptrack $net $y; set y [expr {$y - $track}] }
 # PMOS row, tops aligned
 # ------------------------------------------------------------------------------
 set prow_top [expr {$ptrack_top + 0.7 + [lmax [lmap dev $prow {
-    expr {$dev eq "well" ? 0 : [lindex $dev 1] + 0.7}}]]}]
+    expr {[lindex $dev 0] eq "well" ? 0 : [lindex $dev 1] + 0.7}}]]}]
 set ppins {}
 set wells {}
-set x $dev_x0
-set wx0 $x
+set x [expr {$dev_x0 - $well_gap + $gap}]
 set pbottom $prow_top
 foreach dev $prow {
-    if {$dev eq "well"} {
-        lappend wells [list $wx0 [expr {$x - $gap}]]
+    if {[lindex $dev 0] eq "well"} {
+        if {[llength $wells]} { lset wells end 2 [expr {$x - $gap}] }
         set x [expr {$x - $gap + $well_gap}]
-        set wx0 $x
+        lappend wells [list [lindex $dev 1] $x $x]
         continue
     }
     lassign $dev name w l nf drain gate source
@@ -291,7 +290,7 @@ foreach dev $prow {
     lappend gaps [expr {$x1 + $gap / 2}]
     set x [expr {$x1 + $gap}]
 }
-lappend wells [list $wx0 [expr {$x - $gap}]]
+lset wells end 2 [expr {$x - $gap}]
 
 # ------------------------------------------------------------------------------
 # Wells, taps and rails
@@ -299,26 +298,21 @@ lappend wells [list $wx0 [expr {$x - $gap}]]
 set prail_y [expr {$prow_top + 1.2}]
 set height  [snap [expr {$prail_y + 0.25 + 0.5 + 0.4}]]
 
+# Each well's tap rises on Metal3 to its net's track in the gap at its left.
 foreach well $wells {
-    lassign $well wx0 wx1
+    lassign $well net wx0 wx1
     rect nwell [expr {$wx0 - 0.8}] [expr {$pbottom - 0.6}] [expr {$wx1 + 0.8}] [expr {$prail_y + 0.25 + 0.5}]
     rect nsd $wx0 [expr {$prail_y - 0.25}] $wx1 [expr {$prail_y + 0.25}]
     rect nsc [expr {$wx0 + 0.1}] [expr {$prail_y - 0.15}] [expr {$wx1 - 0.1}] [expr {$prail_y + 0.15}]
+    set tx [expr {$wx0 - 0.3}]
+    rect m1 [expr {$tx - 0.18}] [expr {$prail_y - 0.15}] [expr {$wx0 + 0.3}] [expr {$prail_y + 0.15}]
+    stack $tx $prail_y 1 3
+    lappend ppins [list $net rise $tx [expr {$prail_y + 0.19}]]
 }
 rect psd $dev_x0 [expr {$nrail_y - 0.25}] $nrow_x1 [expr {$nrail_y + 0.25}]
 rect psc [expr {$dev_x0 + 0.1}] [expr {$nrail_y - 0.15}] [expr {$nrow_x1 - 0.1}] [expr {$nrail_y + 0.15}]
-
-# Rails to their through-lines, the input pair's well to TAILP.
 hwire m1 $nrail_y [expr {[dict get $port_x VSS] - 0.3}] [expr {$dev_x0 + 0.3}] 0.3
 stack [dict get $port_x VSS] $nrail_y 1 4
-lassign [lindex $wells 0] wx0 wx1
-hwire m1 $prail_y [expr {[dict get $port_x VDD] - 0.3}] [expr {$wx0 + 0.3}] 0.3
-stack [dict get $port_x VDD] $prail_y 1 4
-lassign [lindex $wells end] wx0 wx1
-set tx [expr {$wx0 - 0.3}]
-rect m1 [expr {$tx - 0.18}] [expr {$prail_y - 0.15}] [expr {$wx0 + 0.3}] [expr {$prail_y + 0.15}]
-stack $tx $prail_y 1 3
-lappend ppins [list TAILP rise $tx [expr {$prail_y + 0.19}]]
 
 # ------------------------------------------------------------------------------
 # Pins to tracks
@@ -341,7 +335,7 @@ foreach {pins tracks dir} [list $npins $ntrack 1 $ppins $ptrack -1] {
 }
 
 # Each link takes the free gap between devices nearest its pins, clear of
-# every gate riser and earlier link whose span it would cross.
+# every riser and earlier link within its span and one track beyond.
 set risers {}
 foreach {pins tracks dir} [list $npins $ntrack 1 $ppins $ptrack -1] {
     foreach pin $pins {
@@ -354,8 +348,8 @@ foreach {pins tracks dir} [list $npins $ntrack 1 $ppins $ptrack -1] {
 }
 set link_x {}
 foreach net $links {
-    set ly0 [expr {[dict get $ntrack $net] - 0.2}]
-    set ly1 [expr {[dict get $ptrack $net] + 0.2}]
+    set ly0 [expr {[dict get $ntrack $net] - 0.2 - $track}]
+    set ly1 [expr {[dict get $ptrack $net] + 0.2 + $track}]
     set xs {}
     foreach pin [concat $npins $ppins] { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 2] } }
     set target [expr {([lmin $xs] + [lmax $xs]) / 2}]
