@@ -86,14 +86,15 @@ set prow {
 # Through-lines on Metal4, left to right after the ladder.
 set ports {VSS VDD VSENSE VBN VBP VBC CLK}
 
-# Channel tracks from each row towards the middle. The inputs lie next to
-# their devices and the supply track shields them from the switching nets.
+# Channel tracks from each row towards the middle, in groups that keep their
+# order. The inputs lie next to their devices and the supply track shields
+# them from the switching nets.
 set ntracks {
-    VSENSE TAP DRAINP DRAINN TAILN LOADP LOADN VBC VBN VSS
+    VSENSE TAP | VSS | DRAINP DRAINN TAILN LOADP LOADN VBC VBN
     DEC STACKN OUTB SOURCEN DECP SELFBIAS DECN KEEPN STORE CLKN THERM CLK CLKB
 }
 set ptracks {
-    VSENSE TAP TAILP VBP LOADP LOADN VDD
+    VSENSE TAP | VDD | TAILP VBP LOADP LOADN
     DEC STACKP OUTB SOURCEP DECP SELFBIAS DECN KEEPP STORE CLKN THERM CLK CLKB
 }
 
@@ -239,30 +240,11 @@ foreach dev $nrow {
 set nrow_x1 [expr {$x - $gap}]
 
 # ------------------------------------------------------------------------------
-# Channel
+# PMOS row, tops aligned once the channel is known
 # ------------------------------------------------------------------------------
-foreach {row nets order} [list NMOS $nnets $ntracks PMOS $pnets $ptracks] {
-    if {[lsort $nets] ne [lsort $order]} {
-        error "$row tracks {$order} do not match the nets of its devices {$nets}"
-    }
-}
-set ntrack {}
-set y [expr {$nrow_top + 0.7}]
-foreach net $ntracks { dict set ntrack $net $y; set y [expr {$y + $track}] }
-set y [expr {$y + 0.6 + ([llength $ptracks] - 1) * $track}]
-set ptrack {}
-set ptrack_top $y
-foreach net $ptracks { dict set ptrack $net $y; set y [expr {$y - $track}] }
-
-# ------------------------------------------------------------------------------
-# PMOS row, tops aligned
-# ------------------------------------------------------------------------------
-set prow_top [expr {$ptrack_top + 0.7 + [lmax [lmap dev $prow {
-    expr {[lindex $dev 0] eq "well" ? 0 : [lindex $dev 1] + 0.7}}]]}]
-set ppins {}
+set pdevs {}
 set wells {}
 set x [expr {$dev_x0 - $well_gap + $gap}]
-set pbottom $prow_top
 foreach dev $prow {
     if {[lindex $dev 0] eq "well"} {
         if {[llength $wells]} { lset wells end 2 [expr {$x - $gap}] }
@@ -273,24 +255,107 @@ foreach dev $prow {
     lassign $dev name w l nf drain gate source
     lassign [place sg13_lv_pmos $name $x 0 w $w l $l nf $nf guard 0 \
         topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0] x0 y0 x1 y1
-    set dy [expr {$prow_top - $y1}]
     select cell $name
-    move n ${dy}um
+    move s ${y1}um
     select clear
-    set y0 [expr {$y0 + $dy}]
-    lassign [terminals $name $nf] cols cy gx gy
-    foreach cx $cols net [lrange [lrepeat $nf $drain $source] 0 $nf] {
+    lappend pdevs [list $name $drain $gate $source [expr {$y0 - $y1}] {*}[terminals $name $nf]]
+    lappend gaps [expr {$x1 + $gap / 2}]
+    set x [expr {$x1 + $gap}]
+}
+lset wells end 2 [expr {$x - $gap}]
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+# Nets of one group share a track where their spans lie apart, and the
+# groups keep their order from the row outwards.
+proc pack {order spans} {
+    set rows {}
+    set base 0
+    set group {}
+    foreach item [concat $order |] {
+        if {$item ne "|"} { lappend group $item; continue }
+        set items {}
+        foreach net $group { lappend items [list {*}[dict get $spans $net] $net] }
+        set ends {}
+        foreach item [lsort -real -index 0 $items] {
+            lassign $item left right net
+            set row [llength $ends]
+            for {set i 0} {$i < [llength $ends]} {incr i} {
+                if {[lindex $ends $i] + 0.8 < $left} { set row $i; break }
+            }
+            if {$row == [llength $ends]} { lappend ends $right } else { lset ends $row $right }
+            dict set rows $net [expr {$base + $row}]
+        }
+        set base [expr {$base + [llength $ends]}]
+        set group {}
+    }
+    return [list $rows $base]
+}
+
+set ppins {}
+foreach dev $pdevs {
+    lassign $dev name drain gate source bottom cols cy gx gy
+    foreach cx $cols net [lrange [lrepeat [llength $cols] $drain $source] 0 [llength $cols]-1] {
+        lappend ppins [list $net col $cx $cy]
+    }
+    lappend ppins [list $gate rise $gx $gy]
+}
+foreach well $wells { lappend ppins [list [lindex $well 0] rise [expr {[lindex $well 1] - 0.3}] 0] }
+
+foreach {side pins order} [list n $npins $ntracks p $ppins $ptracks] {
+    set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
+    if {$nets ne [lsort [lsearch -all -inline -not $order |]]} {
+        error "tracks {$order} do not match the nets of the row {$nets}"
+    }
+    set spans {}
+    foreach net $nets {
+        set xs {}
+        foreach pin $pins { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 2] } }
+        if {[dict exists $port_x $net]} { lappend xs [dict get $port_x $net] }
+        dict set spans $net [list [lmin $xs] [lmax $xs]]
+    }
+    set ${side}spans $spans
+}
+
+# A link may stand anywhere over the spans of its net in both rows, or a
+# little beyond them.
+foreach net $links {
+    lassign [dict get $nspans $net] nx0 nx1
+    lassign [dict get $pspans $net] px0 px1
+    set both [list [expr {min($nx0, $px0) - 1.5}] [expr {max($nx1, $px1) + 1.5}]]
+    dict set nspans $net $both
+    dict set pspans $net $both
+}
+lassign [pack $ntracks $nspans] nrows ncount
+lassign [pack $ptracks $pspans] prows pcount
+
+set ntrack {}
+dict for {net row} $nrows { dict set ntrack $net [expr {$nrow_top + 0.7 + $row * $track}] }
+set ptrack_top [expr {$nrow_top + 0.7 + ($ncount + $pcount - 1) * $track + 0.6}]
+set ptrack {}
+dict for {net row} $prows { dict set ptrack $net [expr {$ptrack_top - $row * $track}] }
+
+set prow_top [expr {$ptrack_top + 0.7 + [lmax [lmap dev $prow {
+    expr {[lindex $dev 0] eq "well" ? 0 : [lindex $dev 1] + 0.7}}]]}]
+set ppins {}
+set pbottom $prow_top
+foreach dev $pdevs {
+    lassign $dev name drain gate source bottom cols cy gx gy
+    select cell $name
+    move n ${prow_top}um
+    select clear
+    set cy [expr {$cy + $prow_top}]
+    set gy [expr {$gy + $prow_top}]
+    foreach cx $cols net [lrange [lrepeat [llength $cols] $drain $source] 0 [llength $cols]-1] {
         lappend ppins [list $net col $cx $cy]
     }
     rect m1 [expr {$gx - 0.2}] [expr {$gy - 0.08}] [expr {$gx + 0.2}] [expr {$gy + 0.72}]
     rect m2 [expr {$gx - 0.2}] [expr {$gy + 0.2}] [expr {$gx + 0.2}] [expr {$gy + 0.72}]
     stack $gx [expr {$gy + 0.46}] 1 3
     lappend ppins [list $gate rise $gx [expr {$gy + 0.65}]]
-    set pbottom [expr {min($pbottom, $y0)}]
-    lappend gaps [expr {$x1 + $gap / 2}]
-    set x [expr {$x1 + $gap}]
+    set pbottom [expr {min($pbottom, $prow_top + $bottom)}]
 }
-lset wells end 2 [expr {$x - $gap}]
 
 # ------------------------------------------------------------------------------
 # Wells, taps and rails
@@ -350,11 +415,11 @@ set link_x {}
 foreach net $links {
     set ly0 [expr {[dict get $ntrack $net] - 0.2 - $track}]
     set ly1 [expr {[dict get $ptrack $net] + 0.2 + $track}]
-    set xs {}
-    foreach pin [concat $npins $ppins] { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 2] } }
-    set target [expr {([lmin $xs] + [lmax $xs]) / 2}]
+    lassign [dict get $nspans $net] lo hi
+    set target [expr {($lo + $hi) / 2}]
     set best {}
     foreach cx [lsort -real -unique $gaps] {
+        if {$cx < $lo || $cx > $hi} continue
         set clear 1
         foreach r $risers {
             lassign $r rx ry0 ry1
@@ -376,6 +441,7 @@ foreach net $links {
     dict lappend reach "-1 $net" $lx
 }
 
+set drawn {}
 foreach {dir tracks} [list 1 $ntrack -1 $ptrack] {
     dict for {net ty} $tracks {
         if {[dict exists $port_x $net]} {
@@ -384,7 +450,14 @@ foreach {dir tracks} [list 1 $ntrack -1 $ptrack] {
             dict lappend reach "$dir $net" $px
         }
         set xs [dict get $reach "$dir $net"]
-        hwire m2 $ty [expr {[lmin $xs] - 0.25}] [expr {[lmax $xs] + 0.25}]
+        set tx0 [expr {[lmin $xs] - 0.25}]
+        set tx1 [expr {[lmax $xs] + 0.25}]
+        foreach other [dict get [dict merge [dict create $ty {}] $drawn] $ty] {
+            lassign $other ox0 ox1 onet
+            if {$tx0 < $ox1 + 0.3 && $tx1 > $ox0 - 0.3} { error "tracks of $net and $onet overlap" }
+        }
+        dict lappend drawn $ty [list $tx0 $tx1 $net]
+        hwire m2 $ty $tx0 $tx1
     }
 }
 
