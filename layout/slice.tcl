@@ -83,8 +83,10 @@ set prow {
     {lp2    0.3   0.13 1  CLKB     CLKN     VDD}
 }
 
-# Through-lines on Metal4, left to right after the ladder.
-set ports {VSS VDD VSENSE VBN VBP VBC CLK}
+# Through-lines on Metal4, left to right after the ladder, and the clock's
+# beyond the latch, so that its track stays away from the comparator.
+set ports {VSS VDD VSENSE VBN VBP VBC}
+set clock CLK
 
 # Channel tracks from each row towards the middle, in groups that keep their
 # order. The inputs lie next to their devices and the supply track shields
@@ -198,7 +200,7 @@ foreach dev $prow {
 }
 set links {}
 foreach net $nnets {
-    if {$net in $pnets && $net ni $ports && $net ne "TAP"} { lappend links $net }
+    if {$net in $pnets && $net ni $ports && $net ni [list TAP $clock]} { lappend links $net }
 }
 set dev_x0 [expr {$port_x0 + [llength $ports] * $port_pitch + 0.6}]
 
@@ -263,6 +265,7 @@ foreach dev $prow {
     set x [expr {$x1 + $gap}]
 }
 lset wells end 2 [expr {$x - $gap}]
+dict set port_x $clock [expr {max($nrow_x1, $x - $gap) + 1.0}]
 
 # ------------------------------------------------------------------------------
 # Channel
@@ -461,7 +464,7 @@ foreach {dir tracks} [list 1 $ntrack -1 $ptrack] {
     }
 }
 
-foreach net $ports {
+foreach net [concat $ports $clock] {
     set w [expr {$net in {VSS VDD} ? 0.8 : 0.5}]
     vwire m4 [dict get $port_x $net] 0 $height $w
 }
