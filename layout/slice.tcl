@@ -17,15 +17,17 @@ set unit_w     20.1
 set unit_l     1
 
 # Devices in placement order: name, w of one finger, l, fingers, then the nets
-# of drain, gate and source. Columns alternate drain and source from the left.
+# of the first column, the gate and the second column, which alternate from
+# the left. The input pairs put their tails outside, so that each drain sits
+# between its own sources whatever its neighbour.
 # Input pairs sit in common centroid between dummies, cascode, mirror and
 # decision pairs interdigitated.
 set nrow {
     {dn0    10    1    1  VSS      VSS      VSS}
-    {mn1a   10    1    2  DRAINP   VSENSE   TAILN}
-    {mn2a   10    1    2  DRAINN   TAP      TAILN}
-    {mn2b   10    1    2  DRAINN   TAP      TAILN}
-    {mn1b   10    1    2  DRAINP   VSENSE   TAILN}
+    {mn1a   10    1    2  TAILN    VSENSE   DRAINP}
+    {mn2a   10    1    2  TAILN    TAP      DRAINN}
+    {mn2b   10    1    2  TAILN    TAP      DRAINN}
+    {mn1b   10    1    2  TAILN    VSENSE   DRAINP}
     {dn1    10    1    1  VSS      VSS      VSS}
     {mnc1a  5     0.5  1  LOADP    VBC      DRAINP}
     {mnc2a  5     0.5  1  LOADN    VBC      DRAINN}
@@ -55,10 +57,10 @@ set nrow {
 set prow {
     {well TAILP}
     {dp0    5     0.5  1  TAILP    TAILP    TAILP}
-    {mp1a   5     0.5  2  DECN     VSENSE   TAILP}
-    {mp2a   5     0.5  2  DECP     TAP      TAILP}
-    {mp2b   5     0.5  2  DECP     TAP      TAILP}
-    {mp1b   5     0.5  2  DECN     VSENSE   TAILP}
+    {mp1a   5     0.5  2  TAILP    VSENSE   DECN}
+    {mp2a   5     0.5  2  TAILP    TAP      DECP}
+    {mp2b   5     0.5  2  TAILP    TAP      DECP}
+    {mp1b   5     0.5  2  TAILP    VSENSE   DECN}
     {dp1    5     0.5  1  TAILP    TAILP    TAILP}
     {well VDD}
     {mpt    5     0.5  4  TAILP    VBP      VDD}
