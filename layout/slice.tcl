@@ -269,6 +269,9 @@ foreach dev $prow {
 lset wells end 2 [expr {$x - $gap}]
 dict set port_x $clock [expr {max($nrow_x1, $x - $gap) + 1.0}]
 
+# THERM leaves on its Metal2 track at the right edge, towards the encoder.
+dict set port_x THERM [expr {[dict get $port_x $clock] + 1.0}]
+
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
@@ -451,7 +454,7 @@ foreach {dir tracks} [list 1 $ntrack -1 $ptrack] {
     dict for {net ty} $tracks {
         if {[dict exists $port_x $net]} {
             set px [dict get $port_x $net]
-            if {$net ne "TAP"} { stack $px $ty 2 4 }
+            if {$net in [concat $ports $clock]} { stack $px $ty 2 4 }
             dict lappend reach "$dir $net" $px
         }
         set xs [dict get $reach "$dir $net"]
@@ -518,8 +521,7 @@ pin VBN    m4 [dict get $port_x VBN] $ymid 6
 pin VBP    m4 [dict get $port_x VBP] $ymid 7
 pin VBC    m4 [dict get $port_x VBC] $ymid 8
 pin CLK    m4 [dict get $port_x CLK] $ymid 9
-set therm_x [lmax [dict get $reach "1 THERM"]]
-pin THERM  m2 $therm_x [dict get $ntrack THERM] 10
+pin THERM  m2 [dict get $port_x THERM] [dict get $ntrack THERM] 10
 
 # ------------------------------------------------------------------------------
 # Outline and output
