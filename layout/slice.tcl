@@ -182,6 +182,32 @@ proc terminals {name nf} {
     return [list $cols [expr {$oy + $dy}] $centre [expr {$oy + $gy}]]
 }
 
+# Track of each net counted from its row. Nets of one group share a track
+# where their spans lie apart, and the groups keep their order.
+proc pack {order spans} {
+    set rows {}
+    set base 0
+    set group {}
+    foreach item [concat $order |] {
+        if {$item ne "|"} { lappend group $item; continue }
+        set items {}
+        foreach net $group { lappend items [list {*}[dict get $spans $net] $net] }
+        set ends {}
+        foreach item [lsort -real -index 0 $items] {
+            lassign $item left right net
+            set row [llength $ends]
+            for {set i 0} {$i < [llength $ends]} {incr i} {
+                if {[lindex $ends $i] + 0.8 < $left} { set row $i; break }
+            }
+            if {$row == [llength $ends]} { lappend ends $right } else { lset ends $row $right }
+            dict set rows $net [expr {$base + $row}]
+        }
+        set base [expr {$base + [llength $ends]}]
+        set group {}
+    }
+    return [list $rows $base]
+}
+
 proc lmax {values} { return [tcl::mathfunc::max {*}$values] }
 proc lmin {values} { return [tcl::mathfunc::min {*}$values] }
 
@@ -275,32 +301,6 @@ dict set port_x THERM [expr {[dict get $port_x $clock] + 1.0}]
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
-# Nets of one group share a track where their spans lie apart, and the
-# groups keep their order from the row outwards.
-proc pack {order spans} {
-    set rows {}
-    set base 0
-    set group {}
-    foreach item [concat $order |] {
-        if {$item ne "|"} { lappend group $item; continue }
-        set items {}
-        foreach net $group { lappend items [list {*}[dict get $spans $net] $net] }
-        set ends {}
-        foreach item [lsort -real -index 0 $items] {
-            lassign $item left right net
-            set row [llength $ends]
-            for {set i 0} {$i < [llength $ends]} {incr i} {
-                if {[lindex $ends $i] + 0.8 < $left} { set row $i; break }
-            }
-            if {$row == [llength $ends]} { lappend ends $right } else { lset ends $row $right }
-            dict set rows $net [expr {$base + $row}]
-        }
-        set base [expr {$base + [llength $ends]}]
-        set group {}
-    }
-    return [list $rows $base]
-}
-
 set ppins {}
 foreach dev $pdevs {
     lassign $dev name drain gate source bottom cols cy gx gy
