@@ -125,19 +125,18 @@ build/layout/slice_lvs.spice: build/xschem/comparator.spice build/xschem/dlatch.
 RCDIR := build/layout/ladder_rc
 NGSPICE_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-ladder-rc: build/layout/slice.gds build/xschem/ladder_foot.spice
+ladder-rc: build/layout/slice.gds
 	@mkdir -p $(RCDIR)
 	cd $(RCDIR) && for count in 2 3; do \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ladder_rc.tcl \
 	        $(CURDIR)/build/layout/slice.gds $$count column$$count.spice > magic$$count.log 2>&1 || exit 1; \
 	done
 	{ echo ".lib $(NGSPICE_MODELS)/cornerRES.lib res_typ"; \
-	  echo ".lib $(NGSPICE_MODELS)/cornerCAP.lib cap_typ"; \
 	  echo ".subckt unit_drawn a b"; \
-	  sed -n 's/^XUNIT *[^ ]* *[^ ]* *[^ ]* *\(rppd[^$$]*\).*/XR a b 0 \1/p' spice/slice.spice; \
+	  sed -n '1,/ rppd /s/^X[^ ]* *[^ ]* *[^ ]* *[^ ]* *\(rppd.*\)/XR a b 0 \1/p' $(RCDIR)/column3.spice; \
 	  echo ".ends"; \
-	  echo ".subckt unit_foot a b"; \
-	  sed -n 's/^XRU1  *[^ ]* *[^ ]* *[^ ]* *\(rppd.*\)/XR a b 0 \1/p' build/xschem/ladder_foot.spice; \
+	  echo ".subckt unit_schematic a b"; \
+	  sed -n 's/^XUNIT *[^ ]* *[^ ]* *[^ ]* *\(rppd[^$$]*\).*/XR a b 0 \1/p' spice/slice.spice; \
 	  echo ".ends"; } > $(RCDIR)/setup.spice
 	@test `grep -c '^XR ' $(RCDIR)/setup.spice` -eq 2
 	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice \

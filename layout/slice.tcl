@@ -11,8 +11,8 @@ if {![string match *.gds $out]} { error "usage: magic ... slice.tcl OUT.gds" }
 # ------------------------------------------------------------------------------
 # Size table
 # ------------------------------------------------------------------------------
-# Ladder unit drawn 0.1 um wider than the foot's, so that with its straps to
-# the next slice it equals one foot unit.
+# Ladder unit drawn 0.1 um wider than the schematic's, so that with its straps
+# to the next slice it equals the schematic unit.
 set unit_w     20.1
 set unit_l     1
 

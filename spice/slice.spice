@@ -9,9 +9,9 @@
 * ------------------------------------------------------------------------------
 * 16.6 ohm with contacts, 0.6 mA in the ladder. No tap capacitor: with the
 * comparator inputs on the tap it only stretched the recovery from kickback.
-* Drawn 0.1 um wider than the foot's unit: its straps to the next slice add
-* the 0.08 ohm back, so that one pitch of the column equals one foot unit.
-XUNIT   TAP TAP_DN VSS rppd w=20.1e-6 l=1e-6 m=1 b=0  $ foot unit less its straps
+* The layout draws it 0.1 um wider, so that with its straps to the next
+* slice one pitch of the column is this unit.
+XUNIT   TAP TAP_DN VSS rppd w=20e-6 l=1e-6 m=1 b=0  $ same unit as ladder_foot
 
 * ------------------------------------------------------------------------------
 * Comparator and latch
