@@ -44,11 +44,11 @@ set nrow {
     {mno    1     0.35 1  OUTB     DECP     SOURCEN}
     {msn    3     0.35 1  SOURCEN  SELFBIAS VSS}
     {min    0.3   0.13 1  DEC      OUTB     VSS}
-    {ln3    0.15  0.13 1  STACKN   DEC      VSS}
-    {ln4    0.15  0.13 1  STORE    CLKB     STACKN}
-    {ln6    0.15  0.13 1  STORE    CLKN     KEEPN}
-    {ln5    0.15  0.13 1  KEEPN    THERM    VSS}
-    {ln7    0.3   0.13 1  THERM    STORE    VSS}
+    {ln3    0.3   0.13 1  DEC      CLKB     STORE}
+    {ln6    0.15  0.13 1  KEEP     CLKN     STORE}
+    {ln4    0.15  0.13 1  STOREB   STORE    VSS}
+    {ln5    0.15  0.13 1  KEEP     STOREB   VSS}
+    {ln7    0.3   0.13 1  THERM    STOREB   VSS}
     {ln1    0.15  0.13 1  CLKN     CLK      VSS}
     {ln2    0.15  0.13 1  CLKB     CLKN     VSS}
 }
@@ -76,11 +76,11 @@ set prow {
     {mpo    2     0.35 1  OUTB     DECP     SOURCEP}
     {msp    6     0.35 1  SOURCEP  SELFBIAS VDD}
     {mip    0.6   0.13 1  DEC      OUTB     VDD}
-    {lp3    0.45  0.13 1  STACKP   DEC      VDD}
-    {lp4    0.45  0.13 1  STORE    CLKN     STACKP}
-    {lp6    0.15  0.13 1  STORE    CLKB     KEEPP}
-    {lp5    0.15  0.13 1  KEEPP    THERM    VDD}
-    {lp7    0.45  0.13 1  THERM    STORE    VDD}
+    {lp3    0.3   0.13 1  DEC      CLKN     STORE}
+    {lp6    0.15  0.13 1  KEEP     CLKB     STORE}
+    {lp4    0.3   0.13 1  STOREB   STORE    VDD}
+    {lp5    0.15  0.13 1  KEEP     STOREB   VDD}
+    {lp7    0.6   0.13 1  THERM    STOREB   VDD}
     {lp1    0.3   0.13 1  CLKN     CLK      VDD}
     {lp2    0.3   0.13 1  CLKB     CLKN     VDD}
 }
@@ -95,11 +95,11 @@ set clock CLK
 # them from the switching nets.
 set ntracks {
     VSENSE TAP | VSS | DRAINP DRAINN TAILN LOADP LOADN VBC VBN
-    DEC STACKN OUTB SOURCEN DECP SELFBIAS DECN KEEPN STORE CLKN THERM CLK CLKB
+    DEC OUTB SOURCEN DECP SELFBIAS DECN STORE STOREB KEEP CLKN THERM CLK CLKB
 }
 set ptracks {
     VSENSE TAP | VDD | TAILP VBP LOADP LOADN
-    DEC STACKP OUTB SOURCEP DECP SELFBIAS DECN KEEPP STORE CLKN THERM CLK CLKB
+    DEC OUTB SOURCEP DECP SELFBIAS DECN STORE STOREB KEEP CLKN THERM CLK CLKB
 }
 
 # ------------------------------------------------------------------------------
