@@ -2,6 +2,7 @@
 # slice.tcl  comparator slice with ladder unit, drawn in Magic
 # ------------------------------------------------------------------------------
 
+# Fixed seed, so that the generated cells keep their names from run to run.
 random seed 1
 drc off
 cellname rename (UNNAMED) slice
@@ -107,7 +108,7 @@ set ptracks {
 # ------------------------------------------------------------------------------
 set track      0.5
 set gap        0.4
-set well_gap   3.6
+set well_gap   3.6  ;# two wells of different nets 1.8 um apart (NW.b1)
 set port_pitch 1.2
 
 # ------------------------------------------------------------------------------
