@@ -271,7 +271,7 @@ foreach dev $nrow {
 set nrow_x1 [expr {$x - $gap}]
 
 # ------------------------------------------------------------------------------
-# PMOS row, tops aligned once the channel is known
+# PMOS row, bottoms aligned on the channel once it is known
 # ------------------------------------------------------------------------------
 set pdevs {}
 set wells {}
@@ -345,17 +345,17 @@ set ptrack_top [expr {$nrow_top + 0.7 + ($ncount + $pcount - 1) * $track + 0.6}]
 set ptrack {}
 dict for {net row} $prows { dict set ptrack $net [expr {$ptrack_top - $row * $track}] }
 
-set prow_top [expr {$ptrack_top + 0.7 + [lmax [lmap dev $prow {
-    expr {[lindex $dev 0] eq "well" ? 0 : [lindex $dev 1] + 0.7}}]]}]
+set pbottom [expr {$ptrack_top + 0.7}]
+set prow_top [expr {$pbottom - [lmin [lmap dev $pdevs {lindex $dev 4}]]}]
 set ppins {}
-set pbottom $prow_top
 foreach dev $pdevs {
     lassign $dev name drain gate source bottom cols cy gx gy
+    set dy [expr {$pbottom - $bottom}]
     select cell $name
-    move n ${prow_top}um
+    move n ${dy}um
     select clear
-    set cy [expr {$cy + $prow_top}]
-    set gy [expr {$gy + $prow_top}]
+    set cy [expr {$cy + $dy}]
+    set gy [expr {$gy + $dy}]
     foreach cx $cols net [lrange [lrepeat [llength $cols] $drain $source] 0 [llength $cols]-1] {
         lappend ppins [list $net col $cx $cy]
     }
@@ -363,7 +363,6 @@ foreach dev $pdevs {
     rect m2 [expr {$gx - 0.2}] [expr {$gy + 0.2}] [expr {$gx + 0.2}] [expr {$gy + 0.72}]
     stack $gx [expr {$gy + 0.46}] 1 3
     lappend ppins [list $gate rise $gx [expr {$gy + 0.65}]]
-    set pbottom [expr {min($pbottom, $prow_top + $bottom)}]
 }
 
 # ------------------------------------------------------------------------------
