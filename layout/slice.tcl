@@ -92,14 +92,14 @@ set ports {VSS VDD VSENSE VBN VBP VBC}
 set clock CLK
 
 # Channel tracks from each row towards the middle, in groups that keep their
-# order. The inputs lie next to their devices and the supply track shields
-# them from the switching nets.
+# order. Nets share a track where their spans lie apart, so the switching
+# nets of the latch end up beside the inputs only far to their right.
 set ntracks {
-    VSENSE TAP | VSS | DRAINP DRAINN TAILN LOADP LOADN VBC VBN
+    VSENSE TAP VSS DRAINP DRAINN TAILN LOADP LOADN VBC VBN
     DEC OUTB SOURCEN DECP SELFBIAS DECN STORE STOREB KEEP CLKN THERM CLK CLKB
 }
 set ptracks {
-    VSENSE TAP | VDD | TAILP VBP LOADP LOADN
+    VSENSE TAP VDD TAILP VBP LOADP LOADN
     DEC OUTB SOURCEP DECP SELFBIAS DECN STORE STOREB KEEP CLKN THERM CLK CLKB
 }
 
