@@ -91,9 +91,8 @@ set prow {
 set ports {VSS VDD VSENSE VBN VBP VBC}
 set clock CLK
 
-# Channel tracks from each row towards the middle, in groups that keep their
-# order. Nets share a track where their spans lie apart, so the switching
-# nets of the latch end up beside the inputs only far to their right.
+# Channel tracks from each row towards the middle. Nets share a track where
+# their spans lie apart, and groups split by | would keep their order.
 set ntracks {
     VSENSE TAP VSS DRAINP DRAINN TAILN LOADP LOADN VBC VBN
     DEC OUTB SOURCEN DECP SELFBIAS DECN STORE STOREB KEEP CLKN THERM CLK CLKB
