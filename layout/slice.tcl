@@ -91,8 +91,7 @@ set prow {
 set ports {VSS VDD VSENSE VBN VBP VBC}
 set clock CLK
 
-# Channel tracks from each row towards the middle. Nets share a track where
-# their spans lie apart, and groups split by | would keep their order.
+# Nets of the channel on each side, which must be those of its devices.
 set ntracks {
     VSENSE TAP VSS DRAINP DRAINN TAILN LOADP LOADN VBC VBN
     DEC OUTB SOURCEN DECP SELFBIAS DECN STORE STOREB KEEP CLKN THERM CLK CLKB
@@ -182,30 +181,23 @@ proc terminals {name nf} {
     return [list $cols [expr {$oy + $dy}] $centre [expr {$oy + $gy}]]
 }
 
-# Track of each net counted from its row. Nets of one group share a track
-# where their spans lie apart, and the groups keep their order.
-proc pack {order spans} {
+# Track of each net counted from its row, by left edges: a net takes the
+# first track whose last span ends a track pitch before its own begins.
+proc pack {nets spans} {
+    set items {}
+    foreach net $nets { lappend items [list {*}[dict get $spans $net] $net] }
     set rows {}
-    set base 0
-    set group {}
-    foreach item [concat $order |] {
-        if {$item ne "|"} { lappend group $item; continue }
-        set items {}
-        foreach net $group { lappend items [list {*}[dict get $spans $net] $net] }
-        set ends {}
-        foreach item [lsort -real -index 0 $items] {
-            lassign $item left right net
-            set row [llength $ends]
-            for {set i 0} {$i < [llength $ends]} {incr i} {
-                if {[lindex $ends $i] + 0.8 < $left} { set row $i; break }
-            }
-            if {$row == [llength $ends]} { lappend ends $right } else { lset ends $row $right }
-            dict set rows $net [expr {$base + $row}]
+    set ends {}
+    foreach item [lsort -real -index 0 $items] {
+        lassign $item left right net
+        set row [llength $ends]
+        for {set i 0} {$i < [llength $ends]} {incr i} {
+            if {[lindex $ends $i] + 0.8 < $left} { set row $i; break }
         }
-        set base [expr {$base + [llength $ends]}]
-        set group {}
+        if {$row == [llength $ends]} { lappend ends $right } else { lset ends $row $right }
+        dict set rows $net $row
     }
-    return [list $rows $base]
+    return [list $rows [llength $ends]]
 }
 
 proc lmax {values} { return [tcl::mathfunc::max {*}$values] }
@@ -313,7 +305,7 @@ foreach well $wells { lappend ppins [list [lindex $well 0] rise [expr {[lindex $
 
 foreach {side pins order} [list n $npins $ntracks p $ppins $ptracks] {
     set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
-    if {$nets ne [lsort [lsearch -all -inline -not $order |]]} {
+    if {$nets ne [lsort $order]} {
         error "tracks {$order} do not match the nets of the row {$nets}"
     }
     set spans {}
