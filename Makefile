@@ -96,3 +96,55 @@ crossings: deps all
 
 sigma-corners: deps all
 	$(SIGNOFF) sim signoff/ache_gauge.toml slice --corner ss_cold,ff_hot --samples 30 -j 4 --out build/sigma_corners
+
+# ------------------------------------------------------------------------------
+# Slice layout
+# ------------------------------------------------------------------------------
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUTPY ?= $(or $(PYTHON_EXE),python3)
+LAYOUT    := build/layout/slice.gds build/layout/slice_lvs.spice
+
+.PHONY: layout ladder-rc
+all: layout
+
+layout: $(LAYOUT)
+
+build/layout/slice.gds: layout/slice.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/slice.tcl slice_magic.gds > magic.log 2>&1
+	@grep -a "slice size" $(@D)/magic.log
+	$(KLAYOUTPY) layout/extblock.py $(@D)/slice_magic.gds $@
+
+# The schematic of the slice with the subcircuits that it instantiates.
+build/layout/slice_lvs.spice: build/xschem/comparator.spice build/xschem/dlatch.spice spice/slice.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# ------------------------------------------------------------------------------
+# Resistance of one ladder pitch, outside CI
+# ------------------------------------------------------------------------------
+RCDIR := build/layout/ladder_rc
+NGSPICE_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
+ladder-rc: build/layout/slice.gds
+	@mkdir -p $(RCDIR)
+	cd $(RCDIR) && for count in 2 3; do \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ladder_rc.tcl \
+	        $(CURDIR)/build/layout/slice.gds $$count column$$count.spice > magic$$count.log 2>&1 || exit 1; \
+	done
+	{ echo ".lib $(NGSPICE_MODELS)/cornerRES.lib res_typ"; \
+	  echo ".subckt unit_drawn a b"; \
+	  sed -n '1,/ rppd /s/^X[^ ]* *[^ ]* *[^ ]* *[^ ]* *\(rppd.*\)/XR a b 0 \1/p' $(RCDIR)/column3.spice; \
+	  echo ".ends"; \
+	  echo ".subckt unit_schematic a b"; \
+	  sed -n 's/^XUNIT *[^ ]* *[^ ]* *[^ ]* *\(rppd[^$$]*\).*/XR a b 0 \1/p' spice/slice.spice; \
+	  echo ".ends"; } > $(RCDIR)/setup.spice
+	@test `grep -c '^XR ' $(RCDIR)/setup.spice` -eq 2
+	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice \
+	    ngspice -b layout/ladder_rc.sp > $(RCDIR)/ngspice.log 2>&1
+	@grep -E '^[a-z_]+ = ' $(RCDIR)/ngspice.log
+	@test `grep -cE '^[a-z_]+ = [-0-9.e+]+$$' $(RCDIR)/ngspice.log` -eq 6
+
+# Picture of the slice for the documents, committed with its generator.
+doc/slice_layout.png: build/layout/slice.gds layout/plot_slice.py
+	$(KLAYOUTPY) layout/plot_slice.py $< $@

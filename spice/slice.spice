@@ -9,6 +9,8 @@
 * ------------------------------------------------------------------------------
 * 16.6 ohm with contacts, 0.6 mA in the ladder. No tap capacitor: with the
 * comparator inputs on the tap it only stretched the recovery from kickback.
+* The layout draws it 0.1 um wider, so that with its straps to the next
+* slice one pitch of the column is this unit.
 XUNIT   TAP TAP_DN VSS rppd w=20e-6 l=1e-6 m=1 b=0  $ same unit as ladder_foot
 
 * ------------------------------------------------------------------------------
@@ -16,12 +18,5 @@ XUNIT   TAP TAP_DN VSS rppd w=20e-6 l=1e-6 m=1 b=0  $ same unit as ladder_foot
 * ------------------------------------------------------------------------------
 XCMP    VDD VSS VSENSE TAP VBN VBP VBC DEC comparator
 XLATCH  VDD VSS DEC CLK THERM dlatch
-
-* ------------------------------------------------------------------------------
-* Estimated wiring, 0.1 fF/um
-* ------------------------------------------------------------------------------
-CWTAP   TAP   VSS 3f  $ 30 um tap strap to the comparator
-CWDEC   DEC   VSS 2f  $ 20 um comparator to latch
-CWTHERM THERM VSS 10f  $ 100 um latch to encoder
 
 .ends slice
