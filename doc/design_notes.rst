@@ -217,7 +217,7 @@ after the first step down and the first step back up, 4.5 ns after the step
      - 9 cycles
      - 7 cycles
    * - 2
-     - 16.6 ohm ladder units at 0.6 mA with no tap or FOOT capacitor, 1 ohm
+     - 16.5 ohm ladder units at 0.6 mA with no tap or FOOT capacitor, 1 ohm
        reference with 2.4 pF at VREF, divider at 1.0 mA with 2.3 pF from
        VDD to VSENSE, first-cut comparator and latch
      - 4 cycles
@@ -266,7 +266,7 @@ are these.
      - 2.45 mV
      - 2.49 mV
 
-With 16.6 ohm units the taps recover from the dip in two parts: most of it
+With 16.5 ohm units the taps recover from the dip in two parts: most of it
 within about 1 ns, which is the ladder's own time constant with the
 comparator inputs on it, and a tail of about 1.8 ns that follows the
 comparators' common sources as they settle. The tail is what the 4.5 ns line

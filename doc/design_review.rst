@@ -122,7 +122,7 @@ architecture (V).
        for the tap network had left out the series sum of 200 ohm units with
        0.5 pF on every tap.
      - serious
-     - Ladder of 16.6 ohm units at 0.6 mA from VREF, with no tap and no FOOT
+     - Ladder of 16.5 ohm units at 0.6 mA from VREF, with no tap and no FOOT
        capacitor. Every tap must be back within 0.5 mV (rail) of its static
        value 4.5 ns after the step.
      - step bench at every corner, tap_budget_mv and tap_deadline_mv (row

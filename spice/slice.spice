@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Ladder unit
 * ------------------------------------------------------------------------------
-* 16.6 ohm with contacts, 0.6 mA in the ladder. No tap capacitor: with the
+* 16.5 ohm with contacts, 0.6 mA in the ladder. No tap capacitor: with the
 * comparator inputs on the tap it only stretched the recovery from kickback.
 * The layout draws it 0.1 um wider, so that with its straps to the next
 * slice one pitch of the column is this unit.

@@ -7,7 +7,7 @@ E {}
 T {-------------------------------------------------------------
 ladder_foot.sch  lower fifty units of the reference ladder
 -------------------------------------------------------------} -300 -260 0 0 0.3 0.3 {}
-T {every unit is the slice's rppd unit, 20 x 1 um, 16.6 ohm with its
+T {every unit is the slice's rppd unit, 20 x 1 um, 16.5 ohm with its
 contacts, so that tap ratios hold with contacts counted} -300 -180 0 0 0.2 0.2 {}
 T {No capacitor on FOOT. The slowest mode of the ladder peaks here,
 and a capacitor stretched the recovery after kickback.} 120 -120 0 0 0.2 0.2 {}
