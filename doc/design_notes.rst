@@ -223,9 +223,28 @@ after the first step down and the first step back up, 4.5 ns after the step
      - 4 cycles
      - 4 cycles
      - 3 cycles
+   * - 3
+     - divider at 1.5 mA with 2.4 pF, transmission-gate latch, 100 ps step
+       limit (schematic, run of 01:58)
+     - 4 cycles
+     - 4 cycles
+     - 3 cycles
+   * - 4
+     - the drawn slice in all fifteen positions, extracted with
+       capacitance only, 6 cycles a level
+     - not run
+     - 5 cycles
+     - not run
+   * - 5
+     - attempt 4 with VBN decoupled by 2.4 pF instead of 0.5 pF, VBC by
+       0.6 pF, and 2.9 pF of compensation for the drawn slices' wiring on
+       VSENSE
+     - 4 cycles
+     - 5 cycles
+     - 4 cycles
 
-Attempt 2 meets the row at every corner. Its lines, from the same runs,
-are these.
+Attempts 2 and 3 meet the row at every corner on the schematic. The lines
+of attempt 2, from the same runs, are these.
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +295,23 @@ pair of a quarter of the area brought it to 0.62 mV, while a stiffer VBN
 filter (1 kohm and 2.4 pF) changed it by only 0.05 mV. The divider residual
 changes sign between tt and ss_cold at the same compensation, and between
 the step down and the step up, because the comparators' input capacitance
-depends on which pair conducts. A larger divider current shrinks both.
+depends on which pair conducts. A larger divider current shrinks both. At 1.5 mA (attempt 3) the residual
+4.5 ns after the step came to +0.25 and -0.81 mV at tt, -0.25 and +0.21 mV
+at ss_cold and -0.05 and -0.62 mV at ff_hot (down and up, analog core at
+each corner), inside the 1 mV line.
+
+The drawn slice costs one cycle at ss_cold. Its extraction adds about
+25 fF of wiring to each of DECP and DECN, which carry about 45 fF of
+devices, and 8 to 12 fF to the comparator output, the latch input and the
+latch's storage node, so comparator 2 switches after the deadline at ss and
+-40 C. The through-lines also couple VSENSE into VBN (about 6 fF in each
+slice): VBN moved 13.5 mV on the step at ss_cold, against 2.5 mV on the
+schematic. A 2.4 pF VBN capacitor brought that to 5.5 mV, and 2.9 pF of
+compensation brought VSENSE back to -0.18 and -0.28 mV (rail) 4.5 ns after
+the steps at ss_cold, but the latency stayed at 5 cycles. The row stands in
+signoff/pending with the extracted figures. Shorter decision-node wiring
+in the slice, a shield between VSENSE and the bias lines, and a faster
+comparator (Section 7) are the open levers.
 
 7 Comparator decision time
 --------------------------

@@ -27,49 +27,41 @@ THERM[14:0], CLKS, RST_N, BO_CODE[3:0] ─[encoder]─ CODE[3:0], BROWNOUT
 
 ## 1 Results
 
-Every figure below comes from the schematic: the xschem netlists of the leaf
-cells, the SPICE levels above them with estimated wire loads, and the
-synthesised encoder as kit standard cells, all in ngspice 45 on the kit's PSP
-and resistor models. All of them come from one run of `signoff run
-signoff/ache_gauge.toml` through `.ci/run` on a fresh clone, at the corner
-named in each column. Nothing has been drawn or extracted yet.
+The figures come from two runs. The extracted column is the CI run of
+`signoff run` through `.ci/run` on a fresh clone (RUN_PLACEHOLDER), in which
+the drawn slice, extracted by Magic with capacitance only, stands in all
+fifteen positions and the other blocks are schematics. The schematic column
+is the run of `signoff run signoff/ache_gauge.toml --only spec` of 01:58 on
+the same design before the drawn slice was placed, with 0.5 pF on VBN,
+0.1 pF on VBC and 2.4 pF of divider compensation (now 2.4, 0.6 and
+2.9 pF). All of them run in ngspice 45 on the kit's PSP and resistor models.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| function_typical | 0 wrong codes | 0 of 115 | | | convert | met |
-| function_corners | 0 wrong codes | 0 of 115 | 0 of 115 | 0 of 115 | convert | met |
-| threshold_error | 8 mV | 5.9 mV | 7.6 mV | 6.2 mV | ramp | met |
-| ramp_code_error | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp | met |
-| step_latency | 4 cycles | 8 | 9 | 7 | step | not met |
-| power | 4.2 mW | 2.51 mW | | | power | met |
-| startup | 500 ns | 120 ns | 4 ns | 28 ns | startup | met |
-| threshold_sigma | 5 mV | 3.65 mV | | | slice, 30 seeds | met |
-| threshold_sigma_stretch | 3.5 mV (stretch) | 3.65 mV | | | slice, 30 seeds | not met |
-| rate_500 | 1 LSB (stretch) | 1 LSB | | | ramp500 | met |
-| model_agreement | 8 mV | | | | model | not built |
-| logic_bench, logic_reset | 0 | | | | logic | not built |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 | | | | flow | not built |
+RESULTS_TABLE
 
-The threshold error is mostly the comparator's delay on a ramp of 2 mV a
-cycle: rising transitions read about 2 mV late and falling ones 2 to 8 mV
-late, so the hysteresis that the ramp shows (8 mV at tt, 12 mV at ss_cold)
-is delay, not a property of the decision circuit. The startup bench also
-checks that every comparator's self-bias node ends within 20 mV of its value
-in a run started from the operating point, and the worst case was 0.023 mV.
-At 1.2 V comparator 9 sits at its threshold, which is the worst case for the
-power figure. The step bench also prints the excursions at the deadline,
-9.5 ns after the worst-phase step: VSENSE lies 1.1 mV (tt), 3.1 mV (ss_cold) and 0.6 mV (ff_hot) from its final value
-at the rail, and the taps up to 18.1, 19.3 and 17.9 mV. CI judges the sigma rows at tt
-only. Earlier `signoff sim` runs of the slice bench at ss_cold and ff_hot,
-30 seeds each under the solver settings before the 50 ps step limit, gave
-3.59 mV and 3.80 mV.
-The causes of the step miss are in doc/design_notes.rst, Section 6.
+The threshold error on the ramp is mostly the comparator's delay on a ramp
+of 2 mV a cycle, so rising and falling transitions part by the hysteresis
+column of the ramp bench. At 1.2 V comparator 9 sits at its threshold, the
+worst case for the power figure. The step bench also prints the VSENSE and
+tap excursions 4.5 ns and 9.5 ns after the worst-phase steps, comparator 1's
+smallest margin and VBN's excursion. Sigma at ss_cold and ff_hot comes from
+`make sigma-corners` (schematic slice, 30 seeds): 3.54 mV and 3.84 mV. The
+crossings of the ranges are in doc/crossings.rst. The design notes
+(doc/design_notes.rst) give the history of every row that was missed.
+
+The bench reference is 0.650 V behind 1 ohm. The ladder draws 0.6 mA from
+VREF, so the pin sits 0.6 mV below the source and threshold 14 moves by
+1.2 mV at the rail. The IP decouples VREF with 2.4 pF of cap_cmim.
+
+The ramp and ramp500 benches run the encoder as its synthesised gate
+netlist in ngspice's d_cosim with Icarus, with bridge delays and input loads
+from the kit's typical Liberty. Every other bench runs the encoder as kit
+standard cells on transistors.
 
 ## 2 Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind
-(ngspice 45, xschem, Yosys and the ihp-sg13g2 kit under PDK_ROOT, as the
-machine provides them). Each installs the Python packages it needs.
+(ngspice 45, xschem, Yosys, Icarus Verilog, Magic, netgen, KLayout and the
+ihp-sg13g2 kit under PDK_ROOT, as the machine provides them). Each installs the Python packages it needs.
 
 | Command | What it does |
 |---|---|
@@ -77,16 +69,23 @@ machine provides them). Each installs the Python packages it needs.
 | `make test` | builds everything, runs the pytest suite of the measurement scripts, then `signoff run` on every configuration in signoff/ |
 
 `bash .ci/run` installs what CI needs, prints signoff/pending and runs
-`make test`.
+`make test`. Three targets run outside CI and record their results in doc/.
+
+| Target | What it does |
+|---|---|
+| `make crossings` | comparator, slice and step benches at five crossings of process, supply, temperature and passives, written to doc/crossings.rst |
+| `make sigma-corners` | the 30-seed slice run at ss_cold and ff_hot |
+| `make ladder-rc` | resistance of one ladder pitch of the drawn column against the schematic unit |
 
 ## 3 Sign-off
 
 The project needs the `signoff` command, which this kind of machine provides.
-It runs the benches at the corners of signoff/ache_gauge.limits.toml, holds
-each figure to the specification and prints a verdict as its last line. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending, the list of rows not met and parts not built yet,
-each with its reason.
+It runs the benches at the corners of signoff/ache_gauge.limits.toml and
+signoff/slice.limits.toml, checks the drawn slice with the kit's DRC deck,
+netgen and Magic, holds each figure to the specification and prints a
+verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands in signoff/pending, the list of
+rows not met and parts not built yet, each with its reason.
 
 ## 4 Repository
 
@@ -96,9 +95,10 @@ The sources are arranged as follows.
 |---|---|
 | xschem/ | leaf cells: comparator, dlatch, sense_divider, ladder_foot, bias_mirror |
 | spice/ | slice and top level (ache_gauge) |
+| layout/ | Magic script of the slice, its GDS fix-up, ladder extraction and picture |
 | rtl/, flow/ | encoder in SystemVerilog and its Yosys script |
 | benches/ | ngspice decks of the sign-off rows |
-| python/ | measurement scripts, netlist converter and their tests |
+| python/ | measurement scripts, netlist converter, cosimulation view writer and their tests |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossings and the slice layout picture |
