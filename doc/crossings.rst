@@ -11,9 +11,10 @@ Crossings
 
 The three sign-off corners hold process, supply, temperature and passives
 together. The shortest bench of each block was also run at the crossings
-below, outside CI, from benches/crossings.toml with `signoff sim`, on the
-schematic (xschem leaf netlists with estimated wire loads, encoder as
-transistors in the step bench).
+below, outside CI, from benches/crossings.toml with `signoff sim`. The
+slice is the drawn one, extracted by Magic with capacitance only, and the
+other blocks are schematics. The step bench runs the encoder as
+transistors.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +54,7 @@ The comparator bench holds its rail at 1.05 V, the slice bench sweeps the
 rail across 1.02 V and the step bench steps it between 1.20 V and 1.05 V,
 so vdd sets only the clock source's swing there. Each figure is the worst
 over the bench's runs. The comparator's decision row is the project's own
-and is missed at every crossing as at the sign-off corners; it stands in
-signoff/pending. The other rows hold at every crossing.
+and stands in signoff/pending, as do the misses of the step row.
 
 .. list-table::
    :header-rows: 1
@@ -70,20 +70,20 @@ signoff/pending. The other rows hold at every crossing.
      - at most 3 ns
      - 10.8 (missed)
      - 7.22 (missed)
-     - 5.97 (missed)
+     - 6 (missed)
      - 8.12 (missed)
      - 8.12 (missed)
    * - slice_threshold_error
      - at most 8 mV
-     - 4.25
-     - 3.57
-     - 1.98
-     - 3.05
-     - 3.38
+     - 6.25
+     - 4.57
+     - 2.98
+     - 5.05
+     - 5.38
    * - step_latency
      - at most 4 cycles
+     - 5 (missed)
      - 4
-     - 3
-     - 3
+     - 4
      - 4
      - 4

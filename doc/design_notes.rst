@@ -89,6 +89,55 @@ sign-off benches, with the planted fault's run still to add (about 10 more
 core-minutes at typical), so it stays just under the 200 core-minutes that
 the architecture allows.
 
+Cost of the present benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the wall time of each run, on one thread while four to
+eight other runs shared the machine's eight cores, which is close to its
+CPU time. The schematic runs come from the `signoff run --only spec` of
+01:58, with a 100 ps step limit, the transmission-gate latch and the ramp
+benches on the cosimulated encoder. The extracted runs put the drawn slice
+in all fifteen positions, which costs about 1.5 times as much per cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (cycles)
+     - schematic, tt / ss_cold / ff_hot
+     - extracted, tt / ss_cold / ff_hot
+   * - convert (86)
+     - 258 / 273 / 285 s
+     - not run / not run / 416 s
+   * - ramp (326)
+     - 777 / 813 / 732 s
+     - CI_RAMP
+   * - ramp500 (326 at 2 ns)
+     - 744 s at tt
+     - CI_RAMP500
+   * - step (70 on the schematic, 54 extracted)
+     - 244 / 253 / 236 s
+     - 279 / 293 / 283 s
+   * - startup (100 and 10)
+     - 346 / 341 / 358 s
+     - 471 / 439 / 486 s
+   * - power (40)
+     - 125 s at tt
+     - 192 s at tt
+   * - slice (86), each of 30 samples
+     - 13 to 15 s
+     - CI_SLICE
+   * - comparator (9)
+     - 6 to 8 s
+     - schematic only
+
+Against the first cut, the step limit of 100 ps in place of 50 ps, the
+shorter levels of the convert and step benches and the cosimulated encoder
+in the ramp benches (about 2.6 s a cycle at tt against 3.6 s with the
+encoder on transistors) cut the schematic's sign-off benches from about
+175 to 102 core-minutes. Any XSPICE instance in a deck makes ngspice take
+about 45 % more time points, so the cosimulated encoder saves about 30 %
+per cycle rather than half.
+
 2 Lost time step on the long benches
 ------------------------------------
 
@@ -238,7 +287,7 @@ after the first step down and the first step back up, 4.5 ns after the step
    * - 5
      - attempt 4 with VBN decoupled by 2.4 pF instead of 0.5 pF, VBC by
        0.6 pF, and 2.9 pF of compensation for the drawn slices' wiring on
-       VSENSE
+       VSENSE (the two bias capacitors were taken back, see below)
      - 4 cycles
      - 5 cycles
      - 4 cycles
@@ -308,7 +357,12 @@ latch's storage node, so comparator 2 switches after the deadline at ss and
 slice): VBN moved 13.5 mV on the step at ss_cold, against 2.5 mV on the
 schematic. A 2.4 pF VBN capacitor brought that to 5.5 mV, and 2.9 pF of
 compensation brought VSENSE back to -0.18 and -0.28 mV (rail) 4.5 ns after
-the steps at ss_cold, but the latency stayed at 5 cycles. The row stands in
+the steps at ss_cold, but the latency stayed at 5 cycles. The larger VBN
+capacitor (with 0.6 pF on VBC) also held back the self-biased stages at
+start-up at ss_cold: 250 ns after the rail reached its level they had not
+started, and 300 ns after it they still lay 36 mV from their operating
+point, against 14 mV and settled with 0.5 pF and 0.1 pF. VBN and VBC keep
+0.5 pF and 0.1 pF, and the compensation stays at 2.9 pF. The row stands in
 signoff/pending with the extracted figures. Shorter decision-node wiring
 in the slice, a shield between VSENSE and the bias lines, and a faster
 comparator (Section 7) are the open levers.
@@ -449,3 +503,14 @@ only until 59.3 ns, where it stopped with "timestep too small" at VPIN on
 the rail edge back up to 1.20 V. With a 100 ps limit it completed in 214 s
 of CPU against 267 s at 50 ps with the first-cut latch, for the same
 latency. Every deck now limits the step to 100 ps.
+
+11 Inner probes of the drawn slice
+---------------------------------
+
+The drawn slice is extracted flat, so its inner nets carry flat names, such
+as xcmp_selfbias for the self-bias node of its comparator. signoff renames a
+probe written with the schematic's hierarchy (xs0.xcmp.tailn) when the
+slice sits directly in the deck, as in the slice bench, but not when it
+sits one level further down, inside the monitor. The startup bench's probes
+of the fifteen self-bias nodes (xdut.xs0.xcmp.selfbias) therefore found no
+vector, and the bench now names them flat (xdut.xs0.xcmp_selfbias).

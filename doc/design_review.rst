@@ -132,9 +132,9 @@ architecture (V).
        the divider line, so VSENSE was still 3.1 mV (rail) from its final
        value at the deadline at ss_cold.
      - serious
-     - Divider of 1.0 mA with a cap_cmim from VDD to VSENSE sized on the step
-       bench. VSENSE judged 4.5 ns after the step, in both step directions,
-       at every corner.
+     - Divider of 1.5 mA with 2.9 pF of cap_cmim from VDD to VSENSE, sized
+       on the step bench with the drawn slices. VSENSE judged 4.5 ns after
+       the step, in both step directions, at every corner.
      - step bench, sense_budget_down_mv, sense_budget_up_mv and the deadline
        figures
    * - C3
@@ -153,7 +153,8 @@ architecture (V).
        limit on every bench.
      - minor
      - Transmission-gate latch with a clocked feedback path, no node floating
-       while it holds.
+       while it holds. The step bench still lost its time step without any
+       limit, so every deck keeps a 100 ps limit in place of 50 ps.
      - every bench at every corner, cost per cycle in the design notes
    * - C5
      - The first CI took 167 to 194 core-minutes and 34 to 45 minutes on 8

@@ -69,8 +69,9 @@ the fifteen tail gates on VBN charge in tens of ns.} 130 260 0 0 0.2 0.2 {}
 T {About 10 kohm. Carries no DC current; with CBN it
 filters the tail kickback of fifteen comparators
 off the VBN line.} 170 160 0 0 0.2 0.2 {}
-T {About 2.4 pF, VBN held to VSS. The drawn slices
-couple about 6 fF each from VSENSE into VBN} 630 270 0 0 0.2 0.2 {}
+T {About 0.5 pF, VBN held to VSS. Kept small: 2.4 pF
+delayed the start of the self-biased stages at ss,
+-40 C past 250 ns} 630 270 0 0 0.2 0.2 {}
 T {PMOS reference} 560 -370 0 0 0.35 0.35 {}
 T {Copy of MB1, 10 uA into the PMOS diode} 1020 270 0 0 0.2 0.2 {}
 T {Unit finger 5u/0.5u, the same as the PMOS
@@ -86,18 +87,18 @@ moves with the cascode VGS over the corners.
 The NMOS input drains land at 0.27 V at ss,
 -40 C, 1.0 V, at 0.39 V at typical and at
 0.53 V at ff, 105 C, 1.32 V.} 1420 250 0 0 0.2 0.2 {}
-T {About 0.6 pF. Holds VBC to VSS, so the input
-drains do not follow a rail step, and against the
-VBN line beside it in the drawn slices.} 1760 340 0 0 0.2 0.2 {}
+T {About 0.1 pF, small so that VBC settles soon
+after the rail at start-up. Holds VBC to VSS,
+so the input drains do not follow a rail step.} 1760 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MB1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 300 120 3 0 {name=RBN w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 500 280 0 0 {name=CBN model=cap_cmim w=40.0e-6 l=40.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 280 0 0 {name=CBN model=cap_cmim w=18.0e-6 l=18.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 280 0 0 {name=MB2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 -140 0 1 {name=MB3 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1120 -200 0 0 {name=CBP model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -140 0 0 {name=MB4 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 280 0 0 {name=MB5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1800 280 0 0 {name=CBC model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 280 0 0 {name=CBC model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {devices/iopin.sym} -200 -260 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 460 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 120 0 0 {name=p3 lab=IBIAS}
