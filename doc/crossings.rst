@@ -13,7 +13,9 @@ The three sign-off corners hold process, supply, temperature and passives
 together. The shortest bench of each block was also run at the crossings
 below, outside CI, from benches/crossings.toml with `signoff sim`. The
 slice is the drawn one, extracted by Magic with capacitance only, and the
-other blocks are schematics. The step bench runs the encoder as
+other blocks are schematics. The run of 02:36 behind the table had 2.9 pF
+of divider compensation and 2.4 pF on VBN, the values tried for the drawn
+slice in the monitor (design notes, Section 6). The step bench runs the encoder as
 transistors.
 
 .. list-table::

@@ -58,4 +58,37 @@ CWVBC   VBC    VSS 40f
 CWCLKS  CLKS   VSS 50f  $ 500 um latch and register clock
 CWFOOT  TAP_FOOT VSS 5f  $ 50 um foot strap
 
+* Slice wiring while the schematic slice stands in, 30 um of tap strap and
+* 100 um from latch to encoder
+CWTAP0  TAP_0    VSS 3f
+CWTAP1  TAP_1    VSS 3f
+CWTAP2  TAP_2    VSS 3f
+CWTAP3  TAP_3    VSS 3f
+CWTAP4  TAP_4    VSS 3f
+CWTAP5  TAP_5    VSS 3f
+CWTAP6  TAP_6    VSS 3f
+CWTAP7  TAP_7    VSS 3f
+CWTAP8  TAP_8    VSS 3f
+CWTAP9  TAP_9    VSS 3f
+CWTAP10 TAP_10   VSS 3f
+CWTAP11 TAP_11   VSS 3f
+CWTAP12 TAP_12   VSS 3f
+CWTAP13 TAP_13   VSS 3f
+CWTAP14 VREF     VSS 3f
+CWTH0   THERM_0   VSS 10f
+CWTH1   THERM_1   VSS 10f
+CWTH2   THERM_2   VSS 10f
+CWTH3   THERM_3   VSS 10f
+CWTH4   THERM_4   VSS 10f
+CWTH5   THERM_5   VSS 10f
+CWTH6   THERM_6   VSS 10f
+CWTH7   THERM_7   VSS 10f
+CWTH8   THERM_8   VSS 10f
+CWTH9   THERM_9   VSS 10f
+CWTH10  THERM_10  VSS 10f
+CWTH11  THERM_11  VSS 10f
+CWTH12  THERM_12  VSS 10f
+CWTH13  THERM_13  VSS 10f
+CWTH14  THERM_14  VSS 10f
+
 .ends ache_gauge
