@@ -110,10 +110,10 @@ in all fifteen positions, which costs about 1.5 times as much per cycle.
      - not run / not run / 416 s
    * - ramp (326)
      - 777 / 813 / 732 s
-     - CI_RAMP
+     - stopped unfinished after 1200 s of CPU at each corner
    * - ramp500 (326 at 2 ns)
      - 744 s at tt
-     - CI_RAMP500
+     - not run
    * - step (70 on the schematic, 54 extracted)
      - 244 / 253 / 236 s
      - 279 / 293 / 283 s
@@ -125,7 +125,7 @@ in all fifteen positions, which costs about 1.5 times as much per cycle.
      - 192 s at tt
    * - slice (86), each of 30 samples
      - 13 to 15 s
-     - CI_SLICE
+     - 16 to 19 s, one corner each, slice configuration
    * - comparator (9)
      - 6 to 8 s
      - schematic only
@@ -137,6 +137,15 @@ encoder on transistors) cut the schematic's sign-off benches from about
 175 to 102 core-minutes. Any XSPICE instance in a deck makes ngspice take
 about 45 % more time points, so the cosimulated encoder saves about 30 %
 per cycle rather than half.
+
+The CI run of 03:15 (`.ci/run` on a fresh clone, monitor on the schematic
+slice, drawn slice in its own configuration) took 1550 s of wall time on
+the eight cores. Its ngspice runs added up to 7689 s, about 128
+core-minutes, with the planted faults. The longest single run was the ramp
+at ss_cold, 1008 s. The ramps at the three corners took 924 to 1008 s,
+ramp500 725 s, convert 352 to 366 s, startup 400 to 408 s, step 249 to
+264 s, power 161 s, the thirty slice samples 495 s together, and the
+crossed-taps fault's convert run about 250 s.
 
 2 Lost time step on the long benches
 ------------------------------------
@@ -362,10 +371,19 @@ capacitor (with 0.6 pF on VBC) also held back the self-biased stages at
 start-up at ss_cold: 250 ns after the rail reached its level they had not
 started, and 300 ns after it they still lay 36 mV from their operating
 point, against 14 mV and settled with 0.5 pF and 0.1 pF. VBN and VBC keep
-0.5 pF and 0.1 pF, and the compensation stays at 2.9 pF. The row stands in
-signoff/pending with the extracted figures. Shorter decision-node wiring
-in the slice, a shield between VSENSE and the bias lines, and a faster
-comparator (Section 7) are the open levers.
+0.5 pF and 0.1 pF.
+
+The extracted slice also makes every whole-circuit bench about 1.5 times
+as expensive per cycle. The ramp runs at all three corners were stopped
+unfinished after 20 minutes of CPU, once with a 200 ps step limit and once
+with none, and the whole of CI would come to about 190 core-minutes. The monitor's rows therefore still run the
+schematic slice, with its tap and latch wiring estimated at the top level,
+and 2.4 pF of compensation, the value sized for it. The drawn slice is
+signed off in its own configuration (DRC, LVS and its threshold bench),
+and its place in the monitor stands in signoff/pending as slice-in-monitor,
+with 2.9 pF of compensation and the latency above as its figures. Shorter
+decision-node wiring in the slice, a shield between VSENSE and the bias
+lines, and a faster comparator (Section 7) are the open levers.
 
 7 Comparator decision time
 --------------------------
@@ -505,7 +523,7 @@ of CPU against 267 s at 50 ps with the first-cut latch, for the same
 latency. Every deck now limits the step to 100 ps.
 
 11 Inner probes of the drawn slice
----------------------------------
+----------------------------------
 
 The drawn slice is extracted flat, so its inner nets carry flat names, such
 as xcmp_selfbias for the self-bias node of its comparator. signoff renames a
@@ -513,4 +531,41 @@ probe written with the schematic's hierarchy (xs0.xcmp.tailn) when the
 slice sits directly in the deck, as in the slice bench, but not when it
 sits one level further down, inside the monitor. The startup bench's probes
 of the fifteen self-bias nodes (xdut.xs0.xcmp.selfbias) therefore found no
-vector, and the bench now names them flat (xdut.xs0.xcmp_selfbias).
+vector. The monitor's rows run the schematic slice for now, so the bench
+keeps the hierarchical names, and its comment gives the flat ones.
+
+12 Ladder pitch resistance
+--------------------------
+
+With units of 16.5 ohm, the metal of one slice pitch is in series with
+each unit. The drawn unit is 20.1 um wide against the schematic's 20 um, so
+that the unit with its straps to the next slice equals the schematic unit,
+which the foot's fifty units also are. `make ladder-rc` extracts columns of
+two and three abutted slices with wire resistance and takes their
+difference, which is one pitch free of the end pieces. Its run on the slice
+as drawn (kit models at typical) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - drawn unit, 20.1 x 1 um
+     - 16.4165 ohm
+   * - strap, metal and vias of one pitch
+     - 0.0754 ohm
+   * - unit with its strap
+     - 16.4919 ohm
+   * - schematic unit, 20 x 1 um
+     - 16.4985 ohm
+   * - error of one pitch
+     - -0.0066 ohm (-0.04 %)
+
+Magic also reports 0.509 ohm for the poly contact cuts, which the strap
+figure leaves out because the kit's rppd model already holds its contact
+resistance. The capacitance-only extraction that the slice configuration
+simulates carries the 20.1 um unit without its strap, so each unit
+simulates about 0.08 ohm low there, which raises threshold 0 by about
+1 mV at the rail. The contact-cut figure comes from a short parse of the
+extracted netlist inside layout/ladder_rc.tcl, which has no test of its
+own.

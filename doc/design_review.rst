@@ -132,9 +132,9 @@ architecture (V).
        the divider line, so VSENSE was still 3.1 mV (rail) from its final
        value at the deadline at ss_cold.
      - serious
-     - Divider of 1.5 mA with 2.9 pF of cap_cmim from VDD to VSENSE, sized
-       on the step bench with the drawn slices. VSENSE judged 4.5 ns after
-       the step, in both step directions, at every corner.
+     - Divider of 1.5 mA with 2.4 pF of cap_cmim from VDD to VSENSE, sized
+       on the step bench (2.9 pF with the drawn slices). VSENSE judged
+       4.5 ns after the step, in both step directions, at every corner.
      - step bench, sense_budget_down_mv, sense_budget_up_mv and the deadline
        figures
    * - C3

@@ -27,26 +27,84 @@ THERM[14:0], CLKS, RST_N, BO_CODE[3:0] ─[encoder]─ CODE[3:0], BROWNOUT
 
 ## 1 Results
 
-The figures come from two runs. The extracted column is the CI run of
-`signoff run` through `.ci/run` on a fresh clone (RUN_PLACEHOLDER), in which
-the drawn slice, extracted by Magic with capacitance only, stands in all
-fifteen positions and the other blocks are schematics. The schematic column
-is the run of `signoff run signoff/ache_gauge.toml --only spec` of 01:58 on
-the same design before the drawn slice was placed, with 0.5 pF on VBN,
-0.1 pF on VBC and 2.4 pF of divider compensation (now 2.4, 0.6 and
-2.9 pF). All of them run in ngspice 45 on the kit's PSP and resistor models.
+The monitor's rows run on the schematic: the xschem netlists of the leaf
+cells, the SPICE levels above them with estimated wire loads, and the
+synthesised encoder as kit standard cells, in ngspice 45 on the kit's PSP
+and resistor models. The figures in the first table come from the CI run
+of `.ci/run` on a fresh clone of 03:15, at the corner named in each column.
 
-RESULTS_TABLE
+The rows of signoff/ache_gauge.toml read as follows. The last row is the
+project's own.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| function_typical | 0 wrong codes | 0 of 70 | | | convert | met |
+| function_corners | 0 wrong codes | 0 of 70 | 0 of 70 | 0 of 70 | convert | met |
+| threshold_error | 8 mV | 4.31 mV | 5.83 mV | 4.75 mV | ramp | met |
+| ramp_code_error | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp | met |
+| step_latency | 4 cycles | 4 | 4 | 3 | step | met |
+| power | 4.2 mW | 3.89 mW | | | power | met |
+| startup | 500 ns | 96 ns | 4 ns | 28 ns | startup | met |
+| threshold_sigma | 5 mV | 3.63 mV | | | slice, 30 seeds | met |
+| threshold_sigma_stretch | 3.5 mV (stretch) | 3.63 mV | | | slice, 30 seeds | not met |
+| rate_500 | 1 LSB (stretch) | 1 LSB | | | ramp500 | met |
+| model_agreement | 8 mV | | | | model | not built |
+| logic_bench, logic_reset | 0 | | | | logic | not built |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 | | | | flow | not built |
+| comparator_decision | 3 ns | 8.12 ns | 10.77 ns | 7.22 ns | comparator | not met |
+
+The step bench's lines, referred to the rail, are these.
+
+| Figure | Line | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| VSENSE 4.5 ns after the step down, from its final value | within 1 mV | -0.06 mV | -0.52 mV | -0.35 mV |
+| VSENSE 4.5 ns after the step up | within 1 mV | -0.83 mV | +0.50 mV | -0.70 mV |
+| worst tap 4.5 ns after the step down | 0.5 mV | 1.05 mV | 1.37 mV | 0.88 mV |
+| worst tap 9.5 ns after the step down | | 0.03 mV | 0.02 mV | 0.06 mV |
+| comparator 1 margin at its inputs | above 0 | 4.80 mV | 4.92 mV | 4.53 mV |
+| VBN excursion | | 2.46 mV | 2.46 mV | 2.51 mV |
+
+The taps miss their 0.5 mV line 4.5 ns after the step, which the step row
+absorbs at the nominal corners. Their recovery has a tail of about 1.8 ns
+from the comparators' common sources (doc/design_notes.rst, Section 6).
+
+The slice (comparator, ladder unit and latch) is drawn by layout/slice.tcl
+and signed off in signoff/slice.toml. The figures below come from the same
+CI run. The threshold bench runs the extracted slice (Magic, capacitance
+only) with the schematic divider, bias mirror and ladder.
+
+The slice configuration reads as follows.
+
+| Check or row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| DRC, kit's KLayout deck | 0 errors | 0 | | | passed |
+| LVS, netgen | match | match | | | passed |
+| threshold_error of slice 0 (extracted slice) | 8 mV | 5.17 mV | 5.96 mV | 4.57 mV | met, pending as not wholly extracted |
+| layout fault shorted_unit | caught | caught by LVS | | | passed |
+
+The slice measures 95.2 x 32.6 um, and fifteen abut into a column of
+488.7 um with the ladder running straight through. The extra threshold
+error against the schematic slice (3.2, 4.0 and 3.6 mV) is delay from the
+wiring on the comparator output and the latch.
+
+The drawn slice does not yet stand in the monitor's rows. Runs outside CI
+(`signoff sim` of 02:21 to 02:35, with 2.9 pF of divider compensation and
+2.4 pF on VBN) put the extracted slice in all fifteen positions. They read
+0 wrong codes on the convert bench at ff_hot, 4.04 mW at tt, and a step
+latency of 4, 5 and 4 cycles at tt, ss_cold and ff_hot, and each run cost
+about 1.5 times the schematic's. The ramp runs did not finish within
+20 minutes of CPU. The part stands in signoff/pending as slice-in-monitor.
 
 The threshold error on the ramp is mostly the comparator's delay on a ramp
 of 2 mV a cycle, so rising and falling transitions part by the hysteresis
-column of the ramp bench. At 1.2 V comparator 9 sits at its threshold, the
-worst case for the power figure. The step bench also prints the VSENSE and
-tap excursions 4.5 ns and 9.5 ns after the worst-phase steps, comparator 1's
-smallest margin and VBN's excursion. Sigma at ss_cold and ff_hot comes from
-`make sigma-corners` (schematic slice, 30 seeds): 3.54 mV and 3.84 mV. The
-crossings of the ranges are in doc/crossings.rst. The design notes
-(doc/design_notes.rst) give the history of every row that was missed.
+that the ramp bench prints. At 1.2 V comparator 9 sits at its threshold,
+the worst case for the power figure. The step bench also prints the VSENSE
+and tap excursions 4.5 ns and 9.5 ns after the worst-phase steps,
+comparator 1's smallest margin and VBN's excursion. Sigma at ss_cold and
+ff_hot comes from `make sigma-corners` (schematic slice, 30 seeds, run of
+01:52): 3.54 mV and 3.84 mV. The crossings of the ranges are in
+doc/crossings.rst, and the history of every missed row in
+doc/design_notes.rst.
 
 The bench reference is 0.650 V behind 1 ohm. The ladder draws 0.6 mA from
 VREF, so the pin sits 0.6 mV below the source and threshold 14 moves by
