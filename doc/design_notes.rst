@@ -228,8 +228,9 @@ instead of 1.5 pF. The NMOS input devices of 40 um2 that the offset budget
 asks for are in weak inversion and their gate-to-bulk capacitance is not
 bootstrapped by the tail. The divider's time constant is therefore about
 1.6 ns at typical and longer at ss_cold. The offset budget and the sense
-budget cannot both hold with these input devices, and this stays open with
-the step row.
+budget cannot both hold with these input devices. The divider now runs at
+1.5 mA with compensation from VDD, which brings VSENSE within its line
+(Section 6).
 
 6 Rail step latency
 -------------------
@@ -300,6 +301,12 @@ after the first step down and the first step back up, 4.5 ns after the step
      - 4 cycles
      - 5 cycles
      - 4 cycles
+   * - 6
+     - attempt 3 with the schematic slice's tap and latch wiring estimated
+       at the top level and 6 cycles a level (CI run of 03:15)
+     - 4 cycles
+     - 4 cycles
+     - 3 cycles
 
 Attempts 2 and 3 meet the row at every corner on the schematic. The lines
 of attempt 2, from the same runs, are these.

@@ -69,11 +69,9 @@ absorbs at the nominal corners. Their recovery has a tail of about 1.8 ns
 from the comparators' common sources (doc/design_notes.rst, Section 6).
 
 The slice (comparator, ladder unit and latch) is drawn by layout/slice.tcl
-and signed off in signoff/slice.toml. The figures below come from the same
-CI run. The threshold bench runs the extracted slice (Magic, capacitance
-only) with the schematic divider, bias mirror and ladder.
-
-The slice configuration reads as follows.
+and signed off in signoff/slice.toml. Its threshold bench runs the
+extracted slice (Magic, capacitance only) with the schematic divider, bias
+mirror and ladder. The same CI run gave the figures below.
 
 | Check or row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -92,8 +90,8 @@ The drawn slice does not yet stand in the monitor's rows. Runs outside CI
 2.4 pF on VBN) put the extracted slice in all fifteen positions. They read
 0 wrong codes on the convert bench at ff_hot, 4.04 mW at tt, and a step
 latency of 4, 5 and 4 cycles at tt, ss_cold and ff_hot, and each run cost
-about 1.5 times the schematic's. The ramp runs did not finish within
-20 minutes of CPU. The part stands in signoff/pending as slice-in-monitor.
+about 1.5 times the schematic's. The ramp runs were stopped unfinished
+after 20 minutes of CPU. The part stands in signoff/pending as slice-in-monitor.
 
 The threshold error on the ramp is mostly the comparator's delay on a ramp
 of 2 mV a cycle, so rising and falling transitions part by the hysteresis
