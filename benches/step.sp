@@ -29,7 +29,7 @@ run
 * ------------------------------------------------------------------------------
 * VSENSE against its final value, 4.5 ns and 9.5 ns after each first step
 * ------------------------------------------------------------------------------
-* Signed and referred to the rail: positive means VSENSE lags above its
+* Signed and referred to the rail: positive means VSENSE lies above its
 * final value.
 meas tran sense_down_final find v(xdut.vsense) at=47.9n
 meas tran sense_down_budget find v(xdut.vsense) at=30.4n
