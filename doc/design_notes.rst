@@ -147,6 +147,11 @@ ramp500 725 s, convert 352 to 366 s, startup 400 to 408 s, step 249 to
 264 s, power 161 s, the thirty slice samples 495 s together, and the
 crossed-taps fault's convert run about 250 s.
 
+A second CI run of 03:42, on the same design, gave the same figures in
+1674 s of wall time. `times` in .ci/run put its processor time at 137
+core-minutes (user and system of every child), and its longest single run
+was again the ramp at ss_cold, 1058 s.
+
 2 Lost time step on the long benches
 ------------------------------------
 
