@@ -187,23 +187,23 @@ def test_input_that_drives_nothing_fails():
         view(text)
 
 
-def test_command_writes_both_views(tmp_path):
-    completed = subprocess.run(
-        [sys.executable, str(SCRIPT), str(CASES / "registered.v"), "--liberty", str(LIBERTY),
-         "--kit", str(KIT), "--spice", str(tmp_path / "view.spice"),
-         "--verilog", str(tmp_path / "pair_cosim.v"), "--vvp", "$ROOT/x.vvp"],
+def run_script(netlist, folder):
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), str(netlist), "--liberty", str(LIBERTY),
+         "--kit", str(KIT), "--spice", str(folder / "view.spice"),
+         "--verilog", str(folder / "pair_cosim.v"), "--vvp", "$ROOT/x.vvp"],
         capture_output=True, text=True)
+
+
+def test_command_writes_both_views(tmp_path):
+    completed = run_script(CASES / "registered.v", tmp_path)
     assert completed.returncode == 0, completed.stderr
     assert "module pair_cosim (inputs, outputs_n);" in (tmp_path / "pair_cosim.v").read_text()
     assert ".ends pair" in (tmp_path / "view.spice").read_text()
 
 
 def test_command_fails_on_a_missing_netlist(tmp_path):
-    completed = subprocess.run(
-        [sys.executable, str(SCRIPT), str(tmp_path / "missing.v"), "--liberty", str(LIBERTY),
-         "--kit", str(KIT), "--spice", str(tmp_path / "view.spice"),
-         "--verilog", str(tmp_path / "pair_cosim.v"), "--vvp", "$ROOT/x.vvp"],
-        capture_output=True, text=True)
+    completed = run_script(tmp_path / "missing.v", tmp_path)
     assert completed.returncode == 1
     assert "missing.v" in completed.stderr
     assert not (tmp_path / "view.spice").exists()
