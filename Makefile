@@ -115,6 +115,15 @@ build/layout/slice.gds: layout/slice.tcl layout/extblock.py
 	@grep -a "slice size" $(@D)/magic.log
 	$(KLAYOUTPY) layout/extblock.py $(@D)/slice_magic.gds $@
 
+# Magic's extraction of the slice, with the fingers of each device merged so
+# that ngspice evaluates one model per device.
+EXTRACTED := build/layout/slice_extracted.spice
+all: $(EXTRACTED)
+
+$(EXTRACTED): build/layout/slice.gds build/layout/slice_lvs.spice python/merge_fingers.py
+	$(SIGNOFF) extract signoff/slice.toml slice -D extracted= --out build/signoff/extract
+	$(PYTHON) python/merge_fingers.py build/extracted/slice.spice $@
+
 # The schematic of the slice with the subcircuits that it instantiates.
 build/layout/slice_lvs.spice: build/xschem/comparator.spice build/xschem/dlatch.spice spice/slice.spice
 	@mkdir -p $(@D)

@@ -4,8 +4,9 @@
 * The deck drives node RAIL and sets .param period and supply_ramp; the figures
 * read VPIN, the rail at the monitor's VDD pin.
 *
-* Every deck limits the time step to 100 ps. Without a limit the step bench
-* lost its time step at VPIN on the rail edge back up.
+* The decks with rail edges limit the time step to 100 ps. Without a limit
+* the step bench lost its time step at VPIN on the rail edge back up. The
+* ramps have no edge on the rail and no limit.
 
 .include benches/supplies.inc
 

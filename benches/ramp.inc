@@ -11,7 +11,7 @@
 
 VRAIL RAIL 0 PWL(0 1.0 {3*period} 1.0 {163*period} 1.32 {323*period} 1.0 {326*period} 1.0)
 
-.tran {period} {326*period} 0 100p
+.tran {period} {326*period}
 
 .control
 run

@@ -543,8 +543,8 @@ probe written with the schematic's hierarchy (xs0.xcmp.tailn) when the
 slice sits directly in the deck, as in the slice bench, but not when it
 sits one level further down, inside the monitor. The startup bench's probes
 of the fifteen self-bias nodes (xdut.xs0.xcmp.selfbias) therefore found no
-vector. The monitor's rows run the schematic slice for now, so the bench
-keeps the hierarchical names, and its comment gives the flat ones.
+vector. The startup bench now probes the flat names
+(xdut.xs0.xcmp_selfbias), since the monitor's rows run the drawn slice.
 
 12 Ladder pitch resistance
 --------------------------

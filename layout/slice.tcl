@@ -42,12 +42,12 @@ set nrow {
     {mdb2   1     1    1  DECN     DECN     VSS}
     {mda2   1     1    1  DECP     DECP     VSS}
     {mnb    1     0.35 1  SELFBIAS DECN     SOURCEN}
-    {mno    1     0.35 1  OUTB     DECP     SOURCEN}
-    {msn    3     0.35 1  SOURCEN  SELFBIAS VSS}
-    {min    0.3   0.13 1  DEC      OUTB     VSS}
+    {msn    3     0.35 1  VSS      SELFBIAS SOURCEN}
+    {mno    1     0.35 1  SOURCEN  DECP     OUTB}
+    {min    0.6   0.13 1  VSS      OUTB     DEC}
     {ln3    0.3   0.13 1  DEC      CLKB     STORE}
     {ln6    0.15  0.13 1  KEEP     CLKN     STORE}
-    {ln4    0.15  0.13 1  STOREB   STORE    VSS}
+    {ln4    0.3   0.13 1  STOREB   STORE    VSS}
     {ln5    0.15  0.13 1  KEEP     STOREB   VSS}
     {ln7    0.3   0.13 1  THERM    STOREB   VSS}
     {ln1    0.15  0.13 1  CLKN     CLK      VSS}
@@ -74,12 +74,12 @@ set prow {
     {mpm2b  2     0.5  1  DECN     LOADN    VDD}
     {mpl2b  2     0.5  1  LOADN    LOADN    VDD}
     {mpb    2     0.35 1  SELFBIAS DECN     SOURCEP}
-    {mpo    2     0.35 1  OUTB     DECP     SOURCEP}
-    {msp    6     0.35 1  SOURCEP  SELFBIAS VDD}
-    {mip    0.6   0.13 1  DEC      OUTB     VDD}
+    {msp    6     0.35 1  VDD      SELFBIAS SOURCEP}
+    {mpo    2     0.35 1  SOURCEP  DECP     OUTB}
+    {mip    0.3   0.13 1  VDD      OUTB     DEC}
     {lp3    0.3   0.13 1  DEC      CLKN     STORE}
     {lp6    0.15  0.13 1  KEEP     CLKB     STORE}
-    {lp4    0.3   0.13 1  STOREB   STORE    VDD}
+    {lp4    0.6   0.13 1  STOREB   STORE    VDD}
     {lp5    0.15  0.13 1  KEEP     STOREB   VDD}
     {lp7    0.6   0.13 1  THERM    STOREB   VDD}
     {lp1    0.3   0.13 1  CLKN     CLK      VDD}
@@ -88,8 +88,14 @@ set prow {
 
 # Through-lines on Metal4, left to right after the ladder, and the clock's
 # beyond the latch, so that its track stays away from the comparator.
-set ports {VSS VDD VSENSE VBN VBP VBC}
+set ports {VBN VBP VBC VSS VDD VSENSE}
 set clock CLK
+
+# Nets that never take neighbouring tracks where their spans overlap, a group
+# each. The coupling between the decision nodes counts twice against the
+# decision, and a rail step on VSENSE or TAP would kick them and the shared
+# bias lines.
+set apart {{DECP DECN VSENSE TAP} {VSENSE TAP VBN VBP VBC}}
 
 # Nets of the channel on each side, which must be those of its devices.
 set ntracks {
@@ -182,22 +188,41 @@ proc terminals {name nf} {
 }
 
 # Track of each net counted from its row, by left edges: a net takes the
-# first track whose last span ends a track pitch before its own begins.
-proc pack {nets spans} {
+# first track whose last span ends a track pitch before its own begins, and
+# whose neighbours hold no net of its group of apart over its span.
+proc pack {nets spans apart} {
     set items {}
     foreach net $nets { lappend items [list {*}[dict get $spans $net] $net] }
     set rows {}
     set ends {}
+    set taken {}
     foreach item [lsort -real -index 0 $items] {
         lassign $item left right net
-        set row [llength $ends]
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 0.8 < $left} { set row $i; break }
+        for {set row 0} {1} {incr row} {
+            if {$row < [llength $ends] && [lindex $ends $row] + 0.8 >= $left} continue
+            if {[beside $taken $row $left $right $net $apart]} continue
+            break
         }
-        if {$row == [llength $ends]} { lappend ends $right } else { lset ends $row $right }
+        while {[llength $ends] <= $row} { lappend ends -1e9 }
+        lset ends $row $right
         dict set rows $net $row
+        dict lappend taken $row [list $left $right $net]
     }
     return [list $rows [llength $ends]]
+}
+
+proc beside {taken row left right net apart} {
+    foreach i [list [expr {$row - 1}] [expr {$row + 1}]] {
+        if {![dict exists $taken $i]} continue
+        foreach span [dict get $taken $i] {
+            lassign $span l r other
+            if {$other eq $net || $l >= $right || $r <= $left} continue
+            foreach group $apart {
+                if {$net in $group && $other in $group} { return 1 }
+            }
+        }
+    }
+    return 0
 }
 
 proc lmax {values} { return [tcl::mathfunc::max {*}$values] }
@@ -319,16 +344,18 @@ foreach {side pins order} [list n $npins $ntracks p $ppins $ptracks] {
 }
 
 # A link may stand anywhere over the spans of its net in both rows, or a
-# little beyond them.
+# little beyond them, and aims where the two spans overlap.
+set link_target {}
 foreach net $links {
     lassign [dict get $nspans $net] nx0 nx1
     lassign [dict get $pspans $net] px0 px1
+    dict set link_target $net [expr {(max($nx0, $px0) + min($nx1, $px1)) / 2}]
     set both [list [expr {min($nx0, $px0) - 1.5}] [expr {max($nx1, $px1) + 1.5}]]
     dict set nspans $net $both
     dict set pspans $net $both
 }
-lassign [pack $ntracks $nspans] nrows ncount
-lassign [pack $ptracks $pspans] prows pcount
+lassign [pack $ntracks $nspans $apart] nrows ncount
+lassign [pack $ptracks $pspans $apart] prows pcount
 
 set ntrack {}
 dict for {net row} $nrows { dict set ntrack $net [expr {$nrow_top + 0.7 + $row * $track}] }
@@ -415,7 +442,7 @@ foreach net $links {
     set ly0 [expr {[dict get $ntrack $net] - 0.2 - $track}]
     set ly1 [expr {[dict get $ptrack $net] + 0.2 + $track}]
     lassign [dict get $nspans $net] lo hi
-    set target [expr {($lo + $hi) / 2}]
+    set target [dict get $link_target $net]
     set best {}
     foreach cx [lsort -real -unique $gaps] {
         if {$cx < $lo || $cx > $hi} continue

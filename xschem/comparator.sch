@@ -198,8 +198,10 @@ T {Input devices 1u and 2u at 0.35u: short for speed
 and a small gate load on DECP and DECN. OUTB falls
 when DECP rises.} 3150 130 0 0 0.2 0.2 {}
 T {output inverter} 3440 -420 0 0 0.35 0.35 {}
-T {Near minimum, for a small load on OUTB.
-Drives about 5 fF of latch gate.} 3630 190 0 0 0.2 0.2 {}
+T {Small, for a light load on OUTB. The NMOS is twice
+the PMOS, so that the threshold lies low and a rising
+OUTB (the rail falling through the threshold) switches
+early, at some cost to the rising rail.} 3630 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -200 0 0 {name=MPL1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 1 {name=MPM1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPM2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -222,8 +224,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3060 0 0 1 {name=MPO l=0.35u w=2u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MNB l=0.35u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 200 0 1 {name=MNO l=0.35u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 400 0 0 {name=MSN l=0.35u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3540 0 0 0 {name=MIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3540 200 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3540 0 0 0 {name=MIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 200 0 0 {name=MIN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/iopin.sym} -200 -300 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 400 500 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 120 200 0 0 {name=p3 lab=INP}

@@ -116,8 +116,8 @@ T {input gate} 920 -360 0 0 0.3 0.3 {}
 T {passes a falling D within the high phase} 1070 140 0 0 0.2 0.2 {}
 T {passes a rising D, same width as MN3} 1070 -160 0 0 0.2 0.2 {}
 T {storage inverter} 1420 -360 0 0 0.3 0.3 {}
-T {twice the NMOS} 1590 -110 0 0 0.2 0.2 {}
-T {minimum, small load on store} 1590 90 0 0 0.2 0.2 {}
+T {0.6u: store_b must turn the feedback before the latch closes at ss, -40 C} 1590 -110 0 0 0.2 0.2 {}
+T {0.3u, half the PMOS} 1590 90 0 0 0.2 0.2 {}
 T {output inverter} 1820 -360 0 0 0.3 0.3 {}
 T {drives 10 fF of wire and one gate} 1990 -110 0 0 0.2 0.2 {}
 T {drives 10 fF of wire and one gate} 1990 90 0 0 0.2 0.2 {}
@@ -132,8 +132,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 3 0 {name=MN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -150 1 0 {name=MP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=MP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=MP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=MP5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MN5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -150 3 1 {name=MN6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

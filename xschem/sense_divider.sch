@@ -15,12 +15,12 @@ T {1880 um2 each, about 0.8 mV of ratio sigma at the rail} 40 -60 0 0 0.2 0.2 {}
 T {equal twin of RTOP} 40 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 -60 0 0 {name=RTOP w=80e-6 l=23.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 0 70 0 0 {name=RBOT w=80e-6 l=23.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {Compensation, 2.4 pF from the rail. It matches the share of the
+T {Compensation, 2.8 pF from the rail. It matches the share of the
 comparator load that does not follow VSENSE, so a rail step moves
 VSENSE by half at once and the resistors correct only the rest.
-Sized on steps down and up at tt, ss_cold and ff_hot. The drawn
-slices add about 35 fF each to VSENSE and want 2.9 pF.} 160 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -60 0 0 {name=CTOP model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+Sized on steps down and up at tt, ss_cold and ff_hot with the drawn
+slices, which add about 27 fF of wiring each to VSENSE.} 160 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -60 0 0 {name=CTOP model=cap_cmim w=43e-6 l=43e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -90 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l6 lab=VSENSE}
 C {devices/lab_pin.sym} 0 -90 0 0 {name=l1 lab=VDD}
