@@ -84,7 +84,7 @@ clean:
 # ------------------------------------------------------------------------------
 CROSSINGS := ss_cold_bcs,ff_hot_low,ff_cold_wcs,tt_wcs,tt_bcs
 
-.PHONY: crossings sigma-corners
+.PHONY: crossings sigma-corners schematic-rows
 
 crossings: deps all
 	$(SIGNOFF) sim benches/crossings.toml comparator slice step -j 4 --out build/crossings \
@@ -96,6 +96,13 @@ crossings: deps all
 
 sigma-corners: deps all
 	$(SIGNOFF) sim signoff/ache_gauge.toml slice --corner ss_cold,ff_hot --samples 30 -j 4 --out build/sigma_corners
+
+# The monitor's benches on the slice's schematic, for the results table.
+# The startup bench probes the extracted slice's flat node names, so it runs
+# on the drawn slice only.
+schematic-rows: deps all
+	$(SIGNOFF) sim signoff/ache_gauge.toml convert ramp ramp500 step power slice \
+	    -D slice_layout= -D slice_extracted= -j 8 --out build/schematic_rows
 
 # ------------------------------------------------------------------------------
 # Slice layout

@@ -12,11 +12,11 @@ Crossings
 The three sign-off corners hold process, supply, temperature and passives
 together. The shortest bench of each block was also run at the crossings
 below, outside CI, from benches/crossings.toml with `signoff sim`. The
-slice is the drawn one, extracted by Magic with capacitance only, and the
-other blocks are schematics. The run of 02:36 behind the table had 2.9 pF
-of divider compensation and 2.4 pF on VBN, the values tried for the drawn
-slice in the monitor (design notes, Section 6). The step bench runs the encoder as
-transistors.
+slice is the drawn one, extracted by Magic with capacitance only and its
+fingers merged, and the other blocks are schematics, the comparator bench's
+comparator and latch included. The run of 06:13 behind the table is of the
+design as it stands, with 2.8 pF of divider compensation. The step bench
+runs the encoder as transistors.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The comparator bench holds its rail at 1.05 V, the slice bench sweeps the
 rail across 1.02 V and the step bench steps it between 1.20 V and 1.05 V,
 so vdd sets only the clock source's swing there. Each figure is the worst
 over the bench's runs. The comparator's decision row is the project's own
-and stands in signoff/pending, as do the misses of the step row.
+and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -70,21 +70,21 @@ and stands in signoff/pending, as do the misses of the step row.
      - tt_bcs
    * - comparator_decision
      - at most 3 ns
-     - 10.8 (missed)
-     - 7.22 (missed)
-     - 6 (missed)
-     - 8.12 (missed)
-     - 8.12 (missed)
+     - 9.68 (missed)
+     - 7.28 (missed)
+     - 6.61 (missed)
+     - 7.44 (missed)
+     - 7.44 (missed)
    * - slice_threshold_error
      - at most 8 mV
-     - 6.25
-     - 4.57
-     - 2.98
-     - 5.05
-     - 5.38
+     - 5.25
+     - 2.57
+     - 1.99
+     - 4.05
+     - 4.38
    * - step_latency
      - at most 4 cycles
-     - 5 (missed)
+     - 4
      - 4
      - 4
      - 4

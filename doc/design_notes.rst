@@ -152,6 +152,23 @@ A second CI run of 03:42, on the same design, gave the same figures in
 core-minutes (user and system of every child), and its longest single run
 was again the ramp at ss_cold, 1058 s.
 
+Trapezoidal integration
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drawn slice in the monitor, 60 cycles of the ramp at ss_cold (one
+thread, no step limit) took 175 s with second-order Gear, which rejected
+2062 time points of 7472. Trapezoidal integration took 111 s and rejected
+1210 of 5260. The whole ramp at ss_cold then took 634 s against 894 s, and
+its thirty threshold transitions agreed within 0.01 mV. The step bench at
+the three corners gave the same latencies with both methods and excursions
+within 0.05 mV, and the startup bench at ss_cold and ff_hot and the convert
+bench at every corner completed. Every configuration now integrates with
+trap.
+
+The ramps have no edge on the rail, so they run without the 100 ps step
+limit of the other decks. On the schematic at ss_cold that limit had added
+13 % to 60 cycles of the ramp (159 s against 141 s).
+
 2 Lost time step on the long benches
 ------------------------------------
 
@@ -198,6 +215,8 @@ the benches judge (10 uV against thresholds of 10 mV at the comparator
 inputs, 1 nA against bias currents of microamperes), and a 1 Gohm shunt
 draws about 1 nA at the rail. With these settings every bench of the
 final CI run completed at every corner, the 30 mismatch samples included.
+The transmission-gate latch (Section 10) later removed the floating node,
+and trapezoidal integration replaced Gear (Section 1).
 
 3 Slow start of the bias lines
 ------------------------------
@@ -312,6 +331,14 @@ after the first step down and the first step back up, 4.5 ns after the step
      - 4 cycles
      - 4 cycles
      - 3 cycles
+   * - 7
+     - the drawn slice in all fifteen positions after the changes of
+       Section 13 (shorter decision and output wiring, bias lines kept
+       from VSENSE, output inverter and latch resized, 2.8 pF of
+       compensation), extracted and with fingers merged
+     - 4 cycles
+     - 4 cycles
+     - 4 cycles
 
 Attempts 2 and 3 meet the row at every corner on the schematic. The lines
 of attempt 2, from the same runs, are these.
@@ -385,17 +412,10 @@ started, and 300 ns after it they still lay 36 mV from their operating
 point, against 14 mV and settled with 0.5 pF and 0.1 pF. VBN and VBC keep
 0.5 pF and 0.1 pF.
 
-The extracted slice also makes every whole-circuit bench about 1.5 times
-as expensive per cycle. The ramp runs at all three corners were stopped
-unfinished after 20 minutes of CPU, once with a 200 ps step limit and once
-with none, and the whole of CI would come to about 190 core-minutes. The monitor's rows therefore still run the
-schematic slice, with its tap and latch wiring estimated at the top level,
-and 2.4 pF of compensation, the value sized for it. The drawn slice is
-signed off in its own configuration (DRC, LVS and its threshold bench),
-and its place in the monitor stands in signoff/pending as slice-in-monitor,
-with 2.9 pF of compensation and the latency above as its figures. Shorter
-decision-node wiring in the slice, a shield between VSENSE and the bias
-lines, and a faster comparator (Section 7) are the open levers.
+The extracted slice also made every whole-circuit bench about 1.5 times
+as expensive per cycle, and the ramp runs at all three corners were stopped
+unfinished after 20 minutes of CPU. Section 13 gives the changes that
+brought the drawn slice into the monitor's rows (attempt 7) and their cost.
 
 7 Comparator decision time
 --------------------------
@@ -555,7 +575,7 @@ that the unit with its straps to the next slice equals the schematic unit,
 which the foot's fifty units also are. `make ladder-rc` extracts columns of
 two and three abutted slices with wire resistance and takes their
 difference, which is one pitch free of the end pieces. Its run on the slice
-as drawn (kit models at typical) gave the figures below.
+as drawn (kit models at typical, run of 06:18) gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -581,3 +601,131 @@ simulates about 0.08 ohm low there, which raises threshold 0 by about
 1 mV at the rail. The contact-cut figure comes from a short parse of the
 extracted netlist inside layout/ladder_rc.tcl, which has no test of its
 own.
+
+13 The drawn slice in the monitor
+---------------------------------
+
+The monitor's rows run the drawn slice in all fifteen positions, as Magic
+extracts it with capacitance only. The first runs of it (Section 6,
+attempts 4 and 5) cost one cycle of latency at ss_cold. A short deck of the
+whole circuit, the step bench cut to its first step at ss_cold, showed
+where comparator 2 lost the time. Before the step its decision nodes sit
+0.58 V apart. They cross about 6 ns after the step and then settle only
+about 25 mV apart, so the self-biased stage, on about 2.5 uA there, takes
+most of the rest. Removing the extracted capacitance of one group of nets
+at a time in that deck gave the cost of each group at the inverter output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring removed from the first drawn slice
+     - Capacitance
+     - Decision earlier by
+   * - OUTB, the self-biased stage's output
+     - 5.2 fF
+     - 1.45 ns
+   * - DEC, the inverter output and latch input
+     - 4.1 fF
+     - 0.65 ns
+   * - SELFBIAS, SOURCEP and SOURCEN
+     - 13 fF
+     - 0.8 ns
+   * - DECP and DECN, all of it
+     - 50 fF
+     - 1.94 ns
+   * - DECP to DECN coupling alone
+     - 9.5 fF
+     - 0.7 ns
+
+The script now draws the self-biased stage with its tails between its two
+halves, so that OUTB runs from the output devices straight into the
+inverter, and the inverter's output column faces the latch. A link between
+the two channels aims where the spans of its net on both sides overlap,
+rather than at the middle of their union. Nets of one group of `apart`
+never take neighbouring tracks where their spans overlap: the decision
+nodes, VSENSE and TAP in one group, VSENSE, TAP and the three bias lines in
+the other. The through-lines run VBN, VBP, VBC, VSS, VDD and VSENSE from
+the ladder, so VSENSE lies beside VDD only. The table gives the slice's
+wiring before and after, from `signoff extract` on each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - first drawn
+     - now
+   * - DECP, DECN
+     - 22.8 fF, 27.4 fF
+     - 17.6 fF, 17.1 fF
+   * - DECP to DECN
+     - 9.5 fF
+     - 4.0 fF
+   * - OUTB
+     - 5.2 fF
+     - 3.8 fF
+   * - VSENSE
+     - 34.2 fF
+     - 26.8 fF
+   * - VSENSE to VBN
+     - 6.0 fF
+     - 0.09 fF
+
+The step at ss_cold then moved VBN by 6.4 mV instead of 13.5 mV, and the
+inverter output crossed mid-rail at 36.33 ns, but the code still came one
+cycle late. The latch was the rest of
+the cause. Its own clock inverters close the input gate about 0.75 ns after
+CLKS falls (36.40 ns), near 37.1 ns, and with the first-cut storage
+inverter (0.3u and 0.15u) store_b crossed mid-rail only at 37.54 ns, so the
+clocked feedback put the old value back. Two changes in the circuit, which
+the schematic and the layout both carry, close that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+     - Result at ss_cold
+   * - latch storage inverter 0.6u and 0.3u
+     - store_b must turn the feedback before the input gate closes
+     - store_b at mid-rail 0.45 ns before the gate closes
+   * - output inverter with the NMOS (0.6u) twice the PMOS (0.3u)
+     - a rising OUTB (the rail falling through the threshold) switches it
+       earlier, at some cost to the rising rail
+     - inverter output 0.3 ns earlier
+
+Neither device sits ahead of the decision circuit's gain. The sigma of 30
+seeds at typical with the drawn slice is 3.73 mV with both changes and was
+4.04 mV on the same seeds without them. Other changes were tried in the short deck and not
+taken. A self-biased stage of twice the width was 0.2 ns faster, because
+its gates slowed the decision nodes, and tails of two and three times the
+width were 1.3 and 3 ns slower. Cross-coupled devices of 0.75u instead of
+1u were 0.3 ns faster but raised the 30-seed sigma from 4.04 to 4.37 mV on
+the same seeds. A 1 kohm VBN filter or 1.5 pF on VBN gained 0.1 ns each,
+and empty tracks beside the decision nodes added 2 um to the pitch for no
+gain.
+
+The extracted slices add about 27 fF of wiring each to VSENSE, so the
+divider's compensation is now 2.8 pF (43 x 43 um). VSENSE 4.5 ns after the
+step down and up then lies at +0.36 and -0.91 mV at tt, -0.48 and +0.86 mV
+at ss_cold, and -0.16 and -1.08 mV at ff_hot (runs of 05:46). The step up
+at ff_hot misses its 1 mV line by 0.08 mV. More compensation brings it in
+only slowly (-1.15 mV at 2.4 pF) and pushes the step up at ss_cold out
+(+1.35 mV at 2.9 pF), so a single value cannot meet all six.
+
+Magic writes every finger as a device of its own, 71 in the slice against
+38 in the schematic, and every one is a PSP evaluation in each Newton
+iteration. python/merge_fingers.py folds parallel fingers (same model,
+gate, bulk and size, drain and source in either order) into one device with
+m set to their number and their mean junction areas, which gives ngspice
+the same currents and charges. The kit's mismatch model scales VT with
+1/sqrt(m W L), as for the schematic's multi-finger devices. The Makefile
+runs `signoff extract` with `extracted = ""` and merges its netlist, and
+both configurations sign off on the merged one. On the step bench at
+ss_cold the merged netlist took 208 s against 250 s unmerged and 181 s for
+the schematic slice.
+
+The capacitance-only extraction carries each slice's ladder unit at its
+drawn 20.1 um without the strap that makes it the schematic unit
+(Section 12), so the fifteen units simulate about 0.5 % low against the
+foot's fifty, which raises threshold 0 by about 1 mV at the rail and
+threshold 14 by almost nothing. The threshold rows include that error.

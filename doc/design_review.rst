@@ -132,9 +132,10 @@ architecture (V).
        the divider line, so VSENSE was still 3.1 mV (rail) from its final
        value at the deadline at ss_cold.
      - serious
-     - Divider of 1.5 mA with 2.4 pF of cap_cmim from VDD to VSENSE, sized
-       on the step bench (2.9 pF with the drawn slices). VSENSE judged
-       4.5 ns after the step, in both step directions, at every corner.
+     - Divider of 1.5 mA with 2.8 pF of cap_cmim from VDD to VSENSE, sized
+       on the step bench with the drawn slices in the monitor. VSENSE judged
+       4.5 ns after the step, in both step directions, at every corner. The
+       step up at ff_hot misses the 1 mV line by 0.08 mV.
      - step bench, sense_budget_down_mv, sense_budget_up_mv and the deadline
        figures
    * - C3
@@ -154,7 +155,8 @@ architecture (V).
      - minor
      - Transmission-gate latch with a clocked feedback path, no node floating
        while it holds. The step bench still lost its time step without any
-       limit, so every deck keeps a 100 ps limit in place of 50 ps.
+       limit, so the decks with rail edges keep a 100 ps limit in place of
+       50 ps, and the ramps run without one.
      - every bench at every corner, cost per cycle in the design notes
    * - C5
      - The first CI took 167 to 194 core-minutes and 34 to 45 minutes on 8
@@ -163,7 +165,9 @@ architecture (V).
      - serious
      - CI capped at 150 core-minutes and a single run at 20 minutes. The ramp
        benches run the encoder as its gate netlist in d_cosim, levels are
-       held shorter, and the slice sweep is halved.
+       held shorter, and the slice sweep is halved. With the drawn slice in
+       the monitor, its fingers are merged into one device each and every
+       bench integrates with trap.
      - CI wall time and core-minutes in the design notes
    * - C6
      - A 5 ohm bench reference with a 0.4 mA ladder drops 2 mV at VREF and
@@ -228,8 +232,9 @@ architecture (V).
        tails' overlap by a few mV, about 10 % of the tail current for the
        whole decision.
      - minor
-     - The step bench prints VBN's excursion. The bias current may rise to 40
-       or 50 uA.
+     - The step bench prints VBN's excursion. The drawn slice keeps VSENSE
+       and TAP off the bias lines' neighbouring tracks and through-lines,
+       which took the excursion at ss_cold from 13.5 to 6.4 mV.
      - step bench, vbn_excursion_mv
    * - V6
      - A compensated divider steps at once and then corrects with a 3 to 4 ns

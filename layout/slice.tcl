@@ -88,6 +88,8 @@ set prow {
 
 # Through-lines on Metal4, left to right after the ladder, and the clock's
 # beyond the latch, so that its track stays away from the comparator.
+# VSENSE comes last, beside VDD only, so that a rail step does not reach the
+# bias lines.
 set ports {VBN VBP VBC VSS VDD VSENSE}
 set clock CLK
 
@@ -188,8 +190,9 @@ proc terminals {name nf} {
 }
 
 # Track of each net counted from its row, by left edges: a net takes the
-# first track whose last span ends a track pitch before its own begins, and
-# whose neighbours hold no net of its group of apart over its span.
+# first track whose last span ends a track pitch before its own begins and
+# whose neighbouring tracks hold no net of the same group of apart over its
+# span.
 proc pack {nets spans apart} {
     set items {}
     foreach net $nets { lappend items [list {*}[dict get $spans $net] $net] }
