@@ -109,7 +109,8 @@ schematic-rows: deps all
 # ------------------------------------------------------------------------------
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUTPY ?= $(or $(PYTHON_EXE),python3)
-LAYOUT    := build/layout/slice.gds build/layout/slice_lvs.spice
+LAYOUT    := build/layout/slice.gds build/layout/slice_lvs.spice \
+             build/layout/column.gds build/layout/column_lvs.spice
 
 .PHONY: layout ladder-rc
 all: layout
@@ -122,12 +123,19 @@ build/layout/slice.gds: layout/slice.tcl layout/extblock.py
 	@grep -a "slice size" $(@D)/magic.log
 	$(KLAYOUTPY) layout/extblock.py $(@D)/slice_magic.gds $@
 
+# Three abutted slices, so that DRC and LVS see the joins of the column.
+build/layout/column.gds: build/layout/slice.gds layout/column.py
+	$(KLAYOUTPY) layout/column.py $< $@
+
+build/layout/column_lvs.spice: build/layout/slice_lvs.spice spice/column.spice
+	cat $^ > $@
+
 # Magic's extraction of the slice, with the fingers of each device merged so
 # that ngspice evaluates one model per device.
 EXTRACTED := build/layout/slice_extracted.spice
 all: $(EXTRACTED)
 
-$(EXTRACTED): build/layout/slice.gds build/layout/slice_lvs.spice python/merge_fingers.py
+$(EXTRACTED): $(LAYOUT) python/merge_fingers.py
 	$(SIGNOFF) extract signoff/slice.toml slice -D extracted= --out build/signoff/extract
 	$(PYTHON) python/merge_fingers.py build/extracted/slice.spice $@
 

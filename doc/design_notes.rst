@@ -620,7 +620,7 @@ at a time in that deck gave the cost of each group at the inverter output.
 
    * - Wiring removed from the first drawn slice
      - Capacitance
-     - Decision earlier by
+     - Inverter output earlier by
    * - OUTB, the self-biased stage's output
      - 5.2 fF
      - 1.45 ns
@@ -652,8 +652,8 @@ wiring before and after, from `signoff extract` on each.
    :header-rows: 1
 
    * - Net
-     - first drawn
-     - now
+     - First drawn
+     - Now
    * - DECP, DECN
      - 22.8 fF, 27.4 fF
      - 17.6 fF, 17.1 fF
@@ -672,9 +672,9 @@ wiring before and after, from `signoff extract` on each.
 
 The step at ss_cold then moved VBN by 6.4 mV instead of 13.5 mV, and the
 inverter output crossed mid-rail at 36.33 ns, but the code still came one
-cycle late. The latch was the rest of
-the cause. Its own clock inverters close the input gate about 0.75 ns after
-CLKS falls (36.40 ns), near 37.1 ns, and with the first-cut storage
+cycle late. The latch was the rest of the cause. Its own clock inverters
+close the input gate about 0.75 ns after CLKS falls (36.40 ns), near
+37.1 ns, and with the first-cut storage
 inverter (0.3u and 0.15u) store_b crossed mid-rail only at 37.54 ns, so the
 clocked feedback put the old value back. Two changes in the circuit, which
 the schematic and the layout both carry, close that.
@@ -695,11 +695,11 @@ the schematic and the layout both carry, close that.
 
 Neither device sits ahead of the decision circuit's gain. The sigma of 30
 seeds at typical with the drawn slice is 3.73 mV with both changes and was
-4.04 mV on the same seeds without them. Other changes were tried in the short deck and not
-taken. A self-biased stage of twice the width was 0.2 ns faster, because
+4.04 mV on the same seeds without them. Other changes were tried in the
+short deck and not taken. A self-biased stage of twice the width was 0.2 ns faster, because
 its gates slowed the decision nodes, and tails of two and three times the
 width were 1.3 and 3 ns slower. Cross-coupled devices of 0.75u instead of
-1u were 0.3 ns faster but raised the 30-seed sigma from 4.04 to 4.37 mV on
+1u were 0.2 ns faster but raised the 30-seed sigma from 4.04 to 4.37 mV on
 the same seeds. A 1 kohm VBN filter or 1.5 pF on VBN gained 0.1 ns each,
 and empty tracks beside the decision nodes added 2 um to the pitch for no
 gain.
@@ -722,7 +722,13 @@ the same currents and charges. The kit's mismatch model scales VT with
 runs `signoff extract` with `extracted = ""` and merges its netlist, and
 both configurations sign off on the merged one. On the step bench at
 ss_cold the merged netlist took 208 s against 250 s unmerged and 181 s for
-the schematic slice.
+the schematic slice, with the same latencies, VSENSE and taps within
+0.04 mV and VBN within 0.5 mV of the unmerged run.
+
+signoff/slice.toml also checks a column of three abutted slices
+(layout/column.py, spice/column.spice) with the kit's DRC deck and netgen,
+so the joins between slices, where each TAP meets the next TAP_DN, are
+checked in CI.
 
 The capacitance-only extraction carries each slice's ladder unit at its
 drawn 20.1 um without the strap that makes it the schematic unit

@@ -27,82 +27,85 @@ THERM[14:0], CLKS, RST_N, BO_CODE[3:0] ─[encoder]─ CODE[3:0], BROWNOUT
 
 ## 1 Results
 
-The monitor's rows run on the schematic: the xschem netlists of the leaf
-cells, the SPICE levels above them with estimated wire loads, and the
-synthesised encoder as kit standard cells, in ngspice 45 on the kit's PSP
-and resistor models. The figures in the first table come from the CI run
-of `.ci/run` on a fresh clone of 03:15, at the corner named in each column.
+The monitor's rows run the drawn slice (comparator, ladder unit and latch)
+in all fifteen positions, as Magic extracts it with capacitance only and
+with the fingers of each device merged. The divider, bias mirror, ladder
+foot and top level are SPICE and xschem netlists with estimated wire
+loads, and the synthesised encoder runs as kit standard cells, in ngspice 45
+on the kit's PSP and resistor models. The figures under "Extracted slice"
+come from the CI run of `.ci/run` on a fresh clone of @CI@. Those under
+"Schematic slice" come from `make schematic-rows` (run of 06:18), which
+runs the same benches on the slice's xschem schematic, without the slice's
+wiring.
 
-The rows of signoff/ache_gauge.toml read as follows. The last row is the
-project's own.
+The rows of signoff/ache_gauge.toml read as follows, at tt, ss_cold and
+ff_hot. The last row is the project's own.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| function_typical | 0 wrong codes | 0 of 70 | | | convert | met |
-| function_corners | 0 wrong codes | 0 of 70 | 0 of 70 | 0 of 70 | convert | met |
-| threshold_error | 8 mV | 4.31 mV | 5.83 mV | 4.75 mV | ramp | met |
-| ramp_code_error | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp | met |
-| step_latency | 4 cycles | 4 | 4 | 3 | step | met |
-| power | 4.2 mW | 3.89 mW | | | power | met |
-| startup | 500 ns | 96 ns | 4 ns | 28 ns | startup | met |
-| threshold_sigma | 5 mV | 3.63 mV | | | slice, 30 seeds | met |
-| threshold_sigma_stretch | 3.5 mV (stretch) | 3.63 mV | | | slice, 30 seeds | not met |
-| rate_500 | 1 LSB (stretch) | 1 LSB | | | ramp500 | met |
-| model_agreement | 8 mV | | | | model | not built |
-| logic_bench, logic_reset | 0 | | | | logic | not built |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 | | | | flow | not built |
-| comparator_decision | 3 ns | 8.12 ns | 10.77 ns | 7.22 ns | comparator | not met |
+| Row | Limit | Extracted slice | Schematic slice | Bench | Status |
+|---|---|---|---|---|---|
+| function_typical | 0 wrong codes | 0 of 70 | 0 of 70 | convert | met |
+| function_corners | 0 wrong codes | 0 / 0 / 0 of 70 | 0 / 0 / 0 | convert | met |
+| threshold_error | 8 mV | 4.23 / 5.83 / 4.91 mV | 4.23 / 3.99 / 3.02 mV | ramp | met |
+| ramp_code_error | 1 LSB | 1 / 1 / 1 LSB | 1 / 1 / 1 LSB | ramp | met |
+| step_latency | 4 cycles | 4 / 4 / 4 | 3 / 4 / 3 | step | met |
+| power | 4.2 mW | 4.04 mW | 3.89 mW | power | met |
+| startup | 500 ns | 108 / 0 / 36 ns | not run | startup | met |
+| threshold_sigma | 5 mV | 3.73 mV | 3.65 mV | slice, 30 seeds | met |
+| threshold_sigma_stretch | 3.5 mV (stretch) | 3.73 mV | 3.65 mV | slice, 30 seeds | not met |
+| rate_500 | 1 LSB (stretch) | 1 LSB | 1 LSB | ramp500 | met |
+| model_agreement | 8 mV | | | model | not built |
+| logic_bench, logic_reset | 0 | | | logic | not built |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 | | | flow | not built |
+| comparator_decision | 3 ns | 7.44 / 9.68 / 7.28 ns (schematic comparator) | | comparator | not met |
 
-The step bench's lines, referred to the rail, are these.
+signoff reports these rows as met on the schematic, because the divider,
+bias mirror, ladder foot and top level have no layout of their own. The
+startup bench probes the self-bias nodes under the extracted slice's flat
+names, so it runs on the drawn slice only. The comparator bench runs the
+comparator and latch schematics.
+
+The step bench's lines, referred to the rail, with the extracted slice in
+the same CI run, are these.
 
 | Figure | Line | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VSENSE 4.5 ns after the step down, from its final value | within 1 mV | -0.06 mV | -0.52 mV | -0.35 mV |
-| VSENSE 4.5 ns after the step up | within 1 mV | -0.83 mV | +0.50 mV | -0.70 mV |
-| worst tap 4.5 ns after the step down | 0.5 mV | 1.05 mV | 1.37 mV | 0.88 mV |
-| worst tap 9.5 ns after the step down | | 0.03 mV | 0.02 mV | 0.06 mV |
-| comparator 1 margin at its inputs | above 0 | 4.80 mV | 4.92 mV | 4.53 mV |
-| VBN excursion | | 2.46 mV | 2.46 mV | 2.51 mV |
+| VSENSE 4.5 ns after the step down, from its final value | within 1 mV | +0.36 mV | -0.48 mV | -0.16 mV |
+| VSENSE 4.5 ns after the step up | within 1 mV | -0.91 mV | +0.86 mV | -1.08 mV |
+| worst tap 4.5 ns after the step down | 0.5 mV | 1.28 mV | 1.53 mV | 1.13 mV |
+| worst tap 9.5 ns after the step down | | 0.28 mV | 0.36 mV | 0.15 mV |
+| comparator 1 margin at its inputs | above 0 | 4.24 mV | 4.00 mV | 4.02 mV |
+| VBN excursion | | 6.71 mV | 6.51 mV | 6.99 mV |
 
-The taps miss their 0.5 mV line 4.5 ns after the step, which the step row
-absorbs at the nominal corners. Their recovery has a tail of about 1.8 ns
-from the comparators' common sources (doc/design_notes.rst, Section 6).
+VSENSE misses its line after the step up at ff_hot by a fraction of a
+millivolt, and no single compensation meets all six cases (design notes,
+Section 13). The taps miss their 0.5 mV line 4.5 ns after the step, which
+the step row absorbs. Their recovery has a tail of about 1.8 ns from the
+comparators' common sources (design notes, Section 6).
 
-The slice (comparator, ladder unit and latch) is drawn by layout/slice.tcl
-and signed off in signoff/slice.toml. Its threshold bench runs the
-extracted slice (Magic, capacitance only) with the schematic divider, bias
-mirror and ladder. The same CI run gave the figures below.
+The slice is drawn by layout/slice.tcl and signed off on its own in
+signoff/slice.toml, whose threshold bench runs the extracted slice with the
+schematic divider, bias mirror and ladder. The same CI run gave the figures
+below.
 
 | Check or row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| DRC, kit's KLayout deck | 0 errors | 0 | | | passed |
-| LVS, netgen | match | match | | | passed |
-| threshold_error of slice 0 (extracted slice) | 8 mV | 5.17 mV | 5.96 mV | 4.57 mV | met, pending as not wholly extracted |
+| DRC, kit's KLayout deck, slice and column of three | 0 errors | 0 and 0 | | | passed |
+| LVS, netgen, slice and column of three | match | match and match | | | passed |
+| threshold_error of slice 0 (extracted slice) | 8 mV | 4.17 mV | 4.96 mV | 2.57 mV | met, pending as not wholly extracted |
 | layout fault shorted_unit | caught | caught by LVS | | | passed |
 
-The slice measures 95.2 x 32.6 um, and fifteen abut into a column of
-488.7 um with the ladder running straight through. The extra threshold
-error against the schematic slice (3.2, 4.0 and 3.6 mV) is delay from the
-wiring on the comparator output and the latch.
-
-The drawn slice does not yet stand in the monitor's rows. Runs outside CI
-(`signoff sim` of 02:21 to 02:35, with 2.9 pF of divider compensation and
-2.4 pF on VBN) put the extracted slice in all fifteen positions. They read
-0 wrong codes on the convert bench at ff_hot, 4.04 mW at tt, and a step
-latency of 4, 5 and 4 cycles at tt, ss_cold and ff_hot, and each run cost
-about 1.5 times the schematic's. The ramp runs were stopped unfinished
-after 20 minutes of CPU. The part stands in signoff/pending as slice-in-monitor.
+The slice measures 95.0 x 32.6 um, and fifteen abut into a column of
+488.7 um with the ladder running straight through. A column of three
+slices, built by layout/column.py, takes the same DRC and LVS, so the joins
+are checked too. doc/slice_layout.png shows the slice.
 
 The threshold error on the ramp is mostly the comparator's delay on a ramp
 of 2 mV a cycle, so rising and falling transitions part by the hysteresis
 that the ramp bench prints. At 1.2 V comparator 9 sits at its threshold,
-the worst case for the power figure. The step bench also prints the VSENSE
-and tap excursions 4.5 ns and 9.5 ns after the worst-phase steps,
-comparator 1's smallest margin and VBN's excursion. Sigma at ss_cold and
-ff_hot comes from `make sigma-corners` (schematic slice, 30 seeds, run of
-01:52): 3.54 mV and 3.84 mV. The crossings of the ranges are in
-doc/crossings.rst, and the history of every missed row in
-doc/design_notes.rst.
+the worst case for the power figure. Sigma at ss_cold and ff_hot comes
+from `make sigma-corners` (extracted slice, 30 seeds, run of 06:12):
+3.65 mV and 3.80 mV. The crossings of the ranges are in doc/crossings.rst,
+and the history of every missed row in doc/design_notes.rst.
 
 The bench reference is 0.650 V behind 1 ohm. The ladder draws 0.6 mA from
 VREF, so the pin sits 0.6 mV below the source and threshold 14 moves by
@@ -125,12 +128,14 @@ ihp-sg13g2 kit under PDK_ROOT, as the machine provides them). Each installs the 
 | `make test` | builds everything, runs the pytest suite of the measurement scripts, then `signoff run` on every configuration in signoff/ |
 
 `bash .ci/run` installs what CI needs, prints signoff/pending and runs
-`make test`. Three targets run outside CI and record their results in doc/.
+`make test`. Four targets run outside CI and record their results in doc/
+or in this file.
 
 | Target | What it does |
 |---|---|
 | `make crossings` | comparator, slice and step benches at five crossings of process, supply, temperature and passives, written to doc/crossings.rst |
 | `make sigma-corners` | the 30-seed slice run at ss_cold and ff_hot |
+| `make schematic-rows` | the monitor's benches on the slice's schematic, for the results table |
 | `make ladder-rc` | resistance of one ladder pitch of the drawn column against the schematic unit |
 
 ## 3 Sign-off
@@ -150,11 +155,11 @@ The sources are arranged as follows.
 | Folder | Content |
 |---|---|
 | xschem/ | leaf cells: comparator, dlatch, sense_divider, ladder_foot, bias_mirror |
-| spice/ | slice and top level (ache_gauge) |
-| layout/ | Magic script of the slice, its GDS fix-up, ladder extraction and picture |
+| spice/ | slice, column of three and top level (ache_gauge) |
+| layout/ | Magic script of the slice, its GDS fix-up, the column of three, ladder extraction and picture |
 | rtl/, flow/ | encoder in SystemVerilog and its Yosys script |
 | benches/ | ngspice decks of the sign-off rows |
-| python/ | measurement scripts, netlist converter, cosimulation view writer and their tests |
+| python/ | measurement scripts, netlist converter, finger merger, cosimulation view writer and their tests |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | test inputs (cases/) and planted faults (faults/) |
 | doc/ | design review, design notes, crossings and the slice layout picture |
