@@ -92,43 +92,47 @@ the architecture allows.
 Cost of the present benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives the wall time of each run, on one thread while four to
-eight other runs shared the machine's eight cores, which is close to its
-CPU time. The schematic runs come from the `signoff run --only spec` of
-01:58, with a 100 ps step limit, the transmission-gate latch and the ramp
-benches on the cosimulated encoder. The extracted runs put the drawn slice
-in all fifteen positions, which costs about 1.5 times as much per cycle.
+The table gives the wall time of each run, on one thread while up to eight
+runs shared the machine's eight cores, which is close to its CPU time. The
+first column is the CI run of 03:15 (`.ci/run` on a fresh clone), with the
+schematic slice in the monitor, second-order Gear and a 100 ps step limit
+in every deck. The second is the CI run of 07:03, with the drawn slice in
+all fifteen positions (fingers merged), trapezoidal integration and no step
+limit in the ramps.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench (cycles)
-     - schematic, tt / ss_cold / ff_hot
-     - extracted, tt / ss_cold / ff_hot
+     - 03:15, schematic slice, tt / ss_cold / ff_hot
+     - 07:03, drawn slice, tt / ss_cold / ff_hot
    * - convert (86)
-     - 258 / 273 / 285 s
-     - not run / not run / 416 s
+     - 352 to 366 s
+     - 314 / 293 / 290 s
    * - ramp (326)
-     - 777 / 813 / 732 s
-     - stopped unfinished after 1200 s of CPU at each corner
+     - 924 to 1008 s
+     - 730 / 754 / 673 s
    * - ramp500 (326 at 2 ns)
-     - 744 s at tt
-     - not run
-   * - step (70 on the schematic, 54 extracted)
-     - 244 / 253 / 236 s
-     - 279 / 293 / 283 s
+     - 725 s at tt
+     - 557 s at tt
+   * - step (54)
+     - 249 to 264 s
+     - 199 / 197 / 215 s
    * - startup (100 and 10)
-     - 346 / 341 / 358 s
-     - 471 / 439 / 486 s
+     - 400 to 408 s
+     - 376 / 346 / 353 s
    * - power (40)
-     - 125 s at tt
-     - 192 s at tt
-   * - slice (86), each of 30 samples
-     - 13 to 15 s
-     - 16 to 19 s, one corner each, slice configuration
+     - 161 s at tt
+     - 146 s at tt
+   * - slice (86), 30 samples at tt
+     - 495 s in all
+     - 406 s in all, 16 s at most
    * - comparator (9)
      - 6 to 8 s
-     - schematic only
+     - 7 to 8 s
+   * - slice configuration, slice bench
+     - not recorded
+     - 12 to 13 s
 
 Against the first cut, the step limit of 100 ps in place of 50 ps, the
 shorter levels of the convert and step benches and the cosimulated encoder
@@ -138,19 +142,13 @@ encoder on transistors) cut the schematic's sign-off benches from about
 about 45 % more time points, so the cosimulated encoder saves about 30 %
 per cycle rather than half.
 
-The CI run of 03:15 (`.ci/run` on a fresh clone, monitor on the schematic
-slice, drawn slice in its own configuration) took 1550 s of wall time on
-the eight cores. Its ngspice runs added up to 7689 s, about 128
-core-minutes, with the planted faults. The longest single run was the ramp
-at ss_cold, 1008 s. The ramps at the three corners took 924 to 1008 s,
-ramp500 725 s, convert 352 to 366 s, startup 400 to 408 s, step 249 to
-264 s, power 161 s, the thirty slice samples 495 s together, and the
-crossed-taps fault's convert run about 250 s.
-
-A second CI run of 03:42, on the same design, gave the same figures in
-1674 s of wall time. `times` in .ci/run put its processor time at 137
-core-minutes (user and system of every child), and its longest single run
-was again the ramp at ss_cold, 1058 s.
+The CI run of 03:15 took 1550 s of wall time, and its ngspice runs added up
+to about 128 core-minutes with the planted faults. The run of 07:03 took
+1259 s of wall time and 104 core-minutes of processor time (`times` in
+.ci/run, user and system of every child), the planted faults and the
+slice configuration's DRC and LVS of the slice and the column included. Its
+longest single run was the ramp at ss_cold, 754 s. On a machine of two
+cores the same work takes about 52 minutes.
 
 Trapezoidal integration
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -552,7 +550,8 @@ With this latch the step bench at tt ran through without any step limit
 only until 59.3 ns, where it stopped with "timestep too small" at VPIN on
 the rail edge back up to 1.20 V. With a 100 ps limit it completed in 214 s
 of CPU against 267 s at 50 ps with the first-cut latch, for the same
-latency. Every deck now limits the step to 100 ps.
+latency. Every deck with a rail edge now limits the step to 100 ps, and the
+ramps run without a limit (Section 1).
 
 11 Inner probes of the drawn slice
 ----------------------------------

@@ -33,7 +33,7 @@ with the fingers of each device merged. The divider, bias mirror, ladder
 foot and top level are SPICE and xschem netlists with estimated wire
 loads, and the synthesised encoder runs as kit standard cells, in ngspice 45
 on the kit's PSP and resistor models. The figures under "Extracted slice"
-come from the CI run of `.ci/run` on a fresh clone of @CI@. Those under
+come from the CI run of `.ci/run` on a fresh clone of 07:03. Those under
 "Schematic slice" come from `make schematic-rows` (run of 06:18), which
 runs the same benches on the slice's xschem schematic, without the slice's
 wiring.
