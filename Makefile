@@ -136,7 +136,7 @@ EXTRACTED := build/layout/slice_extracted.spice
 all: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT) python/merge_fingers.py
-	$(SIGNOFF) extract signoff/slice.toml slice -D extracted= --out build/signoff/extract
+	$(SIGNOFF) extract signoff/slice.toml slice -D slice_extracted= --out build/signoff/extract
 	$(PYTHON) python/merge_fingers.py build/extracted/slice.spice $@
 
 # The schematic of the slice with the subcircuits that it instantiates.
