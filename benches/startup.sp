@@ -29,21 +29,21 @@ setplot tran1
 * self-bias nodes at the end of start-up
 * The drawn slice is extracted flat, and signoff renames inner probes only one
 * level below the deck, so the probes carry the extracted names.
-meas tran start0 find v(xdut.xs0.xcmp_selfbias) at=396n
-meas tran start1 find v(xdut.xs1.xcmp_selfbias) at=396n
-meas tran start2 find v(xdut.xs2.xcmp_selfbias) at=396n
-meas tran start3 find v(xdut.xs3.xcmp_selfbias) at=396n
-meas tran start4 find v(xdut.xs4.xcmp_selfbias) at=396n
-meas tran start5 find v(xdut.xs5.xcmp_selfbias) at=396n
-meas tran start6 find v(xdut.xs6.xcmp_selfbias) at=396n
-meas tran start7 find v(xdut.xs7.xcmp_selfbias) at=396n
-meas tran start8 find v(xdut.xs8.xcmp_selfbias) at=396n
-meas tran start9 find v(xdut.xs9.xcmp_selfbias) at=396n
-meas tran start10 find v(xdut.xs10.xcmp_selfbias) at=396n
-meas tran start11 find v(xdut.xs11.xcmp_selfbias) at=396n
-meas tran start12 find v(xdut.xs12.xcmp_selfbias) at=396n
-meas tran start13 find v(xdut.xs13.xcmp_selfbias) at=396n
-meas tran start14 find v(xdut.xs14.xcmp_selfbias) at=396n
+meas tran start0 find v(xdut.xcore.xs0.xcmp_selfbias) at=396n
+meas tran start1 find v(xdut.xcore.xs1.xcmp_selfbias) at=396n
+meas tran start2 find v(xdut.xcore.xs2.xcmp_selfbias) at=396n
+meas tran start3 find v(xdut.xcore.xs3.xcmp_selfbias) at=396n
+meas tran start4 find v(xdut.xcore.xs4.xcmp_selfbias) at=396n
+meas tran start5 find v(xdut.xcore.xs5.xcmp_selfbias) at=396n
+meas tran start6 find v(xdut.xcore.xs6.xcmp_selfbias) at=396n
+meas tran start7 find v(xdut.xcore.xs7.xcmp_selfbias) at=396n
+meas tran start8 find v(xdut.xcore.xs8.xcmp_selfbias) at=396n
+meas tran start9 find v(xdut.xcore.xs9.xcmp_selfbias) at=396n
+meas tran start10 find v(xdut.xcore.xs10.xcmp_selfbias) at=396n
+meas tran start11 find v(xdut.xcore.xs11.xcmp_selfbias) at=396n
+meas tran start12 find v(xdut.xcore.xs12.xcmp_selfbias) at=396n
+meas tran start13 find v(xdut.xcore.xs13.xcmp_selfbias) at=396n
+meas tran start14 find v(xdut.xcore.xs14.xcmp_selfbias) at=396n
 
 * Reference run from the operating point at the same level. A monitor whose
 * self-biased stages failed to start would differ here, even where a dead
@@ -51,21 +51,21 @@ meas tran start14 find v(xdut.xs14.xcmp_selfbias) at=396n
 alterparam supply_ramp=0
 reset
 tran 4n 40n 0 100p
-meas tran settled0 find v(xdut.xs0.xcmp_selfbias) at=36n
-meas tran settled1 find v(xdut.xs1.xcmp_selfbias) at=36n
-meas tran settled2 find v(xdut.xs2.xcmp_selfbias) at=36n
-meas tran settled3 find v(xdut.xs3.xcmp_selfbias) at=36n
-meas tran settled4 find v(xdut.xs4.xcmp_selfbias) at=36n
-meas tran settled5 find v(xdut.xs5.xcmp_selfbias) at=36n
-meas tran settled6 find v(xdut.xs6.xcmp_selfbias) at=36n
-meas tran settled7 find v(xdut.xs7.xcmp_selfbias) at=36n
-meas tran settled8 find v(xdut.xs8.xcmp_selfbias) at=36n
-meas tran settled9 find v(xdut.xs9.xcmp_selfbias) at=36n
-meas tran settled10 find v(xdut.xs10.xcmp_selfbias) at=36n
-meas tran settled11 find v(xdut.xs11.xcmp_selfbias) at=36n
-meas tran settled12 find v(xdut.xs12.xcmp_selfbias) at=36n
-meas tran settled13 find v(xdut.xs13.xcmp_selfbias) at=36n
-meas tran settled14 find v(xdut.xs14.xcmp_selfbias) at=36n
+meas tran settled0 find v(xdut.xcore.xs0.xcmp_selfbias) at=36n
+meas tran settled1 find v(xdut.xcore.xs1.xcmp_selfbias) at=36n
+meas tran settled2 find v(xdut.xcore.xs2.xcmp_selfbias) at=36n
+meas tran settled3 find v(xdut.xcore.xs3.xcmp_selfbias) at=36n
+meas tran settled4 find v(xdut.xcore.xs4.xcmp_selfbias) at=36n
+meas tran settled5 find v(xdut.xcore.xs5.xcmp_selfbias) at=36n
+meas tran settled6 find v(xdut.xcore.xs6.xcmp_selfbias) at=36n
+meas tran settled7 find v(xdut.xcore.xs7.xcmp_selfbias) at=36n
+meas tran settled8 find v(xdut.xcore.xs8.xcmp_selfbias) at=36n
+meas tran settled9 find v(xdut.xcore.xs9.xcmp_selfbias) at=36n
+meas tran settled10 find v(xdut.xcore.xs10.xcmp_selfbias) at=36n
+meas tran settled11 find v(xdut.xcore.xs11.xcmp_selfbias) at=36n
+meas tran settled12 find v(xdut.xcore.xs12.xcmp_selfbias) at=36n
+meas tran settled13 find v(xdut.xcore.xs13.xcmp_selfbias) at=36n
+meas tran settled14 find v(xdut.xcore.xs14.xcmp_selfbias) at=36n
 echo "# start-up end and operating-point reference, comparators 0 to 14" > bias.txt
 echo "$&tran1.start0 $&settled0" >> bias.txt
 echo "$&tran1.start1 $&settled1" >> bias.txt

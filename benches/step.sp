@@ -23,7 +23,7 @@ VRAIL RAIL 0 PWL(0 1.2
 .tran 4n 215n 0 100p
 
 .control
-save v(vpin) v(code0) v(code1) v(code2) v(code3) v(brownout) v(xdut.vsense) v(xdut.vbn) v(xdut.tap_0) v(xdut.tap_1) v(xdut.tap_2) v(xdut.tap_3) v(xdut.tap_4) v(xdut.tap_5) v(xdut.tap_6) v(xdut.tap_7) v(xdut.tap_8) v(xdut.tap_9) v(xdut.tap_10) v(xdut.tap_11) v(xdut.tap_12) v(xdut.tap_13) v(vref)
+save v(vpin) v(code0) v(code1) v(code2) v(code3) v(brownout) v(xdut.xcore.vsense) v(xdut.xcore.vbn) v(xdut.xcore.tap_0) v(xdut.xcore.tap_1) v(xdut.xcore.tap_2) v(xdut.xcore.tap_3) v(xdut.xcore.tap_4) v(xdut.xcore.tap_5) v(xdut.xcore.tap_6) v(xdut.xcore.tap_7) v(xdut.xcore.tap_8) v(xdut.xcore.tap_9) v(xdut.xcore.tap_10) v(xdut.xcore.tap_11) v(xdut.xcore.tap_12) v(xdut.xcore.tap_13) v(vref)
 run
 
 * ------------------------------------------------------------------------------
@@ -31,12 +31,12 @@ run
 * ------------------------------------------------------------------------------
 * Signed and referred to the rail: positive means VSENSE lies above its
 * final value.
-meas tran sense_down_final find v(xdut.vsense) at=47.9n
-meas tran sense_down_budget find v(xdut.vsense) at=30.4n
-meas tran sense_down_late find v(xdut.vsense) at=35.4n
-meas tran sense_up_final find v(xdut.vsense) at=71.9n
-meas tran sense_up_budget find v(xdut.vsense) at=54.4n
-meas tran sense_up_late find v(xdut.vsense) at=59.4n
+meas tran sense_down_final find v(xdut.xcore.vsense) at=47.9n
+meas tran sense_down_budget find v(xdut.xcore.vsense) at=30.4n
+meas tran sense_down_late find v(xdut.xcore.vsense) at=35.4n
+meas tran sense_up_final find v(xdut.xcore.vsense) at=71.9n
+meas tran sense_up_budget find v(xdut.xcore.vsense) at=54.4n
+meas tran sense_up_late find v(xdut.xcore.vsense) at=59.4n
 let sense_budget_down_mv = 2000*(sense_down_budget - sense_down_final)
 let sense_deadline_down_mv = 2000*(sense_down_late - sense_down_final)
 let sense_budget_up_mv = 2000*(sense_up_budget - sense_up_final)
@@ -51,74 +51,74 @@ echo "sense_deadline_up_mv = $&sense_deadline_up_mv"
 * ------------------------------------------------------------------------------
 let tap_worst_budget = 0
 let tap_worst_late = 0
-meas tran tap_before  find v(xdut.tap_0) at=24.9n
-meas tran tap_budget  find v(xdut.tap_0) at=30.4n
-meas tran tap_late    find v(xdut.tap_0) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_0) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_0) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_0) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_1) at=24.9n
-meas tran tap_budget  find v(xdut.tap_1) at=30.4n
-meas tran tap_late    find v(xdut.tap_1) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_1) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_1) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_1) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_2) at=24.9n
-meas tran tap_budget  find v(xdut.tap_2) at=30.4n
-meas tran tap_late    find v(xdut.tap_2) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_2) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_2) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_2) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_3) at=24.9n
-meas tran tap_budget  find v(xdut.tap_3) at=30.4n
-meas tran tap_late    find v(xdut.tap_3) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_3) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_3) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_3) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_4) at=24.9n
-meas tran tap_budget  find v(xdut.tap_4) at=30.4n
-meas tran tap_late    find v(xdut.tap_4) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_4) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_4) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_4) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_5) at=24.9n
-meas tran tap_budget  find v(xdut.tap_5) at=30.4n
-meas tran tap_late    find v(xdut.tap_5) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_5) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_5) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_5) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_6) at=24.9n
-meas tran tap_budget  find v(xdut.tap_6) at=30.4n
-meas tran tap_late    find v(xdut.tap_6) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_6) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_6) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_6) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_7) at=24.9n
-meas tran tap_budget  find v(xdut.tap_7) at=30.4n
-meas tran tap_late    find v(xdut.tap_7) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_7) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_7) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_7) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_8) at=24.9n
-meas tran tap_budget  find v(xdut.tap_8) at=30.4n
-meas tran tap_late    find v(xdut.tap_8) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_8) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_8) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_8) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_9) at=24.9n
-meas tran tap_budget  find v(xdut.tap_9) at=30.4n
-meas tran tap_late    find v(xdut.tap_9) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_9) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_9) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_9) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_10) at=24.9n
-meas tran tap_budget  find v(xdut.tap_10) at=30.4n
-meas tran tap_late    find v(xdut.tap_10) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_10) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_10) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_10) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_11) at=24.9n
-meas tran tap_budget  find v(xdut.tap_11) at=30.4n
-meas tran tap_late    find v(xdut.tap_11) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_11) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_11) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_11) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_12) at=24.9n
-meas tran tap_budget  find v(xdut.tap_12) at=30.4n
-meas tran tap_late    find v(xdut.tap_12) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_12) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_12) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_12) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
-meas tran tap_before  find v(xdut.tap_13) at=24.9n
-meas tran tap_budget  find v(xdut.tap_13) at=30.4n
-meas tran tap_late    find v(xdut.tap_13) at=35.4n
+meas tran tap_before  find v(xdut.xcore.tap_13) at=24.9n
+meas tran tap_budget  find v(xdut.xcore.tap_13) at=30.4n
+meas tran tap_late    find v(xdut.xcore.tap_13) at=35.4n
 let tap_worst_budget = max(tap_worst_budget, abs(tap_budget - tap_before))
 let tap_worst_late = max(tap_worst_late, abs(tap_late - tap_before))
 meas tran tap_before  find v(vref) at=24.9n
@@ -136,13 +136,13 @@ echo "tap_deadline_mv = $&tap_deadline_mv"
 * ------------------------------------------------------------------------------
 * The margin is VSENSE minus TAP1 at the comparator inputs. Comparator 1 must
 * never switch on this step.
-let margin = v(xdut.vsense) - v(xdut.tap_1)
+let margin = v(xdut.xcore.vsense) - v(xdut.xcore.tap_1)
 meas tran margin_low min margin from=25.9n to=49.9n
 let comparator1_margin_mv = 1000*margin_low
 echo "comparator1_margin_mv = $&comparator1_margin_mv"
-meas tran vbn_before find v(xdut.vbn) at=24.9n
-meas tran vbn_low min v(xdut.vbn) from=25.9n to=49.9n
-meas tran vbn_high max v(xdut.vbn) from=25.9n to=49.9n
+meas tran vbn_before find v(xdut.xcore.vbn) at=24.9n
+meas tran vbn_low min v(xdut.xcore.vbn) from=25.9n to=49.9n
+meas tran vbn_high max v(xdut.xcore.vbn) from=25.9n to=49.9n
 let vbn_excursion_mv = 1000*max(abs(vbn_low - vbn_before), abs(vbn_high - vbn_before))
 echo "vbn_excursion_mv = $&vbn_excursion_mv"
 

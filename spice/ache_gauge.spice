@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
-* ache_gauge.spice  top level of the rail monitor
+* ache_gauge.spice  analog core and top level of the rail monitor
 * ------------------------------------------------------------------------------
 
-.subckt ache_gauge VDD VSS VREF IBIAS CLK RST_N BO_CODE_0 BO_CODE_1 BO_CODE_2 BO_CODE_3
-+ CODE_0 CODE_1 CODE_2 CODE_3 BROWNOUT
+.subckt ache_gauge_core VDD VSS VREF IBIAS CLK CLKS
++ THERM_0 THERM_1 THERM_2 THERM_3 THERM_4 THERM_5 THERM_6 THERM_7
++ THERM_8 THERM_9 THERM_10 THERM_11 THERM_12 THERM_13 THERM_14
 
 * ------------------------------------------------------------------------------
 * Sense, bias and ladder foot
@@ -38,15 +39,6 @@ XS14  VDD VSS VSENSE TAP_13   VREF     VBN VBP VBC CLKS THERM_14 slice
 * One buffer drives the latches and the output registers, so that the latches
 * open no earlier than the registers sample.
 XCLKBUF CLKS CLK VDD VSS sg13g2_buf_4
-
-* ------------------------------------------------------------------------------
-* Encoder
-* ------------------------------------------------------------------------------
-XENC VDD VSS CLKS RST_N
-+ THERM_0 THERM_1 THERM_2 THERM_3 THERM_4 THERM_5 THERM_6 THERM_7
-+ THERM_8 THERM_9 THERM_10 THERM_11 THERM_12 THERM_13 THERM_14
-+ BO_CODE_0 BO_CODE_1 BO_CODE_2 BO_CODE_3
-+ CODE_0 CODE_1 CODE_2 CODE_3 BROWNOUT ache_gauge_encoder
 
 * ------------------------------------------------------------------------------
 * Estimated wiring, 0.1 fF/um over a 400 um slice column
@@ -90,5 +82,23 @@ CWTH11  THERM_11  VSS 10f
 CWTH12  THERM_12  VSS 10f
 CWTH13  THERM_13  VSS 10f
 CWTH14  THERM_14  VSS 10f
+
+.ends ache_gauge_core
+
+.subckt ache_gauge VDD VSS VREF IBIAS CLK RST_N BO_CODE_0 BO_CODE_1 BO_CODE_2 BO_CODE_3
++ CODE_0 CODE_1 CODE_2 CODE_3 BROWNOUT
+
+XCORE VDD VSS VREF IBIAS CLK CLKS
++ THERM_0 THERM_1 THERM_2 THERM_3 THERM_4 THERM_5 THERM_6 THERM_7
++ THERM_8 THERM_9 THERM_10 THERM_11 THERM_12 THERM_13 THERM_14 ache_gauge_core
+
+* ------------------------------------------------------------------------------
+* Encoder
+* ------------------------------------------------------------------------------
+XENC VDD VSS CLKS RST_N
++ THERM_0 THERM_1 THERM_2 THERM_3 THERM_4 THERM_5 THERM_6 THERM_7
++ THERM_8 THERM_9 THERM_10 THERM_11 THERM_12 THERM_13 THERM_14
++ BO_CODE_0 BO_CODE_1 BO_CODE_2 BO_CODE_3
++ CODE_0 CODE_1 CODE_2 CODE_3 BROWNOUT ache_gauge_encoder
 
 .ends ache_gauge
