@@ -262,9 +262,10 @@ architecture (V).
        can give one mixed code, and BROWNOUT reset low reads no brown-out at
        CODE = 0.
      - minor
-     - Two-flop release of the reset in the encoder, BROWNOUT reset high,
-       RST_N constrained in the SDC. Not built yet.
-     - logic bench, reset test and flow, listed in signoff/pending
+     - Two-flop release of the reset in the encoder and BROWNOUT reset
+       high, both built. RST_N constrained in the SDC, not built yet.
+     - logic bench and reset test (rows logic_bench and logic_reset), flow
+       listed in signoff/pending
    * - V10
      - The PMOS pair's drains see the decision swing, and its overlap couples
        about 1 fC per decision back into VSENSE, against comparator 2.

@@ -64,15 +64,35 @@ module ache_gauge_encoder (
   end
 
   // --------------------------------------------------------------------------
+  // Reset release
+  // --------------------------------------------------------------------------
+
+  // RST_N clears the registers at once but is released through two flops, so
+  // the registers see the release just after a clock edge, clear of their
+  // recovery window. The first valid code leaves the third rising edge after
+  // RST_N rises.
+  logic [1:0] release_sync;
+  logic       rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) release_sync <= '0;
+    else        release_sync <= {release_sync[0], 1'b1};
+  end
+
+  assign rst_sync_n = release_sync[1];
+
+  // --------------------------------------------------------------------------
   // Output registers
   // --------------------------------------------------------------------------
 
   // The flag is compared against the code of this cycle before the register,
-  // so code and flag always leave the same clock edge together.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // so code and flag always leave the same clock edge together. BROWNOUT
+  // resets high, so that it reads brown-out with CODE = 0 until the first
+  // valid sample.
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       code     <= '0;
-      brownout <= 1'b0;
+      brownout <= 1'b1;
     end else begin
       code     <= code_next;
       brownout <= code_next < bo_code;

@@ -54,7 +54,7 @@ ff_hot. The last row is the project's own.
 | threshold_sigma_stretch | 3.5 mV (stretch) | 3.73 mV | 3.65 mV | slice, 30 seeds | not met |
 | rate_500 | 1 LSB (stretch) | 1 LSB | 1 LSB | ramp500 | met |
 | model_agreement | 8 mV | | | model | not built |
-| logic_bench, logic_reset | 0 | | | logic | not built |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (`signoff sim`, tt) | | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 | | | flow | not built |
 | comparator_decision | 3 ns | 7.44 / 9.68 / 7.28 ns (schematic comparator) | | comparator | not met |
 
@@ -116,6 +116,12 @@ netlist in ngspice's d_cosim with Icarus, with bridge delays and input loads
 from the kit's typical Liberty. Every other bench runs the encoder as kit
 standard cells on transistors.
 
+The encoder holds CODE at 0 and BROWNOUT high while RST_N is low. RST_N is
+released through two flops, so the first valid code leaves the third rising
+edge after RST_N rises. The logic bench runs the RTL inside the real-number
+model with ideal parameters in Icarus, and its reset test runs the RTL and
+the synthesised gate netlist side by side from unknown state and inputs.
+
 ## 2 Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind
@@ -158,6 +164,7 @@ The sources are arranged as follows.
 | spice/ | slice, column of three and top level (ache_gauge) |
 | layout/ | Magic script of the slice, its GDS fix-up, the column of three, ladder extraction and picture |
 | rtl/, flow/ | encoder in SystemVerilog and its Yosys script |
+| model/ | real-number model, the encoder's self-checking bench, its reset test and their run script |
 | benches/ | ngspice decks of the sign-off rows |
 | python/ | measurement scripts, netlist converter, finger merger, cosimulation view writer and their tests |
 | signoff/ | configuration, locked limits and the pending list |
