@@ -2,8 +2,9 @@
 # Makefile  netlists, logic and checks of ache-gauge
 # ------------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -58,6 +59,15 @@ $(COSIM).vvp: $(COSIM).v $(ENCODER)
 	iverilog -g2012 -s ache_gauge_encoder_cosim -o $@ $(COSIM).v build/rtl/ache_gauge_encoder.v \
 	  $(CELL_MODEL)/sg13g2_stdcell.v $(CELL_MODEL)/sg13g2_udp.v 2> $(COSIM).log \
 	  || { cat $(COSIM).log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Encoder through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+# The flow bench runs the same script under signoff.
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Set-up, main job and tests

@@ -1,0 +1,11 @@
+# ==============================================================================
+# corner_slack.tcl  worst slack of each corner after extraction
+# ==============================================================================
+
+# The flow's own metrics give the worst slack over both corners only.
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+    puts $report [format "%-6s setup %.4f" $corner [worst_slack -corner $corner -max]]
+    puts $report [format "%-6s hold  %.4f" $corner [worst_slack -corner $corner -min]]
+}
+close $report

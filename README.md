@@ -55,8 +55,15 @@ ff_hot. The last row is the project's own.
 | rate_500 | 1 LSB (stretch) | 1 LSB | 1 LSB | ramp500 | met |
 | model_agreement | 8 mV | | | model | not built |
 | logic_bench, logic_reset | 0 | | | logic | not built |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 | | | flow | not built |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | 0.107 ns, 0.124 ns, 0 | | flow | met |
 | comparator_decision | 3 ns | 7.44 / 9.68 / 7.28 ns (schematic comparator) | | comparator | not met |
+
+The flow row comes from `signoff sim signoff/ache_gauge.toml flow`, not
+from the CI run above. It places and routes the encoder through the kit's
+stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners and a 5 % derate, and the slacks are the worst of both
+corners after extraction (setup at the slow corner, hold at the fast one).
+The run took 98 s on 2 cores.
 
 signoff reports these rows as met on the schematic, because the divider,
 bias mirror, ladder foot and top level have no layout of their own. The
@@ -120,7 +127,8 @@ standard cells on transistors.
 
 Two commands do all the set-up on a fresh machine of this project's kind
 (ngspice 45, xschem, Yosys, Icarus Verilog, Magic, netgen, KLayout and the
-ihp-sg13g2 kit under PDK_ROOT, as the machine provides them). Each installs the Python packages it needs.
+ihp-sg13g2 kit under PDK_ROOT, OpenROAD and its flow scripts under
+FLOW_HOME, as the machine provides them). Each installs the Python packages it needs.
 
 | Command | What it does |
 |---|---|
@@ -128,8 +136,9 @@ ihp-sg13g2 kit under PDK_ROOT, as the machine provides them). Each installs the 
 | `make test` | builds everything, runs the pytest suite of the measurement scripts, then `signoff run` on every configuration in signoff/ |
 
 `bash .ci/run` installs what CI needs, prints signoff/pending and runs
-`make test`. Four targets run outside CI and record their results in doc/
-or in this file.
+`make test`. `make flow` runs the encoder's OpenROAD flow as the flow bench
+does, with its results under build/flow. Four targets run outside CI and
+record their results in doc/ or in this file.
 
 | Target | What it does |
 |---|---|
@@ -157,7 +166,7 @@ The sources are arranged as follows.
 | xschem/ | leaf cells: comparator, dlatch, sense_divider, ladder_foot, bias_mirror |
 | spice/ | slice, column of three and top level (ache_gauge) |
 | layout/ | Magic script of the slice, its GDS fix-up, the column of three, ladder extraction and picture |
-| rtl/, flow/ | encoder in SystemVerilog and its Yosys script |
+| rtl/, flow/ | encoder in SystemVerilog, its Yosys script, and its OpenROAD configuration and constraints |
 | benches/ | ngspice decks of the sign-off rows |
 | python/ | measurement scripts, netlist converter, finger merger, cosimulation view writer and their tests |
 | signoff/ | configuration, locked limits and the pending list |
