@@ -182,3 +182,18 @@ ladder-rc: build/layout/slice.gds
 # Picture of the slice for the documents, committed with its generator.
 doc/slice_layout.png: build/layout/slice.gds layout/plot_slice.py
 	$(KLAYOUTPY) layout/plot_slice.py $< $@
+
+# ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+# The model bench at each corner, then the model alone on a fine ramp both
+# ways and on a train of column-ADC droops, with that corner's parameters.
+MODEL_RUNS := build/model_records/signoff/spec/model
+
+.PHONY: model-records
+
+model-records: deps all
+	$(SIGNOFF) sim signoff/ache_gauge.toml model --corner tt,ss_cold,ff_hot -j 3 \
+	    --out build/model_records/signoff
+	$(PYTHON) python/model_records.py --work build/model_records --table doc/model_records.rst \
+	    tt=$(MODEL_RUNS)/tt ss_cold=$(MODEL_RUNS)/ss_cold ff_hot=$(MODEL_RUNS)/ff_hot

@@ -10,7 +10,8 @@ module ache_gauge_model_ramp;
   // --------------------------------------------------------------------------
 
   // +rail_pwl=FILE    "seconds volts" per line, as the transistor deck's PWL
-  // +samples=FILE     one line per clock cycle: cycle, rail, therm[0..14]
+  // +samples=FILE     one line per clock cycle: cycle, rail, therm[0..14],
+  //                   then the registered code and flag
   // +period=SECONDS   clock period, falling edges at whole periods
   // +vref=VOLTS       reference at the VREF pin
   // +cycles=N         cycles to run
@@ -37,18 +38,20 @@ module ache_gauge_model_ramp;
     .brownout (brownout)
   );
 
+  // Linear between breakpoints; the search resumes where it last stopped,
+  // because time only moves forward.
+  int segment = 1;
+
   function automatic real rail_at(real seconds);
+    while (segment < pwl_time.size() - 1 && seconds > pwl_time[segment]) segment++;
     if (seconds <= pwl_time[0]) return pwl_rail[0];
-    for (int i = 1; i < pwl_time.size(); i++) begin
-      if (seconds <= pwl_time[i])
-        return pwl_rail[i-1] + (pwl_rail[i] - pwl_rail[i-1])
-             * (seconds - pwl_time[i-1]) / (pwl_time[i] - pwl_time[i-1]);
-    end
-    return pwl_rail[pwl_time.size()-1];
+    if (seconds >= pwl_time[pwl_time.size()-1]) return pwl_rail[pwl_time.size()-1];
+    return pwl_rail[segment-1] + (pwl_rail[segment] - pwl_rail[segment-1])
+         * (seconds - pwl_time[segment-1]) / (pwl_time[segment] - pwl_time[segment-1]);
   endfunction
 
   // --------------------------------------------------------------------------
-  // Rail source, 1 ps resolution
+  // Rail source, 5 ps resolution
   // --------------------------------------------------------------------------
 
   initial begin
@@ -75,7 +78,7 @@ module ache_gauge_model_ramp;
     vref = reference;
     rail = rail_at(0.0);
     forever begin
-      #1;
+      #5;
       rail = rail_at($realtime * 1e-12);
     end
   end
@@ -114,7 +117,9 @@ module ache_gauge_model_ramp;
       #(0.4 * period * 1e12);
       $fwrite(file, "%0d %.7f", cycle, sampled);
       for (int i = 0; i < 15; i++) $fwrite(file, " %0d", dut.therm[i] === 1'b1);
-      $fwrite(file, "\n");
+      // Unknown before the first registered sample, written as -1
+      $fwrite(file, " %0d %0d\n", $isunknown(code) ? -1 : int'(code),
+              $isunknown(brownout) ? -1 : int'(brownout));
     end
     $fclose(file);
     $finish;

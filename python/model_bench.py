@@ -47,9 +47,10 @@ CORE_PWL = ((0.0, 1.20), (STEP_EDGE, 1.20), (STEP_EDGE + 1e-9, 1.05),
 # ------------------------------------------------------------------------------
 # Sense rail of each characterisation cell
 # ------------------------------------------------------------------------------
-# The comparator's own supply sits at its threshold. The sense rail (twice
-# VSENSE) sweeps +-20 mV around it at 1 mV a cycle and back, then steps by
-# 150 mV up to three overdrives.
+# Each comparator works at its own tap voltage, found by an operating point
+# of the same cells first. Its supply sits at twice that voltage, the rail at
+# which it decides. The sense rail (twice VSENSE) sweeps +-20 mV around it at
+# 1 mV a cycle and back, then steps by 150 mV up to three overdrives.
 SWEEP_START = 3 * PERIOD
 SWEEP_TURN  = 43 * PERIOD
 SWEEP_STOP  = 83 * PERIOD
@@ -62,11 +63,11 @@ def step_edge(index):
     return STEPS_START + (index * STEP_CYCLES + 5) * PERIOD
 
 
-def sense_pwl(threshold):
-    points = [(0.0, threshold - 0.02), (SWEEP_START, threshold - 0.02),
-              (SWEEP_TURN, threshold + 0.02), (SWEEP_STOP, threshold - 0.02)]
+def sense_pwl(centre):
+    points = [(0.0, centre - 0.02), (SWEEP_START, centre - 0.02),
+              (SWEEP_TURN, centre + 0.02), (SWEEP_STOP, centre - 0.02)]
     for index, overdrive in enumerate(OVERDRIVE):
-        high = threshold + 2 * overdrive
+        high = centre + 2 * overdrive
         base = STEPS_START + index * STEP_CYCLES * PERIOD
         points += [(base, high - STEP), (step_edge(index), high - STEP),
                    (step_edge(index) + 1e-9, high), (base + 11 * PERIOD, high)]
@@ -111,14 +112,13 @@ def tap_node(cell, unit):
     return f"VREF{cell}" if unit == COUNT - 1 else f"T{cell}_{unit}"
 
 
-def cell_lines(cell):
-    threshold = THRESHOLDS[cell]
+def cell_lines(cell, centre):
     c = cell
-    lines = [f"* cell {c}, threshold {threshold:.2f} V",
-             f"VRAIL{c} RAIL{c} 0 {threshold:.4f}",
+    lines = [f"* cell {c}, threshold {THRESHOLDS[cell]:.2f} V",
+             f"VRAIL{c} RAIL{c} 0 {centre:.5f}",
              f"RSRC{c} RAIL{c} VPIN{c} 0.5",
              f"CDEC{c} VPIN{c} 0 100p",
-             f"VSENSESRC{c} SRAIL{c} 0 {pwl(sense_pwl(threshold))}",
+             f"VSENSESRC{c} SRAIL{c} 0 {pwl(sense_pwl(centre))}",
              f"RSENSE{c} SRAIL{c} SPIN{c} 0.5",
              f"CSENSE{c} SPIN{c} 0 100p",
              f"XDIV{c} SPIN{c} 0 SENSE{c} sense_divider",
@@ -130,7 +130,7 @@ def cell_lines(cell):
              f"RREF{c} VREFS{c} VREF{c} 1",
              f"XCREF{c} VREF{c} 0 cap_cmim w=40e-6 l=40e-6 m=1",
              f"XFOOT{c} F{c} 0 ladder_foot",
-             f"VCLK{c} CLKIN{c} 0 PULSE(0 {threshold:.4f} {PERIOD / 2} 50p 50p "
+             f"VCLK{c} CLKIN{c} 0 PULSE(0 {centre:.5f} {PERIOD / 2} 50p 50p "
              f"{PERIOD / 2 - 50e-12:.6g} {PERIOD})",
              f"XCLKBUF{c} CLKS{c} CLKIN{c} VPIN{c} 0 sg13g2_buf_4",
              f"XLOAD{c} LOAD{c} THERM{c} VPIN{c} 0 sg13g2_inv_1"]
@@ -146,11 +146,19 @@ def cell_lines(cell):
     return lines
 
 
-def characterisation_deck(header, netlist):
+def characterisation_deck(header, netlist, centres=None):
+    """The fifteen cells in transient, or at their operating point with the
+    rail at each threshold when no centres are given."""
     lines = ["* model bench: fifteen comparators on their own ladders"]
     lines += common_lines(header, netlist)
     for cell in range(COUNT):
-        lines += cell_lines(cell)
+        lines += cell_lines(cell, THRESHOLDS[cell] if centres is None else centres[cell])
+    if centres is None:
+        taps = " ".join(f"v({tap_node(c, c)})" for c in range(COUNT))
+        lines += [".control", "op", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata taps.txt {taps}",
+                  ".endc", ".end"]
+        return "\n".join(lines) + "\n"
     vectors = []
     for c in range(COUNT):
         vectors += [f"v(vpin{c})", f"v(sense{c})", f"v({tap_node(c, c)})",
@@ -160,6 +168,11 @@ def characterisation_deck(header, netlist):
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata characterise.txt {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def tap_centres(folder):
+    taps = read_table(folder / "taps.txt", [tap_node(c, c).lower() for c in range(COUNT)])
+    return [2 * float(taps[tap_node(c, c).lower()][0]) for c in range(COUNT)]
 
 
 def write_spiceinit(folder):
@@ -274,11 +287,11 @@ def read_model_samples(path):
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read the model's samples {path}: {error}") from None
-    if data.shape[1] != 2 + COUNT:
-        raise MeasureError(f"{path}: {data.shape[1]} columns where {2 + COUNT} are expected")
+    if data.shape[1] != 4 + COUNT:
+        raise MeasureError(f"{path}: {data.shape[1]} columns where {4 + COUNT} are expected")
     cycles = data[:, 0].astype(int)
     keep = (cycles >= int(RAMP_START / PERIOD)) & (cycles <= int(RAMP_STOP / PERIOD))
-    return data[keep, 1], data[keep, 2:].astype(int)
+    return data[keep, 1], data[keep, 2:2 + COUNT].astype(int)
 
 
 def run_model(folder, parameters_path, vref):
@@ -347,7 +360,9 @@ def main(argv=None):
 
     try:
         write_spiceinit(folder)
-        run_ngspice(folder, "characterise.sp", characterisation_deck(header, netlist))
+        run_ngspice(folder, "taps.sp", characterisation_deck(header, netlist))
+        centres = tap_centres(folder)
+        run_ngspice(folder, "characterise.sp", characterisation_deck(header, netlist, centres))
         run_ngspice(folder, "core.sp", core_deck(header, netlist))
 
         names = ["time", "vref7", "i(vrefsrc7)"]

@@ -56,7 +56,9 @@ def divider_response(time, vpin, vsense, edge_start, edge_stop, settled):
 
     The step is read 0.1 ns after the rail's edge ends. The residual is
     vsense - ratio * vpin, and its time constant is the time that it takes
-    to fall to 1/e of its value at that point."""
+    to fall from its largest excursion after the edge to 1/e of it. The
+    comparators' kickback can make that excursion a bump after the edge
+    rather than at it. A residual under 0.1 mV has no time constant."""
     first = edge_stop + 0.1e-9
     rows = _window(time, settled - (settled - first) / 4, settled)
     ratio = float(np.mean(vsense[rows] / vpin[rows]))
@@ -68,12 +70,11 @@ def divider_response(time, vpin, vsense, edge_start, edge_stop, settled):
 
     residual = vsense - ratio * vpin
     final = float(np.mean(residual[rows]))
-    start = value_at(time, residual, first) - final
-    if abs(start) < 1e-5:
+    after = _window(time, first, settled)
+    if np.max(np.abs(residual[after] - final)) < 1e-4:
         return Divider(ratio, step, 0.0)
-    decayed = first_crossing(time, (residual - final) / start, np.exp(-1.0),
-                             first, settled, rising=False)
-    return Divider(ratio, step, decayed - first)
+    tau, _ = recovery_time(time, residual, final, first, settled)
+    return Divider(ratio, step, tau)
 
 
 # ------------------------------------------------------------------------------
