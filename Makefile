@@ -172,3 +172,22 @@ ladder-rc: build/layout/slice.gds
 # Picture of the slice for the documents, committed with its generator.
 doc/slice_layout.png: build/layout/slice.gds layout/plot_slice.py
 	$(KLAYOUTPY) layout/plot_slice.py $< $@
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# The runs default to the folders that `signoff run` leaves. Point the
+# variables at the folders of `signoff sim ... --out` to draw other runs.
+RAMP_RUNS  ?= build/signoff/ache_gauge/spec/ramp
+STEP_RUN   ?= build/signoff/ache_gauge/spec/step/tt
+SLICE_RUNS ?= build/signoff/ache_gauge/spec/slice
+
+.PHONY: plots plot-deps
+
+plot-deps:
+	@$(PYTHON) -c 'import matplotlib, cairosvg, PIL' 2>/dev/null \
+	    || $(PYTHON) -m pip install --quiet matplotlib cairosvg pillow
+
+plots: plot-deps doc/slice_layout.png
+	$(PYTHON) python/plots.py --doc doc --schematic xschem/comparator.sch \
+	    --ramp $(RAMP_RUNS) --step $(STEP_RUN) --slice $(SLICE_RUNS)

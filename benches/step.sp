@@ -146,8 +146,12 @@ meas tran vbn_high max v(xdut.vbn) from=25.9n to=49.9n
 let vbn_excursion_mv = 1000*max(abs(vbn_low - vbn_before), abs(vbn_high - vbn_before))
 echo "vbn_excursion_mv = $&vbn_excursion_mv"
 
+* ------------------------------------------------------------------------------
+* Waveforms for the datasheet, then the samples at the clock
+* ------------------------------------------------------------------------------
 set wr_singlescale
 set wr_vecnames
+wrdata waves.txt v(vpin) v(xdut.vsense) v(xdut.tap_2) v(code0) v(code1) v(code2) v(code3) v(brownout)
 linearize v(vpin) v(code0) v(code1) v(code2) v(code3) v(brownout)
 wrdata samples.txt v(vpin) v(code0) v(code1) v(code2) v(code3) v(brownout)
 .endc

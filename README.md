@@ -82,6 +82,41 @@ Section 13). The taps miss their 0.5 mV line 4.5 ns after the step, which
 the step row absorbs. Their recovery has a tail of about 1.8 ns from the
 comparators' common sources (design notes, Section 6).
 
+The noise bench gives an estimate of the comparator's input-referred noise,
+because ngspice has no periodic noise analysis and its devices make no noise
+in transient. It runs .noise on the comparator schematic at its trip point,
+with the divider, bias mirror and ladder of the monitor around it and all
+fifteen comparators on the taps, once for comparator 0 with the rail at
+1.02 V and once for comparator 14 at 1.30 V, at every corner. The output is
+the preamp's difference DECP - DECN, where the diode loads outweigh the
+cross-coupled pair, so the trip point is stable. The noise is integrated
+from 1 kHz to pi/2 times the preamp's -3 dB frequency from an .ac run of the
+same deck. The bench turns KLU off with `.option sparse`, because ngspice
+refuses .noise under KLU. The kit's rhigh and rppd models make both thermal
+and flicker noise in ngspice, and the table gives their share. The figures
+come from `signoff sim` of the noise bench at each corner.
+
+| Figure (rms) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| comparator 0 at 1.02 V, input noise | 155 uV | 135 uV | 185 uV |
+| of which divider (rhigh) | 19.2 uV | 18.5 uV | 18.2 uV |
+| of which ladder (rppd) | 20.3 uV | 18.5 uV | 21.9 uV |
+| comparator 14 at 1.30 V, input noise | 186 uV | 173 uV | 207 uV |
+| of which divider (rhigh) | 19.0 uV | 17.4 uV | 19.8 uV |
+| of which ladder (rppd) | 1.3 uV | 1.2 uV | 1.3 uV |
+| noise bandwidth, comparator 0 / 14 | 148 / 163 MHz | 147 / 156 MHz | 147 / 183 MHz |
+| worst, referred to the rail | 371 uV | 346 uV | 415 uV |
+
+The comparator's own devices make nearly all of it. The self-biased stage
+adds little: with the output taken at OUTB, at that stage's own trip point
+0.5 mV away, a run by hand at tt gave 161 uV against 155 uV in the same
+band. Tap 0 sits 51 units
+above VSS and 14 below VREF, so its ladder noise is far above that of tap
+14 at the VREF pin. Referred to the rail, the noise adds less than 0.03 mV
+to the threshold sigma of 3.73 mV when both are summed as squares, and the
+1.3 mV of overdrive in the comparator bench is six to seven times the input
+noise.
+
 The slice is drawn by layout/slice.tcl and signed off on its own in
 signoff/slice.toml, whose threshold bench runs the extracted slice with the
 schematic divider, bias mirror and ladder. The same CI run gave the figures
@@ -128,7 +163,7 @@ ihp-sg13g2 kit under PDK_ROOT, as the machine provides them). Each installs the 
 | `make test` | builds everything, runs the pytest suite of the measurement scripts, then `signoff run` on every configuration in signoff/ |
 
 `bash .ci/run` installs what CI needs, prints signoff/pending and runs
-`make test`. Four targets run outside CI and record their results in doc/
+`make test`. Five targets run outside CI and record their results in doc/
 or in this file.
 
 | Target | What it does |
@@ -137,6 +172,7 @@ or in this file.
 | `make sigma-corners` | the 30-seed slice run at ss_cold and ff_hot |
 | `make schematic-rows` | the monitor's benches on the slice's schematic, for the results table |
 | `make ladder-rc` | resistance of one ladder pitch of the drawn column against the schematic unit |
+| `make plots` | the PNGs of doc/ (comparator schematic, threshold error, step response, threshold histogram) from the runs of `signoff run`, or from the folders given in RAMP_RUNS, STEP_RUN and SLICE_RUNS |
 
 ## 3 Sign-off
 
@@ -162,4 +198,4 @@ The sources are arranged as follows.
 | python/ | measurement scripts, netlist converter, finger merger, cosimulation view writer and their tests |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design notes, crossings and the slice layout picture |
+| doc/ | design review, design notes, crossings, the slice layout picture and the plots of `make plots` |
