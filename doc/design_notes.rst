@@ -134,6 +134,10 @@ limit in the ramps.
      - not recorded
      - 12 to 13 s
 
+The noise bench came after both runs. It has no transient and took 14, 17
+and 14 s at tt, ss_cold and ff_hot in `signoff sim` on one thread. Writing
+the step bench's waveforms for the datasheet plot moved none of its figures.
+
 Against the first cut, the step limit of 100 ps in place of 50 ps, the
 shorter levels of the convert and step benches and the cosimulated encoder
 in the ramp benches (about 2.6 s a cycle at tt against 3.6 s with the
