@@ -197,3 +197,22 @@ model-records: deps all
 	    --out build/model_records/signoff
 	$(PYTHON) python/model_records.py --work build/model_records --table doc/model_records.rst \
 	    tt=$(MODEL_RUNS)/tt ss_cold=$(MODEL_RUNS)/ss_cold ff_hot=$(MODEL_RUNS)/ff_hot
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# The runs default to the folders that `signoff run` leaves. Point the
+# variables at the folders of `signoff sim ... --out` to draw other runs.
+RAMP_RUNS  ?= build/signoff/ache_gauge/spec/ramp
+STEP_RUN   ?= build/signoff/ache_gauge/spec/step/tt
+SLICE_RUNS ?= build/signoff/ache_gauge/spec/slice
+
+.PHONY: plots plot-deps
+
+plot-deps:
+	@$(PYTHON) -c 'import matplotlib, cairosvg, PIL' 2>/dev/null \
+	    || $(PYTHON) -m pip install --quiet matplotlib cairosvg pillow
+
+plots: plot-deps doc/slice_layout.png
+	$(PYTHON) python/plots.py --doc doc --schematic xschem/comparator.sch \
+	    --ramp $(RAMP_RUNS) --step $(STEP_RUN) --slice $(SLICE_RUNS)
