@@ -381,8 +381,8 @@ def main(argv=None):
         parameters_path = folder / "model_params.txt"
         write_parameters(parameters_path, divider, ladder, comparators)
         model_rail, model_bits = run_model(folder, parameters_path, ladder["vref"])
-        model = transitions(model_rail, model_bits)
-        circuit = transitions(*sampled_core(core))
+        model, model_outside = transitions(model_rail, model_bits)
+        circuit, circuit_outside = transitions(*sampled_core(core))
     except MeasureError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -397,6 +397,10 @@ def main(argv=None):
     for index in range(COUNT):
         print(f"transition_circuit_mv_{index} = {circuit[index] * 1e3:.3f}")
         print(f"transition_model_mv_{index} = {model[index] * 1e3:.3f}")
+    for name, outside in (("model", model_outside), ("circuit", circuit_outside)):
+        for index in outside:
+            print(f"note: threshold {index} of the {name} lies outside the ramp, "
+                  f"so its transition is a bound and the error at least the figure")
     worst, index = largest_difference(model, circuit)
     print(f"worst_threshold = {index}")
     print(f"transition_error_mv = {worst * 1e3:.3f}")

@@ -63,7 +63,10 @@ def corner_records(binary, run, folder):
     points = ramp_points(PERIOD, 1.0, 1.32, FINE_STEP)
     rail, bits, code = simulate(binary, folder, "fine_ramp", points, parameters, vref)
     turn = int(points[3][0] / PERIOD)
-    rising = threshold_errors(transitions(rail[:turn], bits[:turn]))
+    up, outside = transitions(rail[:turn], bits[:turn])
+    if outside:
+        raise MeasureError(f"thresholds {outside} lie outside the fine ramp")
+    rising = threshold_errors(up)
     falling = threshold_errors(falling_transitions(rail[turn:], bits[turn:]))
 
     droops, points = droop_train(PERIOD)

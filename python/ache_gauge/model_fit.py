@@ -152,10 +152,14 @@ def recovery_time(time, signal, before, start, stop):
 # ------------------------------------------------------------------------------
 
 def transitions(rail, bits):
-    """Rail at each bit's last 0 to 1 change, taken between the two samples.
+    """Rail at each bit's last 0 to 1 change, taken between the two samples,
+    and the list of bits that never changed.
 
     rail holds the rail at each sampling instant and bits one column per
-    threshold. Every bit must start at 0 and end at 1."""
+    threshold. A bit already at 1 on the first sample lies below the ramp,
+    and is given the first sample's rail. A bit still at 0 on the last
+    sample is given the last sample's rail. Either is a bound, not a
+    transition, and is listed."""
     rail = np.asarray(rail, dtype=float)
     bits = np.asarray(bits, dtype=int)
     if bits.ndim != 2 or bits.shape[0] != rail.size:
@@ -163,13 +167,17 @@ def transitions(rail, bits):
     if rail.size < 2:
         raise MeasureError("too few samples for a transition")
     result = np.empty(bits.shape[1])
+    outside = []
     for column in range(bits.shape[1]):
         bit = bits[:, column]
-        if bit[0] != 0 or bit[-1] != 1:
-            raise MeasureError(f"threshold {column} does not go from 0 to 1 on the ramp")
-        last = np.flatnonzero((bit[:-1] == 0) & (bit[1:] == 1))[-1]
+        changes = np.flatnonzero((bit[:-1] == 0) & (bit[1:] == 1))
+        if bit[0] == 1 or bit[-1] == 0 or not changes.size:
+            outside.append(column)
+            result[column] = rail[0] if bit[0] == 1 else rail[-1]
+            continue
+        last = changes[-1]
         result[column] = (rail[last] + rail[last + 1]) / 2
-    return result
+    return result, outside
 
 
 def largest_difference(first, second):

@@ -130,13 +130,21 @@ def ramp_bits(rail, thresholds):
 def test_transitions_between_samples():
     rail = 1.0 + 2e-3 * np.arange(161)
     bits = ramp_bits(rail, [1.0205, 1.0431])
-    assert transitions(rail, bits) == pytest.approx([1.021, 1.043])
+    found, outside = transitions(rail, bits)
+    assert found == pytest.approx([1.021, 1.043])
+    assert outside == []
 
 
-def test_transition_missing_fails():
+def test_transitions_outside_the_ramp_are_bounds():
     rail = 1.0 + 2e-3 * np.arange(20)
-    with pytest.raises(MeasureError, match="threshold 1"):
-        transitions(rail, ramp_bits(rail, [1.01, 1.5]))
+    found, outside = transitions(rail, ramp_bits(rail, [0.99, 1.01, 1.5]))
+    assert found == pytest.approx([1.0, 1.011, rail[-1]])
+    assert outside == [0, 2]
+
+
+def test_transitions_garbled_fails():
+    with pytest.raises(MeasureError, match="one row of bits"):
+        transitions(np.arange(5.0), np.zeros((4, 2)))
 
 
 def test_largest_difference_in_both_orders():
