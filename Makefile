@@ -190,13 +190,23 @@ doc/slice_layout.png: build/layout/slice.gds layout/plot_slice.py
 # ways and on a train of column-ADC droops, with that corner's parameters.
 MODEL_RUNS := build/model_records/signoff/spec/model
 
-.PHONY: model-records
+.PHONY: model-records estimates
 
 model-records: deps all
 	$(SIGNOFF) sim signoff/ache_gauge.toml model --corner tt,ss_cold,ff_hot -j 3 \
 	    --out build/model_records/signoff
 	$(PYTHON) python/model_records.py --work build/model_records --table doc/model_records.rst \
 	    tt=$(MODEL_RUNS)/tt ss_cold=$(MODEL_RUNS)/ss_cold ff_hot=$(MODEL_RUNS)/ff_hot
+
+# The noise estimate and the input pairs' currents hold no row, so signoff
+# run leaves them out. The datasheet takes them from here. Both decks hold
+# the rail at fixed levels, so each corner runs on its own: signoff refuses a
+# list of corners that differ in vdd for a deck that never reads {vdd}.
+estimates: deps all
+	for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim signoff/ache_gauge.toml noise pairs --corner $$corner -j 2 \
+	        --out build/estimates/$$corner || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Datasheet plots
@@ -215,4 +225,4 @@ plot-deps:
 
 plots: plot-deps doc/slice_layout.png
 	$(PYTHON) python/plots.py --doc doc --schematic xschem/comparator.sch \
-	    --ramp $(RAMP_RUNS) --step $(STEP_RUN) --slice $(SLICE_RUNS)
+	    --ramp $(RAMP_RUNS) --step $(STEP_RUN) --slice $(SLICE_RUNS) $(if $(RUN_LABEL),--label "$(RUN_LABEL)")

@@ -154,6 +154,20 @@ slice configuration's DRC and LVS of the slice and the column included. Its
 longest single run was the ramp at ss_cold, 754 s. On a machine of two
 cores the same work takes about 52 minutes.
 
+The CI run of 15:09 adds the model bench at three corners, its fault at
+three corners, the logic bench and its fault, and the encoder's flow. It
+took 1097 s of wall time and 81.5 core-minutes of processor time on this
+machine, against 104 core-minutes for less work at 07:03, because every
+bench ran about twice as fast per cycle on this machine (convert 164 to
+170 s, ramp 318 / 374 / 326 s, ramp500 314 s, step 108 to 124 s, startup
+188 to 208 s, power 77 s). The model bench took 251 / 257 / 238 s at tt,
+ss_cold and ff_hot (about 110 s of characterisation and 130 s of the
+analog core's ramp), the flow 68 s and the logic bench 10 s. The longest
+single run was the ramp at ss_cold at 374 s. On a machine of the speed of
+the 07:03 run (1.6 to 2.2 times slower per bench) the same work would take
+about 130 to 180 core-minutes, around the 150 aimed at, and up to about
+90 minutes on two cores.
+
 Trapezoidal integration
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -738,3 +752,80 @@ drawn 20.1 um without the strap that makes it the schematic unit
 (Section 12), so the fifteen units simulate about 0.5 % low against the
 foot's fifty, which raises threshold 0 by about 1 mV at the rail and
 threshold 14 by almost nothing. The threshold rows include that error.
+
+14 Model parameters read as zeros
+---------------------------------
+
+The first model run switched no comparator at all on the ramp. Icarus 13
+compiles a case statement on a string variable but matches nothing at run
+time and prints VVP errors without stopping, so every parameter of the file
+kept a wrong value (the divider ratio read 0.00015). The model now reads its
+parameters through a chain of string comparisons, and the model bench fails
+when vvp prints an error or a fatal message, not only on its exit code.
+
+15 Comparator delay on slow sweeps
+----------------------------------
+
+The first fit took the delay as delay_fixed + delay_charge / overdrive from
+steps of 4, 8 and 16 mV. Taken back to the 1 mV or so of a slow sweep, it
+gave a lag of 11 ns at 0.125 mV/ns, and the static hysteresis that remained
+after removing that lag came out at -1.1 mV at tt, which no comparator with
+positive feedback has. The measured delays fall by about 0.85 ns for each
+doubling of the overdrive (5.07, 4.18 and 3.35 ns at tt for comparator 0),
+as a regenerative decision does, so the model now uses
+delay = delay_fixed + delay_regen ln(1 mV / overdrive). The hysteresis left
+after the lag is then -0.2 to +0.1 mV, within the 0.5 mV of the sweep's
+resolution at the comparator input.
+
+16 Tap capacitance from one slice
+---------------------------------
+
+The first ladder parameters took each tap's capacitance from the recovery of
+its own tap in the characterisation cell, where one slice sits on an
+otherwise bare ladder. The recovery there is set by the comparator's own
+settling rather than by the ladder, and the estimate came to 70 pF for the
+line and a time constant of 6.9 ns. The bench now takes the ladder's time
+constant from the recovery of TAP_7 in the analog core after its rail step,
+0.50 ns at tt, and the line's capacitance from the slowest mode, about
+0.4 R C, which gives 5.0 pF.
+
+17 Residual of the divider at ff_hot
+------------------------------------
+
+At ff_hot the divider's capacitive step is almost exactly the static ratio
+(0.503 against 0.500), and the comparators' kickback on VSENSE then makes
+the largest residual a bump of about 1 mV, 1 ns after the edge, rather than
+a decay from the edge. The fit that normalised the residual to its value at
+the edge found no 1/e crossing and stopped the bench. The time constant is
+now taken from the largest excursion after the edge to 1/e of it, which is
+the same for a plain decay.
+
+18 Characterisation around a wrong tap
+--------------------------------------
+
+The first characterisation swept each comparator +-10 mV at its inputs
+around the designed tap. With the planted short foot (tests/faults), tap 0
+sits 11 mV low and comparator 0 never switched in the sweep, so the bench
+stopped instead of reporting the disagreement that the fault must show. The
+bench now finds each tap's voltage from an operating point of the same
+cells first and sweeps around it, as a comparator is judged at its own tap.
+A transition that lies outside the ramp is reported at the ramp's end as a
+bound, with a note, so the fault gives a transition error of 22.2 to
+23.8 mV at the three corners against 2.2 to 3.0 mV without it (CI run of
+15:09).
+
+19 Brown-out flag reset high
+----------------------------
+
+The kit has no flip-flop with an asynchronous set, so Yosys built the flag
+that resets high as a reset flip-flop followed by an inverter, and the
+cosimulated encoder could no longer take the flag from a register output.
+flow/synth.ys now maps that one register onto sg13g2_dfrbp_1 and takes the
+flag from its Q_N pin.
+
+20 Floorplan of the encoder
+---------------------------
+
+The first flow run at 35 % utilisation stopped in power-grid generation,
+because the platform's grid needs a core wider than about 54 um. The
+encoder is placed in a fixed die of 105 x 105 um with a core of 70 um.

@@ -181,9 +181,11 @@ architecture (V).
        ramp at every corner, and again for the fault that moves a model
        figure.
      - minor
-     - The transistor side of the model bench is the analog core alone on the
-       rising ramp, with transitions taken from THERM. Not built yet.
-     - model bench (row model_agreement), listed in signoff/pending
+     - The transistor side of the model bench is the analog core alone
+       (ache_gauge_core) on the rising ramp, with transitions taken from
+       THERM. The bench took 4.2 minutes at tt on one core
+       (`signoff sim`, extracted slice).
+     - model bench (row model_agreement) and the fault short_foot
    * - C8
      - 30 seeds gave 3.65 mV while 60 other seeds gave 4.86 and 3.59 mV, so
        the sigma margin to 5 mV is about 18 %, and a 30-seed estimate has
@@ -215,7 +217,9 @@ architecture (V).
        three corners and the model fault come to 178 to 221 core-minutes.
      - serious
      - Aim at 150 core-minutes, never above 180. Slice sweep of +-20 mV. The
-       latch's saving measured before it is counted.
+       latch's saving measured before it is counted. The model fault is aimed
+       at the model bench itself, because that bench takes about 4 minutes a
+       corner, so no cheaper bench of the model alone was needed.
      - CI wall time and core-minutes in the design notes
    * - V4
      - With 20 ohm units the metal of one slice pitch is in series with each
@@ -241,9 +245,10 @@ architecture (V).
        tail, so a single-pole model misplaces VSENSE by up to 2 mV at the
        rail.
      - minor
-     - The model takes the capacitive step plus the measured residual. Not
-       built yet.
-     - model bench (row model_agreement), listed in signoff/pending
+     - The model takes the capacitive step plus the measured residual. The
+       model bench fits both from a 1.20 V to 1.05 V step of the analog core
+       at each corner (divider_step and divider_tau_ns).
+     - model bench (row model_agreement)
    * - V7
      - The slice sweep of +-40 mV takes the rail to 0.98 V, where the NMOS
        common source at ss and -40 C sits below the tail's saturation
@@ -263,9 +268,10 @@ architecture (V).
        CODE = 0.
      - minor
      - Two-flop release of the reset in the encoder and BROWNOUT reset
-       high, both built. RST_N constrained in the SDC, not built yet.
+       high. RST_N is constrained in flow/ache_gauge_encoder.sdc, so the
+       flow checks recovery and removal of the first synchroniser flop.
      - logic bench and reset test (rows logic_bench and logic_reset), flow
-       listed in signoff/pending
+       bench (rows setup_slack and hold_slack)
    * - V10
      - The PMOS pair's drains see the decision swing, and its overlap couples
        about 1 fC per decision back into VSENSE, against comparator 2.
@@ -274,6 +280,8 @@ architecture (V).
      - step bench, sense_budget_down_mv and sense_deadline_down_mv
 
 One concern was raised without a failing case: the hold race at the rising
-edge, where the latches open while the output registers capture. It is left to
-the latch design and to the flow's constraints, which must state both clock
-edges for the THERM inputs.
+edge, where the latches open while the output registers capture. The flow's
+constraints state both clock edges for the THERM inputs, a late arrival after
+the falling edge and an early arrival 0.1 ns after the rising edge, so the
+race is timed as a hold check at both Liberty corners (flow bench, row
+hold_slack).

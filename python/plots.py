@@ -35,6 +35,10 @@ WAVE_COLUMNS  = ("time", "vpin", "xdut.xcore.vsense", "xdut.xcore.tap_2") + MONI
 CORNER_ORDER  = ("tt", "ss_cold", "ff_hot")
 
 
+# Names the run in each footer in place of its folders, when given.
+RUN_LABEL = None
+
+
 def where(path):
     path = Path(path).resolve()
     try:
@@ -47,8 +51,8 @@ def new_figure(rows=1, **options):
     return plt.subplots(rows, 1, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI, **options)
 
 
-def save(figure, png, sources):
-    footer = f"{GENERATOR}, run {', '.join(sources)}"
+def save(figure, png, sources, label=None):
+    footer = f"{GENERATOR}, {label or 'run ' + ', '.join(sources)}"
     figure.text(0.01, 0.01, footer, fontsize=7, color="0.35", ha="left", va="bottom")
     figure.savefig(png, dpi=DPI, metadata={"Software": GENERATOR, "Source": footer})
     plt.close(figure)
@@ -142,7 +146,7 @@ def threshold_error(paths, png):
     axes.set_title(f"Threshold error on the 250 MS/s rail ramp at {corners}, "
                    f"{', '.join(sorted(views))} in the monitor", fontsize=10)
     figure.subplots_adjust(left=0.09, right=0.98, top=0.92, bottom=0.17)
-    save(figure, png, [where(run.folder) for run in runs])
+    save(figure, png, [where(run.folder) for run in runs], RUN_LABEL)
 
 
 # ------------------------------------------------------------------------------
@@ -182,7 +186,7 @@ def step_response(path, png):
     rail_axes.set_title(f"Rail step 1.20 V to 1.05 V and back, {run.corner}, "
                         f"{run.temp:g} C, {run.view} in the monitor", fontsize=10)
     figure.subplots_adjust(left=0.10, right=0.98, top=0.93, bottom=0.13, hspace=0.12)
-    save(figure, png, [where(run.folder)])
+    save(figure, png, [where(run.folder)], RUN_LABEL)
 
 
 # ------------------------------------------------------------------------------
@@ -212,7 +216,7 @@ def threshold_histogram(paths, png, corner):
                    f"{', '.join(views)} with divider, bias and ladder", fontsize=10)
     figure.subplots_adjust(left=0.09, right=0.98, top=0.92, bottom=0.14)
     common = os.path.commonpath([str(run.folder) for run in runs])
-    save(figure, png, [where(common)])
+    save(figure, png, [where(common)], RUN_LABEL)
 
 
 # ------------------------------------------------------------------------------
@@ -231,11 +235,14 @@ def build_parser():
     parser.add_argument("--slice", nargs="+", type=Path, default=[],
                         help="folders of the slice mismatch run")
     parser.add_argument("--corner", default="tt", help="corner of the slice samples")
+    parser.add_argument("--label", help="the run as the footers name it, in place of its folders")
     return parser
 
 
 def main(argv=None):
+    global RUN_LABEL
     arguments = build_parser().parse_args(argv)
+    RUN_LABEL = arguments.label
     arguments.doc.mkdir(parents=True, exist_ok=True)
     jobs = []
     if arguments.schematic:

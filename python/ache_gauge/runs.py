@@ -13,7 +13,7 @@ from .table import MeasureError
 DECK_NAME    = "run.sp"
 CELLS_NAME   = "cells.spice"
 POST_LOG     = "post.log"
-CORNER_LINE  = re.compile(r"^\*\s*run at\s+([A-Za-z0-9_]+),\s*([-+0-9.eE]+)\s*V,\s*([-+0-9.eE]+)\s*C\s*$")
+CORNER_LINE  = re.compile(r"^\*\s*run at\s+([A-Za-z0-9_]+),\s*([-+0-9.eE]+)\s*V,\s*([-+0-9.eE]+)\s*C(,.*)?$")
 FIGURE_LINE  = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SAMPLE_NAME  = re.compile(r"^(.+)_sample_([0-9]+)$")
 
@@ -63,9 +63,10 @@ def read_run(folder):
     match = CORNER_LINE.match(line)
     if not match:
         raise MeasureError(f"{folder / DECK_NAME}: first line {line!r} names no corner")
+    # The line names the process, so the corner comes from the folder's name.
     named = SAMPLE_NAME.match(folder.name)
     return Run(folder=folder,
-               corner=match.group(1),
+               corner=named.group(1) if named else folder.name,
                vdd=float(match.group(2)),
                temp=float(match.group(3)),
                sample=int(named.group(2)) if named else None,

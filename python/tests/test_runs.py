@@ -28,7 +28,7 @@ def make_run(folder, first_line="* run at tt, 1.2 V, 27 C", cells="* slice, extr
 # ------------------------------------------------------------------------------
 
 def test_corner_supply_and_temperature(tmp_path):
-    run = read_run(make_run(tmp_path / "ss_cold", "* run at ss_cold, 1.0 V, -40 C"))
+    run = read_run(make_run(tmp_path / "ss_cold", "* run at ss, 1.0 V, -40 C, res wcs, cap wcs, hbt wcs"))
     assert (run.corner, run.vdd, run.temp, run.sample) == ("ss_cold", 1.0, -40.0, None)
     assert run.view == "extracted slice"
 

@@ -1,0 +1,423 @@
+..
+   ---------------------------------------------------------------------------
+   datasheet.rst  ache-gauge rail monitor datasheet
+   ---------------------------------------------------------------------------
+
+ache-gauge: 4-bit flash monitor of the 1.2 V core rail
+======================================================
+
+1 Description
+-------------
+
+ache-gauge samples the 1.2 V core rail that supplies it at 250 MS/s and
+reports its level in 20 mV steps as a registered 4-bit code, with fifteen
+thresholds from 1.02 V to 1.30 V and a brown-out flag below a pin-set code.
+A sequencer reads it to see how far column-ADC bursts pull the rail down.
+It is built on IHP SG13G2 from sg13_lv devices, rhigh and rppd resistors and
+cap_cmim capacitors, and works from 1.0 V to 1.32 V and from -40 C to
+105 C.
+
+A rhigh divider, compensated with cap_cmim, halves the rail into VSENSE.
+Fifteen full-swing comparators compare VSENSE with the taps of an rppd
+ladder fed from VREF. Each comparator has an NMOS and a PMOS input pair in
+parallel, a positive-feedback decision circuit, a self-biased differential
+gain stage and an inverter. Static D-latches hold the comparators from the
+falling clock edge, and a fat-tree encoder with majority-vote bubble
+correction registers the code and the flag on the rising edge. A plain
+current mirror copies IBIAS into every preamp tail.
+
+::
+
+   VDD ─┬──────────────────────────────────────────── supply of every block
+        └─[sense_divider]── VSENSE ─────────┬──────────────┐
+   VREF ── TAP14 ─[unit]─ TAP13 ... TAP0 ─[unit]─ FOOT ─[ladder_foot]─ VSS
+   IBIAS ─[bias_mirror]─ VBN, VBP, VBC ─────┤  slice i     │ x15
+   CLK ─[clock buffer]─ CLKS ───────────────┤  comparator  │
+                                            │  + dlatch    ├── THERM[i]
+                                            └──────────────┘
+   THERM[14:0], CLKS, RST_N, BO_CODE[3:0] ─[encoder]─ CODE[3:0], BROWNOUT
+
+Threshold i (0 to 14) lies at 1.02 + 0.02 i V of rail. The ladder has a
+foot of 50 rppd units and one unit in each slice, so tap i sits at
+VREF (51 + i) / 65 and VSENSE crosses it when the rail crosses threshold i.
+
+2 Pins
+------
+
+The macro has the pins below. Logic levels are those of the rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - Monitored core rail, 1.0 V to 1.32 V, also the supply of every block
+   * - VSS
+     - supply
+     - Ground
+   * - VREF
+     - input
+     - Reference of 0.650 V for the ladder, decoupled inside by 2.4 pF
+   * - IBIAS
+     - input
+     - Bias current of 10 uA into the pin
+   * - CLK
+     - input
+     - Sampling clock, 250 MHz; the falling edge samples the rail
+   * - RST_N
+     - input
+     - Asynchronous reset, active low, released through two flip-flops
+   * - BO_CODE[3:0]
+     - input
+     - Brown-out code, static; BROWNOUT is asserted while CODE < BO_CODE
+   * - CODE[3:0]
+     - output
+     - Registered code, the number of thresholds below the rail
+   * - BROWNOUT
+     - output
+     - Registered brown-out flag, asserted during reset
+
+3 Operating conditions
+----------------------
+
+Every figure of this datasheet holds under the conditions below. The
+benches apply them with a real source impedance and real edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Quantity
+     - Condition
+     - Bench
+   * - Rail at the VDD pin
+     - 1.0 V to 1.32 V
+     - source behind 0.5 ohm, 100 pF at the pin, 1 ns edges
+   * - Temperature
+     - -40 C to 105 C
+     -
+   * - VREF
+     - 0.650 V from a source of 1 ohm or less, 0.6 mA load
+     - 0.650 V behind 1 ohm
+   * - IBIAS
+     - 10 uA
+     - current source with 1 Mohm and 1 pF
+   * - CLK
+     - 250 MHz, driven from a buffer on the rail
+     - sg13g2_buf_2 fed by a 50 ps edge
+   * - Outputs
+     - one standard-cell input each
+     - sg13g2_inv_1
+
+The ladder draws 0.6 mA from VREF, so 1 ohm of source resistance moves
+threshold 14 by 1.2 mV at the rail, and that drop is part of the threshold
+error below.
+
+4 Results
+---------
+
+The table gives every row of the sign-off at its three corners: tt (typical,
+1.2 V, 27 C), ss_cold (slow, 1.0 V, -40 C, worst-case passives) and ff_hot
+(fast, 1.32 V, 105 C, best-case passives). Each figure names its run and
+its view. "Extracted" means the drawn slice, as Magic extracts it with
+capacitance only, in all fifteen positions, with the divider, bias mirror,
+ladder foot and top level as schematics with estimated wire loads and the
+encoder as synthesised kit cells. "Schematic" means the xschem netlists.
+"Model" means the real-number model. "CI" is the run of `.ci/run` on a
+fresh clone at 15:09, which runs `signoff run` on every configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 24 14 24
+
+   * - Row
+     - Limit
+     - tt / ss_cold / ff_hot
+     - View
+     - Run
+   * - wrong codes on sixteen held levels
+     - 0
+     - 0 / 0 / 0
+     - extracted
+     - CI, convert bench
+   * - threshold error, rising and falling
+     - 8 mV
+     - 4.23 / 5.83 / 4.91 mV
+     - extracted
+     - CI, ramp bench
+   * - code error on the ramp, 250 MS/s
+     - 1 LSB
+     - 1 / 1 / 1 LSB
+     - extracted
+     - CI, ramp bench
+   * - step 1.20 V to 1.05 V, right code and flag
+     - 4 cycles
+     - 4 / 4 / 4 cycles
+     - extracted
+     - CI, step bench
+   * - power at 1.2 V, 250 MS/s
+     - 4.2 mW
+     - 4.05 mW (tt only)
+     - extracted
+     - CI, power bench
+   * - start-up to a steady right code
+     - 500 ns
+     - 108 / 0 / 36 ns
+     - extracted
+     - CI, startup bench
+   * - threshold sigma, 30 seeds, slice 0
+     - 5 mV
+     - 3.73 mV (tt only)
+     - extracted
+     - CI, slice bench
+   * - model against transistors, rising ramp
+     - 8 mV
+     - 2.74 / 2.96 / 2.23 mV
+     - model and extracted
+     - CI, model bench
+   * - logic bench failures, reset unknowns
+     - 0
+     - 0 and 0
+     - RTL and gate netlist
+     - CI, logic bench
+   * - setup and hold slack, routed encoder
+     - 0 ns
+     - +0.093 and +0.103 ns
+     - routed, slow and fast Liberty
+     - CI, flow bench
+   * - violations after detailed routing
+     - 0
+     - 0
+     - routed
+     - CI, flow bench
+   * - comparator decision at 1.3 mV after a 75 mV step
+     - 3 ns
+     - 7.44 / 9.68 / 7.28 ns
+     - schematic
+     - CI, comparator bench
+   * - stretch: threshold sigma
+     - 3.5 mV
+     - 3.73 mV
+     - extracted
+     - CI, slice bench
+   * - stretch: code error at 500 MS/s
+     - 1 LSB
+     - 1 LSB (tt only)
+     - extracted
+     - CI, ramp500 bench
+
+Every row is met except the comparator decision, a row of the project's own
+that stands in the pending list (Section 11), and the stretch sigma. The
+threshold sigma at ss_cold and ff_hot is 3.65 mV and 3.80 mV (extracted,
+`make sigma-corners`, run of 06:12).
+
+.. image:: threshold_error.png
+
+The threshold error is mostly the comparator's delay on a ramp of 2 mV a
+cycle, so the rising transitions lie above nominal and the falling ones
+below, apart by about the comparator's lag on both sides.
+
+.. image:: threshold_histogram.png
+
+5 Timing
+--------
+
+The falling edge of CLK is the sampling instant. The latches hold from it,
+the encoder and the flag compare settle in the low half period, and the
+output registers capture on the next rising edge, so CODE and BROWNOUT
+change half a period after the sample that they show and always on the same
+edge. The latches and the registers take their clock from one buffer
+(sg13g2_buf_4), so the latches open no earlier than the registers sample.
+
+A rail step from 1.20 V to 1.05 V with a 1 ns edge gives the right code and
+flag at the fourth rising edge or earlier, counting the output register,
+even when the step lands 0.1 ns before a rising edge. The fourth edge then
+registers the sample taken 10 ns after the step. The figure shows the step
+at tt with the first step down and back up.
+
+.. image:: step_response.png
+
+After RST_N is released, the encoder needs two rising edges to release its
+own reset and a third to register the first sample. CODE reads 0 and
+BROWNOUT 1 until then.
+
+The encoder's slack after routing is +0.093 ns for setup, at the slow
+Liberty corner (1.08 V, 125 C) with the THERM inputs arriving 0.5 ns after
+the falling edge, and +0.103 ns for hold, at the fast corner (1.32 V,
+-40 C), with a 5 % derate on both (CI, flow bench). The SDC states both edges for THERM,
+because new latch data can arrive just after the rising edge at which the
+registers capture. The rail goes down to 1.0 V, below the slow Liberty
+corner, so the transistor benches at ss_cold and 1.0 V are the proof of the
+logic there.
+
+6 Power
+-------
+
+The monitor takes 4.05 mW at tt, 1.2 V and 250 MS/s, with the divider, the
+bias mirror, the ladder's 0.39 mW from VREF and the logic included
+(extracted, CI, power bench). At 1.2 V comparator 9 sits at its threshold,
+the worst case for the comparators' current. The budget gives 0.96 mW to
+the divider, 2.34 mW to the comparators, 0.05 mW to bias and 0.16 mW to
+latches, clock and encoder.
+
+7 Noise
+-------
+
+ngspice has no periodic noise analysis and its devices make no noise in
+transient, so the comparator's input-referred noise is an estimate. The
+noise bench runs .noise on the comparator schematic at its trip point, with
+the divider, bias mirror and ladder of the monitor around it, for
+comparator 0 at 1.02 V and comparator 14 at 1.30 V. The output is the
+preamp's difference DECP - DECN, and the noise is integrated from 1 kHz to
+pi/2 times the preamp's -3 dB frequency. The kit's rhigh and rppd models
+make thermal and flicker noise in ngspice, and their share is listed. The
+figures come from `make estimates`, which runs the noise bench at each
+corner with `signoff sim`, on the comparator schematic without latch or
+wire loads. `signoff run` leaves the bench out, because no row reads it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate (rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - comparator 0 at 1.02 V, at its inputs
+     - 155 uV
+     - 135 uV
+     - 185 uV
+   * - of which divider (rhigh) and ladder (rppd)
+     - 19 and 20 uV
+     - 19 and 18 uV
+     - 18 and 22 uV
+   * - comparator 14 at 1.30 V, at its inputs
+     - 186 uV
+     - 173 uV
+     - 207 uV
+   * - worst, referred to the rail
+     - 371 uV
+     - 346 uV
+     - 415 uV
+
+The noise adds less than 0.03 mV to the threshold sigma when both are
+summed as squares.
+
+8 Changes from the 0.18 um, 1.8 V technique
+-------------------------------------------
+
+The full-swing flash comparator comes from 0.18 um at 1.8 V, where both
+input pairs have headroom over the whole input range. At 1.2 V on SG13G2
+three things were changed.
+
+The sense common mode is half the rail, so VSENSE runs from 0.51 V to
+0.65 V over the fifteen thresholds. An NMOS of L = 0.5 um has a threshold
+of about 0.38 V at ss and -40 C, so at 0.51 V and a 1.0 V rail little is
+left for the NMOS tail, which is sized for an 80 mV knee. At 1.0 V, ss and
+-40 C, with both inputs at 0.51 V, the tail keeps 175 mV across it
+(schematic, CI, comparator bench). The plan expected the PMOS pair to be off at
+the low end. The pairs bench, with both inputs at half the rail, shows that
+it still conducts there with less current, so the NMOS pair carries most of
+the decision at a low rail and both pairs share it at a high one. The
+NMOS pair is cascoded from a VSS-referred bias, and the n-well of the PMOS
+pair is tied to its own common source, so that a rail step does not couple
+into the taps.
+
+The table gives the tail currents of the pairs bench (schematic comparator,
+`make estimates` at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail current, inputs at half the rail
+     - tt
+     - ss_cold
+     - ff_hot
+   * - NMOS pair at 1.0 V
+     - 26.4 uA
+     - 22.2 uA
+     - 30.8 uA
+   * - PMOS pair at 1.0 V
+     - 17.8 uA
+     - 10.2 uA
+     - 23.1 uA
+   * - NMOS pair at 1.2 V
+     - 28.4 uA
+     - 24.3 uA
+     - 32.6 uA
+   * - PMOS pair at 1.2 V
+     - 22.7 uA
+     - 18.9 uA
+     - 26.2 uA
+
+The self-biased stage loses most at a low rail, because its NMOS and PMOS
+thresholds nearly add up to the rail. Its devices are long-channel for a
+lower threshold. At 1.0 V, ss and -40 C it runs on 2.47 uA at its trip
+point against 9.32 uA at tt and 20.0 uA at ff_hot, with a small-signal
+gain of 35.1 from the decision nodes to its output against 27.7 and 22.8
+(schematic, CI, comparator bench, which biases the stage at its trip point
+with a 1.0 V rail at every corner). The lower current costs speed, not
+gain, and the comparator's decision time at ss_cold is the longest of the
+three corners (Section 11).
+
+The ladder is a low-impedance rppd line of 16.5 ohm units at 0.6 mA, with
+no tap capacitors, because the kickback of fifteen comparators on a rail
+step must settle within 4.5 ns.
+
+9 Layout
+--------
+
+The slice (comparator, ladder unit and latch) is drawn by one Magic Tcl
+script. It measures 95.0 x 32.6 um, and fifteen slices abut into a column of
+488.7 um with the ladder running straight through. The input pairs are in
+common centroid with dummies, and the mirror and decision pairs are
+interdigitated. The slice passes the kit's KLayout DRC and netgen LVS on its
+own and as a column of three, and every row above runs its extraction.
+
+.. image:: slice_layout.png
+
+10 Model
+--------
+
+model/ache_gauge_model.sv is a real-number model of the monitor. VSENSE
+follows the rail through the divider's capacitive step and residual, each
+tap is VREF times its designed ratio plus the decaying kickback of every
+comparator transition, comparator i switches when VSENSE - TAP[i] passes its
+offset and half its hysteresis, after a regenerative delay
+delay_fixed + delay_regen ln(1 mV / overdrive), and the latches and the
+project's own encoder follow. The model bench characterises every
+parameter at the corner, runs the model and the analog core on the same
+rising ramp, and prints the largest difference of the fifteen transitions.
+It agrees with the extracted core within 2.74, 2.96 and 2.23 mV at tt,
+ss_cold and ff_hot (CI, model bench), against 8 mV. The transitions of
+both are read on the ramp's 2 mV samples, so each carries up to 1 mV of
+that resolution. With the planted short foot (45 foot units in place of
+50) the model, whose taps are the designed ratios, disagrees by 22.2 to
+23.8 mV, which is how a ladder that is not what was designed shows.
+
+Records too long for the transistor benches use the model, with the
+parameters of the CI run's model bench at each corner. On a ramp of
+0.2 mV a cycle both ways, every threshold lies within 2.9 mV of nominal at
+every corner, and the code is within 1 LSB. On a train of 72 column-ADC
+droops below 1.21 V, 1 to 8 LSB deep and 2 to 10 cycles long with 1 ns
+edges, the deepest registered code equals the ideal code of the droop's
+bottom for every droop at every corner. doc/model_records.rst holds the
+tables (model, `python/model_records.py`, the script of
+`make model-records`).
+
+11 Open items
+-------------
+
+One row of the project's own is not met. The comparator decides in 7.4 ns
+at tt, 9.7 ns at ss_cold and 7.3 ns at ff_hot, after a 75 mV input step, to
+1.3 mV of overdrive, against 3 ns. The step row is met with that
+comparator, so the decision line of the timing budget is borrowed from its
+margin. Four attempts are recorded in the design notes, Section 7.
+
+The extracted slice meets the slice's own threshold row at every corner,
+but signoff counts the row as schematic while the divider, bias mirror,
+ladder foot and ladder units outside the slice are not drawn, so it stays
+on the pending list. The stretch sigma of 3.5 mV is missed at 3.73 mV.

@@ -25,6 +25,10 @@ CLK ─[clock buffer]─ CLKS ───────────────┤  
 THERM[14:0], CLKS, RST_N, BO_CODE[3:0] ─[encoder]─ CODE[3:0], BROWNOUT
 ```
 
+doc/datasheet.rst is the monitor's datasheet: pins, operating conditions,
+results at every corner, timing, power, the noise estimate, the layout and
+the model.
+
 ## 1 Results
 
 The monitor's rows run the drawn slice (comparator, ladder unit and latch)
@@ -33,10 +37,11 @@ with the fingers of each device merged. The divider, bias mirror, ladder
 foot and top level are SPICE and xschem netlists with estimated wire
 loads, and the synthesised encoder runs as kit standard cells, in ngspice 45
 on the kit's PSP and resistor models. The figures under "Extracted slice"
-come from the CI run of `.ci/run` on a fresh clone of 07:03. Those under
+come from the CI run of `.ci/run` on a fresh clone of 15:09. Those under
 "Schematic slice" come from `make schematic-rows` (run of 06:18), which
 runs the same benches on the slice's xschem schematic, without the slice's
-wiring.
+wiring. That run predates the encoder's two-flop reset release, which the
+extracted column includes.
 
 The rows of signoff/ache_gauge.toml read as follows, at tt, ss_cold and
 ff_hot. The last row is the project's own.
@@ -48,22 +53,32 @@ ff_hot. The last row is the project's own.
 | threshold_error | 8 mV | 4.23 / 5.83 / 4.91 mV | 4.23 / 3.99 / 3.02 mV | ramp | met |
 | ramp_code_error | 1 LSB | 1 / 1 / 1 LSB | 1 / 1 / 1 LSB | ramp | met |
 | step_latency | 4 cycles | 4 / 4 / 4 | 3 / 4 / 3 | step | met |
-| power | 4.2 mW | 4.04 mW | 3.89 mW | power | met |
+| power | 4.2 mW | 4.05 mW | 3.89 mW | power | met |
 | startup | 500 ns | 108 / 0 / 36 ns | not run | startup | met |
 | threshold_sigma | 5 mV | 3.73 mV | 3.65 mV | slice, 30 seeds | met |
 | threshold_sigma_stretch | 3.5 mV (stretch) | 3.73 mV | 3.65 mV | slice, 30 seeds | not met |
 | rate_500 | 1 LSB (stretch) | 1 LSB | 1 LSB | ramp500 | met |
-| model_agreement | 8 mV | | | model | not built |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (`signoff sim`, tt) | | logic | met |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | 0.107 ns, 0.124 ns, 0 | | flow | met |
+| model_agreement | 8 mV | 2.74 / 2.96 / 2.23 mV | | model | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | logic | met |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | +0.093 ns, +0.103 ns, 0 | | flow | met |
 | comparator_decision | 3 ns | 7.44 / 9.68 / 7.28 ns (schematic comparator) | | comparator | not met |
 
-The flow row comes from `signoff sim signoff/ache_gauge.toml flow`, not
-from the CI run above. It places and routes the encoder through the kit's
-stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+The flow bench places and routes the encoder through the kit's stock
+OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners and a 5 % derate, and the slacks are the worst of both
 corners after extraction (setup at the slow corner, hold at the fast one).
-The run took 98 s on 2 cores.
+The model bench characterises the fifteen comparators, the divider and the
+ladder at each corner and compares the real-number model with the analog
+core, drawn slice included, on the rising ramp (model/, doc/datasheet.rst,
+Section 10). The logic bench, the reset test and the flow have no analog
+corner and run once.
+
+The CI run took 1097 s of wall time and 81.5 core-minutes of processor time
+(`times` in .ci/run, on 8 cores), with four planted faults caught
+(crossed_taps by function_typical, short_foot by model_agreement at 22.2
+to 23.8 mV, brownout_compare by logic_bench with 161 failures, shorted_unit
+by the slice's LVS). Its longest single run was the ramp at ss_cold, at
+374 s.
 
 signoff reports these rows as met on the schematic, because the divider,
 bias mirror, ladder foot and top level have no layout of their own. The
@@ -76,15 +91,14 @@ the same CI run, are these.
 
 | Figure | Line | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VSENSE 4.5 ns after the step down, from its final value | within 1 mV | +0.36 mV | -0.48 mV | -0.16 mV |
-| VSENSE 4.5 ns after the step up | within 1 mV | -0.91 mV | +0.86 mV | -1.08 mV |
-| worst tap 4.5 ns after the step down | 0.5 mV | 1.28 mV | 1.53 mV | 1.13 mV |
+| VSENSE 4.5 ns after the step down, from its final value | within 1 mV | +0.35 mV | -0.48 mV | -0.20 mV |
+| VSENSE 4.5 ns after the step up | within 1 mV | -0.94 mV | +0.86 mV | -1.13 mV |
+| worst tap 4.5 ns after the step down | 0.5 mV | 1.28 mV | 1.53 mV | 1.15 mV |
 | worst tap 9.5 ns after the step down | | 0.28 mV | 0.36 mV | 0.15 mV |
-| comparator 1 margin at its inputs | above 0 | 4.24 mV | 4.00 mV | 4.02 mV |
+| comparator 1 margin at its inputs | above 0 | 4.24 mV | 4.00 mV | 4.00 mV |
 | VBN excursion | | 6.71 mV | 6.51 mV | 6.99 mV |
 
-VSENSE misses its line after the step up at ff_hot by a fraction of a
-millivolt, and no single compensation meets all six cases (design notes,
+VSENSE misses its line after the step up at ff_hot by 0.13 mV, and no single compensation meets all six cases (design notes,
 Section 13). The taps miss their 0.5 mV line 4.5 ns after the step, which
 the step row absorbs. Their recovery has a tail of about 1.8 ns from the
 comparators' common sources (design notes, Section 6).
@@ -101,7 +115,8 @@ from 1 kHz to pi/2 times the preamp's -3 dB frequency from an .ac run of the
 same deck. The bench turns KLU off with `.option sparse`, because ngspice
 refuses .noise under KLU. The kit's rhigh and rppd models make both thermal
 and flicker noise in ngspice, and the table gives their share. The figures
-come from `signoff sim` of the noise bench at each corner.
+come from `make estimates` (run of 15:40), because `signoff run` leaves out
+benches whose figures no row reads.
 
 | Figure (rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -116,8 +131,8 @@ come from `signoff sim` of the noise bench at each corner.
 
 The comparator's own devices make nearly all of it. The self-biased stage
 adds little: with the output taken at OUTB, at that stage's own trip point
-0.5 mV away, a run by hand at tt gave 161 uV against 155 uV in the same
-band. Tap 0 sits 51 units
+0.5 mV away, a separate run of the deck at tt gave 161 uV against 155 uV in
+the same band. Tap 0 sits 51 units
 above VSS and 14 below VREF, so its ladder noise is far above that of tap
 14 at the VREF pin. Referred to the rail, the noise adds less than 0.03 mV
 to the threshold sigma of 3.73 mV when both are summed as squares, and the
@@ -126,8 +141,8 @@ noise.
 
 The slice is drawn by layout/slice.tcl and signed off on its own in
 signoff/slice.toml, whose threshold bench runs the extracted slice with the
-schematic divider, bias mirror and ladder. The same CI run gave the figures
-below.
+schematic divider, bias mirror and ladder. The CI run of 15:09 gave the
+figures below.
 
 | Check or row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -178,7 +193,7 @@ FLOW_HOME, as the machine provides them). Each installs the Python packages it n
 
 `bash .ci/run` installs what CI needs, prints signoff/pending and runs
 `make test`. `make flow` runs the encoder's OpenROAD flow as the flow bench
-does, with its results under build/flow. Six targets run outside CI and
+does, with its results under build/flow. Seven targets run outside CI and
 record their results in doc/ or in this file.
 
 | Target | What it does |
@@ -188,6 +203,7 @@ record their results in doc/ or in this file.
 | `make schematic-rows` | the monitor's benches on the slice's schematic, for the results table |
 | `make ladder-rc` | resistance of one ladder pitch of the drawn column against the schematic unit |
 | `make model-records` | the model bench at each corner, then the model alone on a fine ramp both ways and on a train of column-ADC droops, written to doc/model_records.rst |
+| `make estimates` | the noise estimate and the input pairs' tail currents at each corner, which no row reads and `signoff run` leaves out |
 | `make plots` | the PNGs of doc/ (comparator schematic, threshold error, step response, threshold histogram) from the runs of `signoff run`, or from the folders given in RAMP_RUNS, STEP_RUN and SLICE_RUNS |
 
 ## 3 Sign-off
@@ -210,9 +226,9 @@ The sources are arranged as follows.
 | spice/ | slice, column of three and top level (ache_gauge) |
 | layout/ | Magic script of the slice, its GDS fix-up, the column of three, ladder extraction and picture |
 | rtl/, flow/ | encoder in SystemVerilog, its Yosys script, and its OpenROAD configuration and constraints |
-| model/ | real-number model, the encoder's self-checking bench, its reset test and their run script |
+| model/ | real-number model, its ramp testbench, the encoder's self-checking bench, its reset test and their run script |
 | benches/ | ngspice decks of the sign-off rows |
-| python/ | measurement scripts, netlist converter, finger merger, cosimulation view writer and their tests |
+| python/ | measurement scripts, model bench and records, flow report reader, plots, netlist converter, finger merger, cosimulation view writer and their tests |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design notes, crossings, the slice layout picture and the plots of `make plots` |
+| doc/ | datasheet, design review, design notes, crossings, model records, the slice layout picture and the plots of `make plots` |
