@@ -24,7 +24,8 @@ parallel, a positive-feedback decision circuit, a self-biased differential
 gain stage and an inverter. Static D-latches hold the comparators from the
 falling clock edge, and a fat-tree encoder with majority-vote bubble
 correction registers the code and the flag on the rising edge. A plain
-current mirror copies IBIAS into every preamp tail.
+current mirror copies IBIAS into every preamp tail. The block diagram
+shows the path from the rail to the outputs.
 
 ::
 
@@ -40,6 +41,10 @@ current mirror copies IBIAS into every preamp tail.
 Threshold i (0 to 14) lies at 1.02 + 0.02 i V of rail. The ladder has a
 foot of 50 rppd units and one unit in each slice, so tap i sits at
 VREF (51 + i) / 65 and VSENSE crosses it when the rail crosses threshold i.
+
+The comparator's schematic is shown below as xschem draws it.
+
+.. image:: comparator_schematic.png
 
 2 Pins
 ------
@@ -260,9 +265,8 @@ logic there.
 The monitor takes 4.05 mW at tt, 1.2 V and 250 MS/s, with the divider, the
 bias mirror, the ladder's 0.39 mW from VREF and the logic included
 (extracted, CI, power bench). At 1.2 V comparator 9 sits at its threshold,
-the worst case for the comparators' current. The budget gives 0.96 mW to
-the divider, 2.34 mW to the comparators, 0.05 mW to bias and 0.16 mW to
-latches, clock and encoder.
+the worst case for the comparators' current. The power bench measures the
+monitor as a whole and gives no split between its blocks.
 
 7 Noise
 -------

@@ -183,8 +183,7 @@ architecture (V).
      - minor
      - The transistor side of the model bench is the analog core alone
        (ache_gauge_core) on the rising ramp, with transitions taken from
-       THERM. The bench took 4.2 minutes at tt on one core
-       (`signoff sim`, extracted slice).
+       THERM. The bench took 238 to 257 s a corner in the CI run of 15:09.
      - model bench (row model_agreement) and the fault short_foot
    * - C8
      - 30 seeds gave 3.65 mV while 60 other seeds gave 4.86 and 3.59 mV, so

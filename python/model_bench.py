@@ -28,6 +28,8 @@ OVERDRIVE = (4e-3, 8e-3, 16e-3)
 STDCELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI      = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 UNIT_R    = "rppd w=20e-6 l=1e-6 m=1 b=0"
+MODEL_SOURCES = ("model/ache_gauge_model_ramp.sv", "model/ache_gauge_model.sv",
+                 "rtl/ache_gauge_encoder.sv")
 
 # ------------------------------------------------------------------------------
 # Rail of the analog core
@@ -283,33 +285,49 @@ def sampled_core(table):
 
 
 def read_model_samples(path):
+    """Cycle, rail, latch bits and registered code of each line that the
+    model's ramp testbench writes."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read the model's samples {path}: {error}") from None
     if data.shape[1] != 4 + COUNT:
         raise MeasureError(f"{path}: {data.shape[1]} columns where {4 + COUNT} are expected")
-    cycles = data[:, 0].astype(int)
-    keep = (cycles >= int(RAMP_START / PERIOD)) & (cycles <= int(RAMP_STOP / PERIOD))
-    return data[keep, 1], data[keep, 2:2 + COUNT].astype(int)
+    return (data[:, 0].astype(int), data[:, 1], data[:, 2:2 + COUNT].astype(int),
+            data[:, 2 + COUNT].astype(int))
+
+
+def run_quietly(command, what):
+    # vvp reports a failed $fscanf or a string case as an error and goes on,
+    # so its messages count as much as its exit code.
+    status = subprocess.run(command, capture_output=True, text=True)
+    output = status.stdout + status.stderr
+    if status.returncode != 0 or "ERROR" in output.upper() or "FATAL" in output.upper():
+        raise MeasureError(f"{what} failed: {output.strip()[:300]}")
+
+
+def model_command(binary, parameters, pwl_path, samples, cycles, vref):
+    return ["vvp", "-n", str(binary), f"+model_params={parameters}",
+            f"+rail_pwl={pwl_path}", f"+samples={samples}", f"+cycles={cycles}",
+            f"+period={PERIOD}", f"+vref={vref:.7f}"]
+
+
+def write_pwl(path, points):
+    path.write_text("".join(f"{time:.9g} {volts:.6g}\n" for time, volts in points))
 
 
 def run_model(folder, parameters_path, vref):
     pwl_path = folder / "rail_pwl.txt"
-    pwl_path.write_text("".join(f"{time:.9g} {volts:.6g}\n" for time, volts in CORE_PWL))
+    write_pwl(pwl_path, CORE_PWL)
     binary = folder / "model_ramp.vvp"
-    compile_command = ["iverilog", "-g2012", "-o", str(binary),
-                       str(ROOT / "model/ache_gauge_model_ramp.sv"),
-                       str(ROOT / "model/ache_gauge_model.sv"),
-                       str(ROOT / "rtl/ache_gauge_encoder.sv")]
-    run_command = ["vvp", "-n", str(binary), f"+model_params={parameters_path}",
-                   f"+rail_pwl={pwl_path}", f"+samples={folder / 'model_samples.txt'}",
-                   f"+cycles={CORE_CYCLES}", f"+period={PERIOD}", f"+vref={vref:.7f}"]
-    for command in (compile_command, run_command):
-        status = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        if status.returncode != 0 or any(word in (status.stdout + status.stderr).upper() for word in ("ERROR", "FATAL")):
-            raise MeasureError(f"{command[0]} failed: {status.stdout} {status.stderr}")
-    return read_model_samples(folder / "model_samples.txt")
+    run_quietly(["iverilog", "-g2012", "-o", str(binary)]
+                + [str(ROOT / source) for source in MODEL_SOURCES], "iverilog")
+    samples = folder / "model_samples.txt"
+    run_quietly(model_command(binary, parameters_path, pwl_path, samples, CORE_CYCLES, vref),
+                "the model")
+    cycles, rail, bits, _ = read_model_samples(samples)
+    keep = (cycles >= int(RAMP_START / PERIOD)) & (cycles <= int(RAMP_STOP / PERIOD))
+    return rail[keep], bits[keep]
 
 
 def write_parameters(path, divider, ladder, comparators):

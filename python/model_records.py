@@ -5,7 +5,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,12 +14,10 @@ from ache_gauge.model_fit import transitions
 from ache_gauge.records import (code_error, deepest_codes, droop_train,
                                 falling_transitions, ramp_points, threshold_errors)
 from ache_gauge.table import MeasureError
+from model_bench import (MODEL_SOURCES, PERIOD, model_command, read_model_samples,
+                         run_quietly, write_pwl)
 
-ROOT   = Path(__file__).resolve().parent.parent
-PERIOD = 4e-9
-COUNT  = 15
-SOURCES = ("model/ache_gauge_model_ramp.sv", "model/ache_gauge_model.sv",
-           "rtl/ache_gauge_encoder.sv")
+ROOT = Path(__file__).resolve().parent.parent
 
 FINE_STEP = 0.2e-3
 
@@ -35,23 +32,13 @@ def vref_of(run):
 
 def simulate(binary, folder, name, points, parameters, vref):
     pwl = folder / f"{name}_pwl.txt"
-    pwl.write_text("".join(f"{time:.9g} {volts:.6g}\n" for time, volts in points))
+    write_pwl(pwl, points)
     samples = folder / f"{name}_samples.txt"
     cycles = int(points[-1][0] / PERIOD)
-    command = ["vvp", "-n", str(binary), f"+model_params={parameters}",
-               f"+rail_pwl={pwl}", f"+samples={samples}", f"+cycles={cycles}",
-               f"+period={PERIOD}", f"+vref={vref:.7f}"]
-    status = subprocess.run(command, capture_output=True, text=True)
-    output = status.stdout + status.stderr
-    if status.returncode != 0 or "ERROR" in output.upper() or "FATAL" in output.upper():
-        raise MeasureError(f"the model failed on {name}: {output.strip()[:300]}")
-    try:
-        data = np.loadtxt(samples, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {samples}: {error}") from None
-    if data.shape[1] != 4 + COUNT:
-        raise MeasureError(f"{samples}: {data.shape[1]} columns where {4 + COUNT} are expected")
-    return data[:, 1], data[:, 2:2 + COUNT].astype(int), data[:, 2 + COUNT].astype(int)
+    run_quietly(model_command(binary, parameters, pwl, samples, cycles, vref),
+                f"the model on {name}")
+    _, rail, bits, code = read_model_samples(samples)
+    return rail, bits, code
 
 
 def corner_records(binary, run, folder):
@@ -119,15 +106,10 @@ def main(argv=None):
     work = arguments.work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     binary = work / "model_ramp.vvp"
-    status = subprocess.run(["iverilog", "-g2012", "-o", str(binary)]
-                            + [str(ROOT / source) for source in SOURCES],
-                            capture_output=True, text=True)
-    if status.returncode != 0:
-        print(f"model records: iverilog failed: {status.stderr}", file=sys.stderr)
-        return 1
-
     results = {}
     try:
+        run_quietly(["iverilog", "-g2012", "-o", str(binary)]
+                    + [str(ROOT / source) for source in MODEL_SOURCES], "iverilog")
         for item in arguments.runs:
             corner, _, folder = str(item).partition("=")
             if not folder:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .table import MeasureError
+from .table import MeasureError, read_text
 
 TOTAL      = "inoise_total"
 TOTAL_LINE = re.compile(r"^(\S.*?)\s+=\s+(\S+)\s*$")
@@ -22,12 +22,7 @@ BLOCKS     = ("divider", "ladder", "comparator", "other")
 def read_totals(path):
     """Every 'name = value' line of a noise2 print, in file order."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path} does not exist") from None
-    except (OSError, UnicodeDecodeError):
-        raise MeasureError(f"cannot read {path}") from None
+    text = read_text(path)
 
     totals = []
     for number, line in enumerate(text.splitlines(), start=1):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .table import MeasureError
+from .table import MeasureError, read_text
 
 DECK_NAME    = "run.sp"
 CELLS_NAME   = "cells.spice"
@@ -33,13 +33,7 @@ class Run:
 # ------------------------------------------------------------------------------
 
 def _first_line(path):
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path} does not exist") from None
-    except (OSError, UnicodeDecodeError):
-        raise MeasureError(f"cannot read {path}") from None
-    lines = text.splitlines()
+    lines = read_text(path).splitlines()
     return lines[0] if lines else ""
 
 
@@ -97,12 +91,7 @@ def find_runs(paths, marker):
 def read_figures(path):
     """Every 'name = number' line of a log; a repeated name keeps the last."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path} does not exist") from None
-    except (OSError, UnicodeDecodeError):
-        raise MeasureError(f"cannot read {path}") from None
+    text = read_text(path)
 
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):

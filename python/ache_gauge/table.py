@@ -30,9 +30,9 @@ def _is_number(word):
     return True
 
 
-def _read_lines(path):
+def read_text(path):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path} does not exist") from None
     except UnicodeDecodeError:
@@ -40,6 +40,9 @@ def _read_lines(path):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
 
+
+def _read_lines(path):
+    text = read_text(path)
     lines = [(number, line.split())
              for number, line in enumerate(text.splitlines(), start=1)
              if line.strip()]
