@@ -166,7 +166,8 @@ analog core's ramp), the flow 68 s and the logic bench 10 s. The longest
 single run was the ramp at ss_cold at 374 s. On a machine of the speed of
 the 07:03 run (1.6 to 2.2 times slower per bench) the same work would take
 about 130 to 180 core-minutes, around the 150 aimed at, and up to about
-90 minutes on two cores.
+90 minutes on two cores. A second CI run at 15:51 gave the same figures in 1078 s and
+80.3 core-minutes, its longest run again the ramp at ss_cold (366 s).
 
 Trapezoidal integration
 ~~~~~~~~~~~~~~~~~~~~~~~
