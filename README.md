@@ -78,9 +78,9 @@ The CI run took 1097 s of wall time and 81.5 core-minutes of processor time
 (crossed_taps by function_typical, short_foot by model_agreement at 22.2
 to 23.8 mV, brownout_compare by logic_bench with 161 failures, shorted_unit
 by the slice's LVS). Its longest single run was the ramp at ss_cold, at
-374 s. A second CI run at 15:51, on the commit that only added the
-datasheet and the records, gave the same figures in 1078 s and
-80.3 core-minutes.
+374 s. A second CI run at 15:51, after the model bench and the records
+came to share one model runner and the datasheet was written, gave the
+same figures in 1078 s and 80.3 core-minutes.
 
 signoff reports these rows as met on the schematic, because the divider,
 bias mirror, ladder foot and top level have no layout of their own. The
