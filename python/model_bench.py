@@ -14,7 +14,7 @@ import numpy as np
 from ache_gauge.model_fit import (charge, divider_response, first_crossing,
                                   fit_delay, largest_difference, recovery_time,
                                   sweep_lag, transitions, value_at)
-from ache_gauge.table import MeasureError, read_table
+from ache_gauge.table import MeasureError, column_key, read_table
 from ache_gauge.transfer import THRESHOLDS, logic_high
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -41,6 +41,9 @@ STEP_SETTLE = 14 * PERIOD
 RAMP_START  = 17 * PERIOD
 RAMP_STOP   = 177 * PERIOD
 CORE_CYCLES = 178
+
+CORE_VECTORS = (["v(vpin)", "v(xcore.vsense)", "v(xcore.tap_0)", "v(xcore.tap_7)", "v(vref)"]
+                + [f"v(therm_{i})" for i in range(COUNT)])
 
 CORE_PWL = ((0.0, 1.20), (STEP_EDGE, 1.20), (STEP_EDGE + 1e-9, 1.05),
             (STEP_SETTLE, 1.05), (STEP_SETTLE + 1e-9, 1.00),
@@ -100,11 +103,9 @@ def core_deck(header, netlist):
               f"XCORE VDDIP 0 VREF IBIAS CLK CLKS {therm} ache_gauge_core"]
     # One kit inverter on each latch output stands in for the encoder's input.
     lines += [f"XLOAD{i} LOAD{i} THERM_{i} VPIN 0 sg13g2_inv_1" for i in range(COUNT)]
-    vectors = "v(vpin) v(xcore.vsense) v(xcore.tap_0) v(xcore.tap_7) v(vref) " + " ".join(
-        f"v(therm_{i})" for i in range(COUNT))
     lines += [f".tran {PERIOD} {CORE_CYCLES * PERIOD}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata core.txt {vectors}", ".endc", ".end"]
+              f"wrdata core.txt {' '.join(CORE_VECTORS)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -161,15 +162,23 @@ def characterisation_deck(header, netlist, centres=None):
                   f"wrdata taps.txt {taps}",
                   ".endc", ".end"]
         return "\n".join(lines) + "\n"
+    lines += [f".tran {PERIOD} {CHAR_CYCLES * PERIOD}",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata characterise.txt {' '.join(characterisation_vectors())}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def characterisation_vectors():
     vectors = []
     for c in range(COUNT):
         vectors += [f"v(vpin{c})", f"v(sense{c})", f"v({tap_node(c, c)})",
                     f"v(xs{c}.dec)", f"i(vmt{c})", f"i(vmd{c})"]
-    vectors += ["v(vref7)", "i(vrefsrc7)"]
-    lines += [f".tran {PERIOD} {CHAR_CYCLES * PERIOD}",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata characterise.txt {' '.join(vectors)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return vectors + ["v(vref7)", "i(vrefsrc7)"]
+
+
+def read_vectors(path, vectors):
+    return read_table(path, ["time"] + [column_key(vector) for vector in vectors])
 
 
 def tap_centres(folder):
@@ -226,7 +235,7 @@ def comparator_parameters(table, cell):
     slope_down = (value_at(time, sense, SWEEP_STOP) - value_at(time, sense, SWEEP_TURN)) / (SWEEP_STOP - SWEEP_TURN)
 
     # The sweep's trips lie one lag beyond the static ones, and the lag
-    # depends on the delay fit, which needs the static offset: two passes.
+    # depends on the delay fit, which needs the static offset: three passes.
     delay_fixed, delay_regen = 0.0, 0.0
     for _ in range(3):
         rise = trip_up - slope_up * sweep_lag(slope_up, delay_fixed, delay_regen)
@@ -277,10 +286,10 @@ def sampled_core(table):
     time = table["time"]
     cycles = np.arange(int(RAMP_START / PERIOD), int(RAMP_STOP / PERIOD) + 1)
     rail = np.interp(cycles * PERIOD, time, table["vpin"])
-    bits = np.column_stack([
-        logic_high(np.interp((cycles + 0.4) * PERIOD, time, table[f"therm_{i}"]),
-                   np.interp((cycles + 0.4) * PERIOD, time, table["vpin"]))
-        for i in range(COUNT)]).astype(int)
+    read = (cycles + 0.4) * PERIOD
+    supply = np.interp(read, time, table["vpin"])
+    bits = np.column_stack([logic_high(np.interp(read, time, table[f"therm_{i}"]), supply)
+                            for i in range(COUNT)]).astype(int)
     return rail, bits
 
 
@@ -383,15 +392,10 @@ def main(argv=None):
         run_ngspice(folder, "characterise.sp", characterisation_deck(header, netlist, centres))
         run_ngspice(folder, "core.sp", core_deck(header, netlist))
 
-        names = ["time", "vref7", "i(vrefsrc7)"]
-        for c in range(COUNT):
-            names += [f"vpin{c}", f"sense{c}", tap_node(c, c).lower(),
-                      f"xs{c}.dec", f"i(vmt{c})", f"i(vmd{c})"]
-        characterisation = read_table(folder / "characterise.txt", names)
+        characterisation = read_vectors(folder / "characterise.txt",
+                                        characterisation_vectors())
         comparators = [comparator_parameters(characterisation, c) for c in range(COUNT)]
-        core = read_table(folder / "core.txt",
-                          ["time", "vpin", "xcore.vsense", "xcore.tap_0", "xcore.tap_7", "vref"]
-                          + [f"therm_{i}" for i in range(COUNT)])
+        core = read_vectors(folder / "core.txt", CORE_VECTORS)
         ladder = ladder_parameters(characterisation, core)
         divider = divider_response(core["time"], core["vpin"], core["xcore.vsense"],
                                    STEP_EDGE, STEP_EDGE + 1e-9, STEP_SETTLE)
@@ -401,17 +405,17 @@ def main(argv=None):
         model_rail, model_bits = run_model(folder, parameters_path, ladder["vref"])
         model, model_outside = transitions(model_rail, model_bits)
         circuit, circuit_outside = transitions(*sampled_core(core))
+
+        # The model's taps are the designed ratios, so this is where a ladder
+        # that is not what was designed shows.
+        vref = value_at(core["time"], core["vref"], RAMP_START)
+        tap_error = value_at(core["time"], core["xcore.tap_0"], RAMP_START) - vref * (FOOT + 1) / UNITS
     except MeasureError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
     print_parameters(divider, ladder, comparators)
-
-    # The model's taps are the designed ratios, so this is where a ladder
-    # that is not what was designed shows.
-    vref = value_at(core["time"], core["vref"], RAMP_START)
-    tap = value_at(core["time"], core["xcore.tap_0"], RAMP_START)
-    print(f"core_tap_0_error_mv = {(tap - vref * (FOOT + 1) / UNITS) * 1e3:.4f}")
+    print(f"core_tap_0_error_mv = {tap_error * 1e3:.4f}")
     for index in range(COUNT):
         print(f"transition_circuit_mv_{index} = {circuit[index] * 1e3:.3f}")
         print(f"transition_model_mv_{index} = {model[index] * 1e3:.3f}")

@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ import numpy as np
 from ache_gauge.model_fit import transitions
 from ache_gauge.records import (code_error, deepest_codes, droop_train,
                                 falling_transitions, ramp_points, threshold_errors)
+from ache_gauge.runs import figure_of
 from ache_gauge.table import MeasureError
 from model_bench import (MODEL_SOURCES, PERIOD, model_command, read_model_samples,
                          run_quietly, write_pwl)
@@ -23,11 +23,10 @@ FINE_STEP = 0.2e-3
 
 
 def vref_of(run):
-    log = (run / "command.log").read_text() if (run / "command.log").exists() else ""
-    found = re.search(r"^vref_pin_mv = ([-0-9.eE+]+)$", log, re.MULTILINE)
-    if not found:
-        raise MeasureError(f"{run}/command.log holds no vref_pin_mv")
-    return float(found.group(1)) * 1e-3
+    try:
+        return figure_of(run, "vref_pin_mv", log="command.log") * 1e-3
+    except MeasureError as error:
+        raise MeasureError(f"no vref_pin_mv from {run}: {error}") from None
 
 
 def simulate(binary, folder, name, points, parameters, vref):

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .model_fit import transitions
 from .table import MeasureError
 from .transfer import LSB, THRESHOLDS, ideal_code
 
@@ -24,19 +25,12 @@ def ramp_points(period, low, high, step_per_cycle, hold_cycles=3):
 
 
 def falling_transitions(rail, bits):
-    """Rail at each bit's last 1 to 0 change on a falling ramp."""
-    rail = np.asarray(rail, dtype=float)
-    bits = np.asarray(bits, dtype=int)
-    if bits.ndim != 2 or bits.shape[0] != rail.size or rail.size < 2:
-        raise MeasureError("one row of bits is needed for every rail sample")
-    result = np.empty(bits.shape[1])
-    for column in range(bits.shape[1]):
-        bit = bits[:, column]
-        if bit[0] != 1 or bit[-1] != 0:
-            raise MeasureError(f"threshold {column} does not go from 1 to 0 on the ramp")
-        last = np.flatnonzero((bit[:-1] == 1) & (bit[1:] == 0))[-1]
-        result[column] = (rail[last] + rail[last + 1]) / 2
-    return result
+    """Rail at each bit's last 1 to 0 change on a falling ramp, which is the
+    last 0 to 1 change of the inverted bit."""
+    found, outside = transitions(rail, 1 - np.asarray(bits, dtype=int))
+    if outside:
+        raise MeasureError(f"threshold {outside[0]} does not go from 1 to 0 on the ramp")
+    return found
 
 
 def code_error(rail, code):
