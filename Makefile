@@ -94,7 +94,7 @@ clean:
 # ------------------------------------------------------------------------------
 CROSSINGS := ss_cold_bcs,ff_hot_low,ff_cold_wcs,tt_wcs,tt_bcs
 
-.PHONY: crossings sigma-corners schematic-rows
+.PHONY: crossings sigma-corners
 
 crossings: deps all
 	$(SIGNOFF) sim benches/crossings.toml comparator slice step -j 4 --out build/crossings \
@@ -107,12 +107,6 @@ crossings: deps all
 sigma-corners: deps all
 	$(SIGNOFF) sim signoff/ache_gauge.toml slice --corner ss_cold,ff_hot --samples 30 -j 4 --out build/sigma_corners
 
-# The monitor's benches on the slice's schematic, for the results table.
-# The startup bench probes the extracted slice's flat node names, so it runs
-# on the drawn slice only.
-schematic-rows: deps all
-	$(SIGNOFF) sim signoff/ache_gauge.toml convert ramp ramp500 step power slice \
-	    -D slice_layout= -D slice_extracted= -j 8 --out build/schematic_rows
 
 # ------------------------------------------------------------------------------
 # Slice layout
@@ -198,15 +192,17 @@ model-records: deps all
 	$(PYTHON) python/model_records.py --work build/model_records --table doc/model_records.rst \
 	    tt=$(MODEL_RUNS)/tt ss_cold=$(MODEL_RUNS)/ss_cold ff_hot=$(MODEL_RUNS)/ff_hot
 
-# The noise estimate and the input pairs' currents hold no row, so signoff
-# run leaves them out. The datasheet takes them from here. Both decks hold
-# the rail at fixed levels, so each corner runs on its own: signoff refuses a
-# list of corners that differ in vdd for a deck that never reads {vdd}.
+# The noise estimate, the input pairs' currents and the power of each block
+# hold no row, so signoff run leaves them out. The datasheet takes them from
+# here. The noise and pairs decks hold the rail at fixed levels, so each
+# corner runs on its own: signoff refuses a list of corners that differ in
+# vdd for a deck that never reads {vdd}.
 estimates: deps all
 	for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim signoff/ache_gauge.toml noise pairs --corner $$corner -j 2 \
 	        --out build/estimates/$$corner || exit 1; \
 	done
+	$(SIGNOFF) sim signoff/ache_gauge.toml power_blocks --corner tt --out build/estimates/power_blocks
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

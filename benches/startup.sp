@@ -13,10 +13,15 @@
 * Rail from 0 V to the nearest code centre inside 1.01 V to 1.31 V
 * ------------------------------------------------------------------------------
 * vdd = 1.20 V sits on threshold 9, so the rail stops at a code centre instead.
+* The self-bias nodes are judged at that level at 396 ns. At 1.01 V the ideal
+* code is reset's code 0, so the rail then moves to 1.03 V, where the code
+* can only come from the comparators, and the code is timed from 401 ns.
 .param level = {min(1.31, max(1.01, 1.01 + 0.02*floor((vdd - 1.01)/0.02 + 0.5 + 1e-6)))}
-VRAIL RAIL 0 PWL(0 {supply_ramp > 0 ? 0 : level} {max(supply_ramp, 1p)} {level})
+.param final = {max(level, 1.03)}
+VRAIL RAIL 0 PWL(0 {supply_ramp > 0 ? 0 : level} {max(supply_ramp, 1p)} {level}
++ 400n {level} 401n {final})
 
-.tran 4n 400n 0 100p uic
+.tran 4n 448n 0 100p uic
 
 .control
 run

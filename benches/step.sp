@@ -24,6 +24,7 @@ VRAIL RAIL 0 PWL(0 1.2
 
 .control
 save v(vpin) v(code0) v(code1) v(code2) v(code3) v(brownout) v(xdut.xcore.vsense) v(xdut.xcore.vbn) v(xdut.xcore.tap_0) v(xdut.xcore.tap_1) v(xdut.xcore.tap_2) v(xdut.xcore.tap_3) v(xdut.xcore.tap_4) v(xdut.xcore.tap_5) v(xdut.xcore.tap_6) v(xdut.xcore.tap_7) v(xdut.xcore.tap_8) v(xdut.xcore.tap_9) v(xdut.xcore.tap_10) v(xdut.xcore.tap_11) v(xdut.xcore.tap_12) v(xdut.xcore.tap_13) v(vref)
++ v(xdut.clks) v(xdut.xcore.xs2.xcmp_decp) v(xdut.xcore.xs2.xcmp_decn) v(xdut.xcore.xs2.xcmp_outb)
 run
 
 * ------------------------------------------------------------------------------
@@ -145,6 +146,30 @@ meas tran vbn_low min v(xdut.xcore.vbn) from=25.9n to=49.9n
 meas tran vbn_high max v(xdut.xcore.vbn) from=25.9n to=49.9n
 let vbn_excursion_mv = 1000*max(abs(vbn_low - vbn_before), abs(vbn_high - vbn_before))
 echo "vbn_excursion_mv = $&vbn_excursion_mv"
+
+* ------------------------------------------------------------------------------
+* Comparator 2 on the first step down
+* ------------------------------------------------------------------------------
+* Times from the step at 25.9 ns. The latch closes on the third falling CLKS
+* edge after the step, the one ahead of register edge 4.
+let sense_over_tap2 = v(xdut.xcore.vsense) - v(xdut.xcore.tap_2)
+let decision2 = v(xdut.xcore.xs2.xcmp_decp) - v(xdut.xcore.xs2.xcmp_decn)
+let outb2 = v(xdut.xcore.xs2.xcmp_outb) - 0.5*v(vpin)
+let clock_mid = v(xdut.clks) - 0.5*v(vpin)
+meas tran sense_cross when sense_over_tap2=0 fall=1 from=25.9n to=49.9n
+meas tran decision_cross when decision2=0 cross=last from=25.9n to=49.9n
+meas tran outb_cross when outb2=0 cross=last from=25.9n to=49.9n
+meas tran latch_close when clock_mid=0 fall=3 from=25.9n
+let sense_cross_ns = 1e9*(sense_cross - 25.9n)
+let decision_cross_ns = 1e9*(decision_cross - 25.9n)
+let outb_cross_ns = 1e9*(outb_cross - 25.9n)
+let latch_close_ns = 1e9*(latch_close - 25.9n)
+let decision_margin_ns = 1e9*(latch_close - outb_cross)
+echo "sense_cross_ns = $&sense_cross_ns"
+echo "decision_cross_ns = $&decision_cross_ns"
+echo "outb_cross_ns = $&outb_cross_ns"
+echo "latch_close_ns = $&latch_close_ns"
+echo "decision_margin_ns = $&decision_margin_ns"
 
 * ------------------------------------------------------------------------------
 * Waveforms for the datasheet, then the samples at the clock

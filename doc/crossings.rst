@@ -14,9 +14,12 @@ together. The shortest bench of each block was also run at the crossings
 below, outside CI, from benches/crossings.toml with `signoff sim`. The
 slice is the drawn one, extracted by Magic with capacitance only and its
 fingers merged, and the other blocks are schematics, the comparator bench's
-comparator and latch included. The run of 06:13 behind the table is of the
-design as it stands, with 2.8 pF of divider compensation. The step bench
-runs the encoder as transistors.
+comparator and latch included. The run of 21:11 behind the table is of the
+design as it stands, with the self-biased stage of design notes Section 22
+and 2.8 pF of divider compensation. The step bench runs the encoder as
+transistors. Its decision margin at these crossings (comparator 2, from
+OUTB crossing mid-rail to the latch closing, on nominal devices) is 2.54,
+4.37, 4.19, 4.14 and 3.97 ns in the order of the table.
 
 .. list-table::
    :header-rows: 1
@@ -70,22 +73,22 @@ and stands in signoff/pending.
      - tt_bcs
    * - comparator_decision
      - at most 3 ns
-     - 9.68 (missed)
-     - 7.28 (missed)
-     - 6.61 (missed)
-     - 7.44 (missed)
-     - 7.44 (missed)
+     - 8.89 (missed)
+     - 6.78 (missed)
+     - 6.07 (missed)
+     - 6.76 (missed)
+     - 6.76 (missed)
    * - slice_threshold_error
      - at most 8 mV
      - 5.25
      - 2.57
-     - 1.99
+     - 2.98
      - 4.05
-     - 4.38
+     - 4.39
    * - step_latency
      - at most 4 cycles
      - 4
-     - 4
+     - 3
      - 4
      - 4
      - 4

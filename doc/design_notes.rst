@@ -593,7 +593,9 @@ that the unit with its straps to the next slice equals the schematic unit,
 which the foot's fifty units also are. `make ladder-rc` extracts columns of
 two and three abutted slices with wire resistance and takes their
 difference, which is one pitch free of the end pieces. Its run on the slice
-as drawn (kit models at typical, run of 06:18) gave the figures below.
+as drawn, with the 31.58 um pitch of Section 22 (kit models at typical, run
+of 21:08), gave the figures below. The 32.58 um pitch before it gave a strap
+of 0.0754 ohm and an error of -0.0066 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -603,13 +605,13 @@ as drawn (kit models at typical, run of 06:18) gave the figures below.
    * - drawn unit, 20.1 x 1 um
      - 16.4165 ohm
    * - strap, metal and vias of one pitch
-     - 0.0754 ohm
+     - 0.0741 ohm
    * - unit with its strap
-     - 16.4919 ohm
+     - 16.4906 ohm
    * - schematic unit, 20 x 1 um
      - 16.4985 ohm
    * - error of one pitch
-     - -0.0066 ohm (-0.04 %)
+     - -0.0079 ohm (-0.05 %)
 
 Magic also reports 0.509 ohm for the poly contact cuts, which the strap
 figure leaves out because the kit's rppd model already holds its contact
@@ -830,3 +832,172 @@ flag from its Q_N pin.
 The first flow run at 35 % utilisation stopped in power-grid generation,
 because the platform's grid needs a core wider than about 54 um. The
 encoder is placed in a fixed die of 105 x 105 um with a core of 70 um.
+
+21 Start-up at 1.01 V, ss_cold
+------------------------------
+
+At ss_cold the start-up rail stops at 1.01 V, where the ideal code is
+reset's code 0, so the settle figure read 0 ns whether or not a comparator
+had started. The bench now judges the self-bias nodes at that level and then
+moves the rail to 1.03 V, where code 1 can only come from the comparators,
+and times the code from there. The first version judged the self-bias nodes
+196 ns after the rail reached 1.01 V, and at ss_cold they still lay 15 to
+44 mV above their operating point, the worst in comparator 0 (signoff sim,
+extracted slice, run of 19:58). The stages had started but were still
+settling, because at 1.0 V, ss and -40 C the self-biased stage runs on about
+2.5 uA. The check now comes 296 ns after the rail reaches its level, as
+before, where every node lies within 0.11 mV of its reference (run of
+20:13), and the rail moves to 1.03 V at 400 ns. Code 1 then holds from the
+third rising edge after the move, 11 ns after it. Row startup_bias holds
+every node within 20 mV at every corner. A node still at its starting 0 V
+would miss it by 0.32 to 0.40 V, its operating point at ss_cold.
+
+22 The step over mismatch at ss_cold
+------------------------------------
+
+On nominal devices the step row held at every corner, but over mismatch at
+ss_cold three of seeds 1 to 10 registered the code one cycle late. The
+step_mismatch bench holds the worst-phase step down alone (the step bench's
+first 6 cycles, then 21 cycles at 1.05 V) and prints, for each sample, the
+decision margin: the time from the last OUTB crossing mid-rail among the
+comparators whose state 20 cycles after the step differs from the state
+before it, to the falling CLKS edge ahead of register edge 4. A slow sweep
+of the held rail after the transient gives the static offsets of
+comparators 1 and 2 at their inputs. The row step_mismatch asks for 1.5 ns
+on each of ten samples. The step bench prints the same margin for
+comparator 2 at every corner, with the times of its events, and on nominal
+devices at ss_cold both benches gave 1.595 ns.
+
+On nominal devices at ss_cold the events of comparator 2 after the step are
+these (step bench, extracted slice, run of 19:50).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time after the step
+   * - VSENSE crosses TAP2
+     - 1.13 ns
+   * - DECP - DECN crosses zero
+     - 5.25 ns
+   * - OUTB crosses mid-rail
+     - 8.91 ns
+   * - latch closes (falling CLKS)
+     - 10.50 ns
+
+The preamp takes about 4.1 ns to bring the decision nodes back from the
+0.5 V that the 75 mV input step drove them apart, and the self-biased stage
+about 3.7 ns more, because after the crossing it sees only about 20 mV and
+runs on about 2.5 uA a branch. The margin falls by about 0.55 ns for every
+mV of comparator 2's offset at its inputs. At ss, -40 C the NMOS current of
+a short device falls steeply (1 um wide at 0.46 V of gate voltage: 0.10 uA
+at L = 0.13 um, 1.50 uA at 0.25 um, 2.56 uA at 0.35 um and 3.41 uA at
+0.7 um), so the current per unit of gate load peaks at L = 0.35 um for the
+NMOS and 0.18 um for the PMOS. The self-biased stage's tails sit in triode
+(44 and 21 mV across them), so the input devices set its current, and wider
+tails only weaken its feedback. The PMOS input pair's tail keeps about 58 mV
+at ss_cold and a 1.05 V rail and passes about 11 uA of its 20 uA.
+
+Each attempt below ran the drawn slice, extracted, in all fifteen positions
+(signoff sim in working copies, runs of 19:50 to 21:05). The calculated
+sigma was stated before each 30-seed run. Decision times are at ss_cold on
+nominal devices, and seeds are signoff's fixed seeds 1 to 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Decision, margin
+     - Seeds 1 to 10, margin
+     - Sigma, calculated at the inputs and 30 seeds at the rail
+     - Power at tt
+   * - present
+     - first drawn comparator
+     - 8.91 ns, 1.59 ns
+     - 0.37 to 2.93 ns, four below 1.5 ns, three one cycle late
+     - 1.83 mV, 3.73 mV
+     - 4.05 mW
+   * - 1
+     - self-biased stage: PMOS inputs 3u/0.18u, NMOS inputs 1.4u/0.35u,
+       tails 4.2u and 2.1u at 0.35u
+     - 7.70 ns, 2.80 ns
+     - 0.87 to 3.62 ns, two below 1.5 ns (seeds 5 and 7), both one cycle
+       late
+     - 1.79 mV, 3.87 mV
+     - 4.10 mW
+   * - 2
+     - decision-node drive: PMOS mirrors 1:2 (2u/0.5u into 4u/0.5u), NMOS
+       tail 10u (25 uA), PMOS tail 10u (10 uA), PMOS pair 5u/0.5u
+     - 7.94 ns, 2.54 ns
+     - 1.83 to 4.23 ns on nine seeds; seed 2 settles on code 1, not allowed
+       at 1.049 V, because comparator 1's offset is +4.74 mV at its inputs
+     - 1.87 mV, 4.13 mV
+     - 4.03 mW
+   * - 3
+     - attempt 2 with the mirrors at L = 0.4u (1.6u into 3.2u)
+     - 7.64 ns, 2.87 ns
+     - 2.55 to 4.09 ns, all ten
+     - 2.01 mV, 4.97 mV
+     - not run
+   * - 4
+     - attempt 1 with the NMOS input pair at half area (20u/1u) and the
+       divider at 1.05 mA (rhigh 80u x 33.6u, 2.0 pF)
+     - 7.62 ns, 2.88 ns
+     - not run
+     - 1.87 mV, not run
+     - 3.53 mW
+
+Attempt 1 is taken into the schematic and the layout script. It meets the
+margin on eight seeds of ten and on nominal devices gains 1.2 ns, with the
+VSENSE load and lines unchanged, the slice 1 um shorter (pitch 31.58 um)
+and DRC and LVS clean. It misses the 7 ns goal by 0.7 ns. The others were
+not taken. Attempt 3 meets the row on every seed, but its 30-seed sigma
+sits at the 5 mV limit, because the short mirrors' mismatch outweighs the
+gain they add. Attempt 2 changes VSENSE's load through the narrower PMOS
+pair, so the 2.8 pF compensation no longer fits: 4.5 ns after the step
+VSENSE lay -2.65 and +3.45 mV (down and up) from its final value at
+ss_cold, and comparator 1 kept only 1.10 mV. Attempt 4 saves 0.57 mW, but
+no compensation meets the VSENSE lines with the half pair. The table gives
+the first step down and up, in mV at the rail, 4.5 ns after each step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider, compensation
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1.05 mA, 2.0 pF
+     - +1.05 / -2.06
+     - +0.24 / -0.72
+     - +0.30 / -1.67
+   * - 1.05 mA, 2.6 pF
+     - -0.21 / -0.75
+     - -3.20 / +2.82
+     - +0.10 / -1.53
+   * - 1.25 mA, 2.2 pF
+     - +0.60 / -1.60
+     - -0.31 / -0.20
+     - +0.08 / -1.44
+   * - 1.25 mA, 2.5 pF
+     - +0.20 / -1.19
+     - -1.60 / +1.14
+     - +0.03 / -1.42
+   * - 1.5 mA, 2.2 pF
+     - +0.50 / -1.49
+     - +0.12 / -0.70
+     - -0.05 / -1.29
+   * - 1.5 mA, 2.5 pF
+     - +0.28 / -1.27
+     - -0.76 / +0.23
+     - -0.08 / -1.30
+
+ss_cold wants about 2.0 to 2.2 pF and tt 2.6 pF or more, and the step up at
+ff_hot stays at -1.3 to -1.5 mV, worse than the -1.13 mV of the full
+pair. Shorter decision devices (diodes 2u/0.5u and cross-coupled pair
+1u/0.5u, ratio kept) were slower, 9.22 ns with a margin of 1.28 ns, because
+the swing grew. After these attempts step_mismatch stays in signoff/pending
+with the figures of attempt 1. Comparator 2's margin now
+depends on its offset, so the remaining levers are sigma itself and a
+preamp that keeps its gain without short mirrors.

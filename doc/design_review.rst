@@ -277,6 +277,105 @@ architecture (V).
      - minor
      - The step bench's VSENSE figures at 4.5 and 9.5 ns show it.
      - step bench, sense_budget_down_mv and sense_deadline_down_mv
+   * - D1
+     - The step over mismatch at ss_cold. On nominal devices comparator 2's
+       OUTB crosses mid-rail 8.9 ns after the worst-phase step and the latch
+       closes at 10.5 ns, so an offset that cuts its 10.8 mV (rail) of
+       overdrive takes the rest. On seeds 1 to 10 the decision margin ranges
+       from 0.37 to 2.93 ns and three seeds register the code one cycle late.
+     - serious
+     - The step_mismatch bench holds the worst-phase step alone and the row
+       of the same name asks for 1.5 ns of decision margin on every one of
+       ten samples at ss_cold. The step bench prints comparator 2's events
+       and decision_margin_ns at every corner. The levers (self-biased
+       stage current, decision-node overload, VSENSE load and sigma) are
+       recorded as attempts in the design notes.
+     - step_mismatch bench, 10 samples at ss_cold (row step_mismatch);
+       step bench (decision_margin_ns)
+   * - D2
+     - The 30 seeds of the sigma row give 3.73 mV, while 150 other seeds
+       give about 4.2 mV, so the 5 mV row holds with about 16 % margin and
+       two sigma of offset takes about 8 mV of comparator 2's 10.8 mV of
+       overdrive on the step.
+     - serious
+     - Every change to the comparator states its calculated sigma before its
+       30-seed run. The static offsets of comparators 1 and 2 are printed for
+       each step_mismatch sample.
+     - slice bench, 30 seeds (rows threshold_sigma and
+       threshold_sigma_stretch); step_mismatch offsets
+   * - D3
+     - At ss_cold the start-up rail stops at 1.01 V, where the ideal code is
+       reset's code 0, so settle_ns reads 0 whether or not a comparator
+       started, and no row read bias_worst_mv.
+     - moderate
+     - Row startup_bias holds every self-bias node within 20 mV of a run
+       from the operating point at the end of start-up. The rail then moves
+       to 1.03 V wherever it came up to 1.01 V, and the code is timed from
+       there.
+     - startup bench at every corner (rows startup and startup_bias)
+   * - D4
+     - Power is 4.05 mW against 4.2 mW, and the divider's 1.5 mA takes
+       1.8 mW of it, so a faster comparator has no current to spend.
+     - moderate
+     - The divider's current may fall only with VSENSE's capacitance (E2).
+       The datasheet gives the power of each block from a run.
+     - power bench (row power); block power run in the datasheet
+   * - D5
+     - The top level kept estimated loads for the slice's tap strap and its
+       column runs, which the extracted slice already carries.
+     - minor
+     - Estimated loads stand only for links between blocks, each with its
+       assumed length.
+     - spice/ache_gauge.spice
+   * - D6
+     - The README's schematic column came from a run older than the
+       encoder's reset change, and the comparator picture was too small to
+       read a device.
+     - minor
+     - The schematic column is dropped, and the picture is redrawn larger.
+     - README; doc/comparator_schematic.png
+   * - E1
+     - A mismatch row that judged latency against the ideal code would fail
+       on static offset alone, because comparator 1 keeps only 1.9 sigma at
+       ss_cold however fast the comparator is.
+     - serious
+     - Speed and offset are judged apart. A sample's settled code, read 20
+       cycles after the step, must be allowed by the 8 mV limit, and the row
+       judges the decision margin of the comparators whose settled state
+       changes. Latency is printed beside it, counted to the settled code.
+     - step_mismatch bench (row step_mismatch, settled_code, latency_cycles)
+   * - E2
+     - The divider cannot pay by its capacitors. The residual that forced
+       1.5 mA comes from the comparators' changing input capacitance, and at
+       1.0 mA VSENSE read -1.42 mV (tt) and -1.05 mV (ff_hot) after the step
+       up.
+     - serious
+     - The divider's current falls only with VSENSE's capacitance, and any
+       such change is judged again on the step up at ff_hot and tt.
+     - step bench, sense_budget_up_mv at every corner; power bench
+   * - E3
+     - A deepest-code hold that clears to the present code loses a droop
+       between a read and its CLEAR, and a long CLEAR restarts the window
+       every cycle.
+     - serious
+     - Not built yet. CLEAR acts once on its first cycle high, DEEPEST reads
+       0 during reset, and the running minimum is taken from the CODE
+       register.
+     - not built yet (signoff/pending, deepest-hold)
+   * - E4
+     - Start-up judged at 1.03 V at ss_cold would never show start-up at
+       1.0 V, where the self-biased stage is weakest.
+     - serious
+     - The bias row is judged at 1.01 V at ss_cold, and the rail then moves
+       to 1.03 V for the code.
+     - startup bench at ss_cold (rows startup and startup_bias)
+   * - E5
+     - A row on the foot's resistance from a capacitance-only extraction
+       returns the designed value by construction.
+     - moderate
+     - Not built yet. A leaf row must be one that the drawn leaf could fail,
+       and a resistance row needs a resistance extraction of that leaf.
+     - not built yet (signoff/pending, leaf layouts)
 
 One concern was raised without a failing case: the hold race at the rising
 edge, where the latches open while the output registers capture. The flow's

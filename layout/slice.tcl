@@ -41,9 +41,9 @@ set nrow {
     {mcb    1     1    1  DECN     DECP     VSS}
     {mdb2   1     1    1  DECN     DECN     VSS}
     {mda2   1     1    1  DECP     DECP     VSS}
-    {mnb    1     0.35 1  SELFBIAS DECN     SOURCEN}
-    {msn    3     0.35 1  VSS      SELFBIAS SOURCEN}
-    {mno    1     0.35 1  SOURCEN  DECP     OUTB}
+    {mnb    1.4   0.35 1  SELFBIAS DECN     SOURCEN}
+    {msn    2.1   0.35 1  VSS      SELFBIAS SOURCEN}
+    {mno    1.4   0.35 1  SOURCEN  DECP     OUTB}
     {min    0.6   0.13 1  VSS      OUTB     DEC}
     {ln3    0.3   0.13 1  DEC      CLKB     STORE}
     {ln6    0.15  0.13 1  KEEP     CLKN     STORE}
@@ -73,9 +73,9 @@ set prow {
     {mpl2a  2     0.5  1  LOADN    LOADN    VDD}
     {mpm2b  2     0.5  1  DECN     LOADN    VDD}
     {mpl2b  2     0.5  1  LOADN    LOADN    VDD}
-    {mpb    2     0.35 1  SELFBIAS DECN     SOURCEP}
-    {msp    6     0.35 1  VDD      SELFBIAS SOURCEP}
-    {mpo    2     0.35 1  SOURCEP  DECP     OUTB}
+    {mpb    3     0.18 1  SELFBIAS DECN     SOURCEP}
+    {msp    4.2   0.35 1  VDD      SELFBIAS SOURCEP}
+    {mpo    3     0.18 1  SOURCEP  DECP     OUTB}
     {mip    0.3   0.13 1  VDD      OUTB     DEC}
     {lp3    0.3   0.13 1  DEC      CLKN     STORE}
     {lp6    0.15  0.13 1  KEEP     CLKB     STORE}

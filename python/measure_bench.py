@@ -12,7 +12,9 @@ from ache_gauge import measure
 from ache_gauge.transfer import MONITOR_COLUMNS
 
 SAMPLES_NAME  = "samples.txt"
+WAVES_NAME    = "decision.txt"
 SLICE_COLUMNS = ("time", "vpin", "therm")
+DECISION_COLUMNS = ("time", "vpin", "clks")
 
 
 class UsageError(Exception):
@@ -83,10 +85,18 @@ def build_parser():
                       help="comma-separated times of the down-steps in seconds")
     step.add_argument("--up-steps", type=time_list, default=[],
                       help="comma-separated times of the up-steps in seconds")
+    decision = benches.add_parser("decision", parents=[common, coded],
+                                  help="decision margin of one rail step down")
+    decision.add_argument("--step", type=float, required=True,
+                          help="time of the step in seconds")
+    decision.add_argument("--waves", type=Path,
+                          help="waveforms to read instead of $SIGNOFF_DIR/decision.txt")
     startup = benches.add_parser("startup", parents=[common, coded],
                                  help="rail ramps up from 0 V")
     startup.add_argument("--level-time", type=float, required=True,
                          help="time at which the rail reaches its level")
+    startup.add_argument("--step-time", type=float,
+                         help="time at which the rail may step to its final level")
     startup.add_argument("--bias", type=Path,
                          help="self-bias nodes at the end against a reference run")
     slice_bench = benches.add_parser("slice", parents=[common],
@@ -135,9 +145,14 @@ def measure_bench(arguments):
                             arguments.up_steps)
     if arguments.bench == "slice":
         return measure.slice_threshold(table, arguments.shift, arguments.nominal)
+    if arguments.bench == "decision":
+        waves_path = arguments.waves if arguments.waves else run_folder() / WAVES_NAME
+        waves = read_table(waves_path, DECISION_COLUMNS)
+        return measure.decision(waves, table, arguments.bo_code, arguments.period,
+                                arguments.step)
 
     result = measure.startup(table, arguments.bo_code, arguments.period,
-                             arguments.level_time)
+                             arguments.level_time, arguments.step_time)
     if arguments.bias:
         bias = measure.bias(read_pairs(bias_path(arguments.bias)))
         result.figures.update(bias.figures)

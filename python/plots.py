@@ -26,6 +26,9 @@ GENERATOR     = "python/plots.py"
 WIDTH_IN      = 8.0
 HEIGHT_IN     = 5.0
 DPI           = 100
+SCHEMATIC_IN  = 16.0
+SCHEMATIC_DPI = 200
+SCHEMATIC_PX  = 4000
 BO_CODE       = 4
 ERROR_LIMIT   = 8.0
 SLICE_NOMINAL = 1020.0
@@ -51,10 +54,10 @@ def new_figure(rows=1, **options):
     return plt.subplots(rows, 1, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI, **options)
 
 
-def save(figure, png, sources, label=None):
+def save(figure, png, sources, label=None, dpi=DPI):
     footer = f"{GENERATOR}, {label or 'run ' + ', '.join(sources)}"
     figure.text(0.01, 0.01, footer, fontsize=7, color="0.35", ha="left", va="bottom")
-    figure.savefig(png, dpi=DPI, metadata={"Software": GENERATOR, "Source": footer})
+    figure.savefig(png, dpi=dpi, metadata={"Software": GENERATOR, "Source": footer})
     plt.close(figure)
     size = Path(png).stat().st_size
     print(f"wrote {png} ({size // 1024} kB)")
@@ -85,7 +88,7 @@ def schematic(sch, png, rcfile):
         done = subprocess.run(command, capture_output=True, text=True, timeout=120)
         if done.returncode != 0 or not svg.is_file() or svg.stat().st_size == 0:
             raise MeasureError(f"xschem wrote no SVG of {sch}: {done.stderr.strip()}")
-        cairosvg.svg2png(url=str(svg), write_to=str(raster), output_width=3000,
+        cairosvg.svg2png(url=str(svg), write_to=str(raster), output_width=SCHEMATIC_PX,
                          background_color="white")
         image = Image.open(raster).convert("RGB")
 
@@ -97,16 +100,17 @@ def schematic(sch, png, rcfile):
            min(box[2] + margin, image.width), min(box[3] + margin, image.height))
     drawing = np.asarray(image.crop(box))
 
-    # The drawing is about three times wider than high, so the figure takes
-    # its aspect rather than the usual 8 x 5 in.
-    drawing_height = WIDTH_IN * 0.98 * drawing.shape[0] / drawing.shape[1]
+    # The drawing is about four times wider than high, so the figure takes
+    # its aspect, twice the usual width and resolution so that every device
+    # size can be read.
+    drawing_height = SCHEMATIC_IN * 0.98 * drawing.shape[0] / drawing.shape[1]
     height = drawing_height + 0.6
-    figure, axes = plt.subplots(figsize=(WIDTH_IN, height), dpi=DPI)
+    figure, axes = plt.subplots(figsize=(SCHEMATIC_IN, height), dpi=SCHEMATIC_DPI)
     axes.imshow(drawing, interpolation="antialiased")
     axes.set_axis_off()
     axes.set_title("Comparator, schematic view (xschem)", fontsize=11)
     figure.subplots_adjust(left=0.01, right=0.99, top=1 - 0.35 / height, bottom=0.25 / height)
-    save(figure, png, [where(sch)])
+    save(figure, png, [where(sch)], dpi=SCHEMATIC_DPI)
 
 
 # ------------------------------------------------------------------------------

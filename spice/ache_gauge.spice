@@ -41,47 +41,34 @@ XS14  VDD VSS VSENSE TAP_13   VREF     VBN VBP VBC CLKS THERM_14 slice
 XCLKBUF CLKS CLK VDD VSS sg13g2_buf_4
 
 * ------------------------------------------------------------------------------
-* Estimated wiring, 0.1 fF/um over a 400 um slice column
+* Estimated wiring between blocks, 0.1 fF/um
 * ------------------------------------------------------------------------------
-CWSENSE VSENSE VSS 40f  $ 400 um sense trunk
-CWVBN   VBN    VSS 40f  $ 400 um bias lines
-CWVBP   VBP    VSS 40f
-CWVBC   VBC    VSS 40f
-CWCLKS  CLKS   VSS 50f  $ 500 um latch and register clock
-CWFOOT  TAP_FOOT VSS 5f  $ 50 um foot strap
-
-* Slice wiring while the schematic slice stands in, 30 um of tap strap and
-* 100 um from latch to encoder
-CWTAP0  TAP_0    VSS 3f
-CWTAP1  TAP_1    VSS 3f
-CWTAP2  TAP_2    VSS 3f
-CWTAP3  TAP_3    VSS 3f
-CWTAP4  TAP_4    VSS 3f
-CWTAP5  TAP_5    VSS 3f
-CWTAP6  TAP_6    VSS 3f
-CWTAP7  TAP_7    VSS 3f
-CWTAP8  TAP_8    VSS 3f
-CWTAP9  TAP_9    VSS 3f
-CWTAP10 TAP_10   VSS 3f
-CWTAP11 TAP_11   VSS 3f
-CWTAP12 TAP_12   VSS 3f
-CWTAP13 TAP_13   VSS 3f
-CWTAP14 VREF     VSS 3f
-CWTH0   THERM_0   VSS 10f
-CWTH1   THERM_1   VSS 10f
-CWTH2   THERM_2   VSS 10f
-CWTH3   THERM_3   VSS 10f
-CWTH4   THERM_4   VSS 10f
-CWTH5   THERM_5   VSS 10f
-CWTH6   THERM_6   VSS 10f
-CWTH7   THERM_7   VSS 10f
-CWTH8   THERM_8   VSS 10f
-CWTH9   THERM_9   VSS 10f
-CWTH10  THERM_10  VSS 10f
-CWTH11  THERM_11  VSS 10f
-CWTH12  THERM_12  VSS 10f
-CWTH13  THERM_13  VSS 10f
-CWTH14  THERM_14  VSS 10f
+* The column's own runs of VSENSE, the bias lines, CLKS and the ladder are in
+* the extracted slices. These are the links that no drawn block holds, with
+* the divider, the bias mirror and the clock buffer placed at the foot of the
+* column and the encoder beside it. The THERM links keep one assumed length
+* until a floorplan of the drawn core sets each.
+CWSENSE VSENSE   VSS 5f   $ 50 um divider to column
+CWVBN   VBN      VSS 5f   $ 50 um bias mirror to column
+CWVBP   VBP      VSS 5f
+CWVBC   VBC      VSS 5f
+CWCLKS  CLKS     VSS 15f  $ 50 um to the column, 100 um to the registers
+CWFOOT  TAP_FOOT VSS 5f   $ 50 um foot strap
+CWTH0   THERM_0  VSS 10f  $ 100 um slice edge to encoder, assumed for each
+CWTH1   THERM_1  VSS 10f
+CWTH2   THERM_2  VSS 10f
+CWTH3   THERM_3  VSS 10f
+CWTH4   THERM_4  VSS 10f
+CWTH5   THERM_5  VSS 10f
+CWTH6   THERM_6  VSS 10f
+CWTH7   THERM_7  VSS 10f
+CWTH8   THERM_8  VSS 10f
+CWTH9   THERM_9  VSS 10f
+CWTH10  THERM_10 VSS 10f
+CWTH11  THERM_11 VSS 10f
+CWTH12  THERM_12 VSS 10f
+CWTH13  THERM_13 VSS 10f
+CWTH14  THERM_14 VSS 10f
 
 .ends ache_gauge_core
 

@@ -187,16 +187,17 @@ T {Input-referred sigma at slice 0, typical, from the kit's VT mismatch
 (3.9 mV um NMOS, 2.2 mV um PMOS) and the gm of each pair over the
 0.49 mS of both input pairs: NMOS pair 0.56 mV, PMOS pair 0.35 mV,
 loads and mirrors 0.54 mV each, diodes 1.03 mV, cross-coupled pair
-0.72 mV, self-biased inputs through a preamp gain of 6.2, 0.82 mV
-NMOS and 0.28 mV PMOS. In all 1.83 mV, or 3.7 mV at the rail.} 1360 700 0 0 0.2 0.2 {}
+0.72 mV, self-biased inputs through a preamp gain of 6.2, 0.69 mV
+NMOS and 0.32 mV PMOS. In all 1.79 mV, or 3.6 mV at the rail.} 1360 700 0 0 0.2 0.2 {}
 T {self-biased gain stage} 2400 -420 0 0 0.35 0.35 {}
-T {Tails MSP 6u/0.35u and MSN 3u/0.35u, gates on
-SELFBIAS. They set about 20 uA at the trip point at
-typical, 2 uA at ss, -40 C, 1.0 V and 33 uA at
-ff, 105 C, 1.32 V.} 2900 -260 0 0 0.2 0.2 {}
-T {Input devices 1u and 2u at 0.35u: short for speed
-and a small gate load on DECP and DECN. OUTB falls
-when DECP rises.} 3150 130 0 0 0.2 0.2 {}
+T {Tails MSP 4.2u/0.35u and MSN 2.1u/0.35u, gates on
+SELFBIAS. Wider tails only sit deeper in triode and
+weaken the stage's own feedback: twice this width
+was 0.4 ns slower at ss, -40 C.} 2900 -260 0 0 0.2 0.2 {}
+T {Input devices NMOS 1.4u/0.35u and PMOS 3u/0.18u, each
+length the one of most current per gate capacitance at
+ss, -40 C (NMOS current falls at shorter lengths). OUTB
+falls when DECP rises.} 3150 130 0 0 0.2 0.2 {}
 T {output inverter} 3440 -420 0 0 0.35 0.35 {}
 T {Small, for a light load on OUTB. The NMOS is twice
 the PMOS, so that the threshold lies low and a rising
@@ -218,12 +219,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 1 {name=MDA l=1u w=2u ng=2 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 400 0 0 {name=MCA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 400 0 1 {name=MCB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MDB l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2760 -200 0 0 {name=MSP l=0.35u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MPB l=0.35u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3060 0 0 1 {name=MPO l=0.35u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MNB l=0.35u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 200 0 1 {name=MNO l=0.35u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2760 400 0 0 {name=MSN l=0.35u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 -200 0 0 {name=MSP l=0.35u w=4.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MPB l=0.18u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3060 0 0 1 {name=MPO l=0.18u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MNB l=0.35u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 200 0 1 {name=MNO l=0.35u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 400 0 0 {name=MSN l=0.35u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3540 0 0 0 {name=MIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3540 200 0 0 {name=MIN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/iopin.sym} -200 -300 0 1 {name=p1 lab=VDD}

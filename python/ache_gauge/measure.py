@@ -19,6 +19,9 @@ STEP_MIN          = 50e-3
 TURN_MARGIN       = 5e-3
 BIAS_LIMIT        = 20e-3
 SLICE_NOMINAL     = 1.02
+DECISION_EDGE     = 4
+SETTLE_CYCLES     = 20
+OUTB_PREFIX       = "outb"
 
 
 @dataclass
@@ -162,6 +165,17 @@ def _allowed(rail, code, flag, bo_code):
     return allowed
 
 
+def _first_row(time, period, start):
+    """Row registered by edge 1, the first rising edge after the step."""
+    return int(np.searchsorted(time + 0.5 * period, start, side="right")) + 1
+
+
+def _latency(window):
+    """Register edges from the step to the first of the right rows that last."""
+    wrong = np.flatnonzero(~window)
+    return int(wrong[-1]) + 2 if wrong.size else 1
+
+
 def step(table, bo_code, period, steps, up_steps=()):
     time, rail = table["time"], table["vpin"]
     code, flag = registered_outputs(table)
@@ -183,9 +197,7 @@ def step(table, bo_code, period, steps, up_steps=()):
         if not time[0] < start < time[-1]:
             raise MeasureError(f"step at {start:.6g} s lies outside the run")
 
-        # Edge 1 is the first rising edge after the step
-        edge_sample = int(np.searchsorted(time + 0.5 * period, start, side="right"))
-        first_row = edge_sample + 1
+        first_row = _first_row(time, period, start)
 
         first_sample = int(np.searchsorted(time, start, side="right"))
         stop_sample = count
@@ -210,8 +222,7 @@ def step(table, bo_code, period, steps, up_steps=()):
         if not window[-1]:
             raise MeasureError(f"step at {start:.6g} s is never resolved: the code "
                                f"is still wrong at {time[last_row]:.6g} s")
-        wrong = np.flatnonzero(~window)
-        latency = int(wrong[-1]) + 2 if wrong.size else 1
+        latency = _latency(window)
         latencies[falling].append(latency)
         result.figures[f"latency_{index + 1}_cycles"] = latency
         result.notes.append(f"step {index + 1} {direction} at {start:.6g} s  latency "
@@ -229,15 +240,121 @@ def step(table, bo_code, period, steps, up_steps=()):
 
 
 # ------------------------------------------------------------------------------
+# Decision margin of one step
+# ------------------------------------------------------------------------------
+
+def _crossings(time, level, rising):
+    """Times where level passes zero upward (rising) or downward."""
+    above = level > 0
+    index = np.flatnonzero(above[1:] != above[:-1] if rising is None
+                           else (above[1:] & ~above[:-1]) if rising
+                           else (~above[1:] & above[:-1]))
+    fraction = level[index] / (level[index] - level[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _level_at(time, level, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.6g} s lies outside the waveforms")
+    return float(np.interp(when, time, level))
+
+
+def decision(waves, samples, bo_code, period, start, register_edge=DECISION_EDGE,
+             settle_cycles=SETTLE_CYCLES):
+    """Time from the last comparator decision to the latch closing for edge N."""
+    time, rail = waves["time"], waves["vpin"]
+    outputs = sorted((int(key[len(OUTB_PREFIX):]), key) for key in waves
+                     if key.startswith(OUTB_PREFIX) and key[len(OUTB_PREFIX):].isdigit())
+    if not outputs:
+        raise MeasureError(f"the waveforms hold no {OUTB_PREFIX}N column")
+    if "clks" not in waves:
+        raise MeasureError("the waveforms hold no clks column")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform times do not increase")
+
+    # Latch close for the register edge
+    clock = waves["clks"] - 0.5 * rail
+    rising = _crossings(time, clock, True)
+    rising = rising[rising > start]
+    if rising.size < register_edge:
+        raise MeasureError(f"only {rising.size} rising clock edges after the step")
+    edge = rising[register_edge - 1]
+    falling = _crossings(time, clock, False)
+    falling = falling[(falling > start) & (falling < edge)]
+    if not falling.size:
+        raise MeasureError(f"no falling clock edge between the step and register "
+                           f"edge {register_edge}")
+    closing = falling[-1]
+
+    # Comparators whose settled state differs from the state before the step
+    settled_at = start + settle_cycles * period
+    result = Result()
+    last_time, last_index = None, None
+    for index, key in outputs:
+        level = waves[key] - 0.5 * rail
+        before = _level_at(time, level, start) > 0
+        after = _level_at(time, level, settled_at) > 0
+        if before == after:
+            continue
+        window = (time >= start) & (time <= settled_at)
+        crossed = _crossings(time[window], level[window], None)
+        if not crossed.size:
+            raise MeasureError(f"comparator {index} changes state but its output "
+                               f"never crosses half the rail")
+        result.notes.append(f"comparator {index:2d}  decides at "
+                            f"{(crossed[-1] - start) * 1e9:.3f} ns after the step")
+        if last_time is None or crossed[-1] > last_time:
+            last_time, last_index = crossed[-1], index
+    if last_time is None:
+        raise MeasureError("no comparator changes state on the step")
+
+    # Settled code, read 20 cycles after the step. The latency beside it counts
+    # to that code, which may differ from the ideal one by a static offset.
+    code, flag = registered_outputs(samples)
+    sample_time = samples["time"]
+    row = int(np.searchsorted(sample_time, settled_at - 1e-3 * period))
+    first_row = _first_row(sample_time, period, start)
+    if row >= len(sample_time):
+        raise MeasureError(f"the samples end before {settled_at:.6g} s")
+    if not 0 < first_row <= row:
+        raise MeasureError(f"the step at {start:.6g} s lies outside the samples")
+    allowed = _allowed(samples["vpin"], code, flag, bo_code)
+    settled = (code == code[row]) & flag_right(code, flag, bo_code)
+
+    result.figures["decision_margin_ns"] = float((closing - last_time) * 1e9)
+    result.figures["decision_ns"] = float((last_time - start) * 1e9)
+    result.figures["latch_close_ns"] = float((closing - start) * 1e9)
+    result.figures["last_comparator"] = last_index
+    result.figures["settled_code"] = int(code[row])
+    result.figures["latency_cycles"] = _latency(settled[first_row:row + 1])
+    result.notes.append(f"settled code {code[row]} at {sample_time[row]:.6g} s, "
+                        f"rail {samples['vpin'][row - 1]:.4f} V")
+    if not allowed[row]:
+        result.failure = (f"settled code {code[row]} is not allowed by the "
+                          f"{THRESHOLD_LIMIT * 1e3:.0f} mV threshold limit at "
+                          f"{samples['vpin'][row - 1]:.4f} V")
+    return result
+
+
+# ------------------------------------------------------------------------------
 # Start-up
 # ------------------------------------------------------------------------------
 
-def startup(table, bo_code, period, level_time):
+def startup(table, bo_code, period, level_time, step_time=None):
     time, rail = table["time"], table["vpin"]
     code, flag = registered_outputs(table)
     count = len(rail)
 
     allowed = _allowed(rail, code, flag, bo_code)
+
+    # A rail that moves to another level at step_time is timed from there,
+    # so that a level whose ideal code is the reset code proves nothing.
+    if step_time is not None:
+        before = int(np.searchsorted(time, step_time, side="left")) - 1
+        if not 0 <= before < count - 1:
+            raise MeasureError(f"the level step at {step_time:.6g} s lies outside the run")
+        if abs(rail[-1] - rail[before]) > SETTLE_TOLERANCE:
+            level_time = step_time
 
     first = max(1, int(np.searchsorted(time, level_time - 1e-3 * period, side="left")))
     for row in range(first, count - SETTLE_RUN + 1):

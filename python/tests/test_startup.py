@@ -91,6 +91,49 @@ def test_never_settled_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Step to a level above code 0
+# ------------------------------------------------------------------------------
+# The rail holds 1.01 V, where reset's code 0 is also the ideal code, until
+# 300 ns and then moves to 1.03 V. Code 1 is right from `settled` on.
+
+STEP_TIME = 301e-9
+
+
+def step_table(tmp_path, settled=78, second=1.03):
+    time = np.arange(ROWS) * PERIOD
+    rail = 1.01 * np.clip(time / LEVEL_TIME, 0.0, 1.0)
+    rail[time > 301e-9] = second
+    codes = np.where(np.arange(ROWS) < settled, 0, 1 if second > 1.02 else 0)
+    columns = monitor_columns(time, rail, codes, codes < BO_CODE)
+    return read_table(write_table(tmp_path / "samples.txt", columns), MONITOR_COLUMNS)
+
+
+def test_step_is_timed_from_the_second_level(tmp_path):
+    result = measure.startup(step_table(tmp_path), BO_CODE, PERIOD, LEVEL_TIME, STEP_TIME)
+    assert result.figures["settle_ns"] == pytest.approx(312.0 - 301.0)
+
+
+def test_reset_code_at_the_first_level_does_not_count(tmp_path):
+    # Without the step time the reset code at 1.01 V reads as settled at once.
+    table = step_table(tmp_path)
+    assert measure.startup(table, BO_CODE, PERIOD, LEVEL_TIME).figures["settle_ns"] == 0.0
+    late = step_table(tmp_path, settled=94)
+    with pytest.raises(MeasureError, match="no run of 8"):
+        measure.startup(late, BO_CODE, PERIOD, LEVEL_TIME, STEP_TIME)
+
+
+def test_level_without_a_step_is_timed_from_the_first_level(tmp_path):
+    table = read_table(startup_table(tmp_path), MONITOR_COLUMNS)
+    result = measure.startup(table, BO_CODE, PERIOD, LEVEL_TIME, STEP_TIME)
+    assert result.figures["settle_ns"] == pytest.approx(20.0)
+
+
+def test_step_time_outside_the_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.startup(step_table(tmp_path), BO_CODE, PERIOD, LEVEL_TIME, 900e-9)
+
+
+# ------------------------------------------------------------------------------
 # Self-bias nodes
 # ------------------------------------------------------------------------------
 
