@@ -14,7 +14,7 @@ together. The shortest bench of each block was also run at the crossings
 below, outside CI, from benches/crossings.toml with `signoff sim`. The
 slice is the drawn one, extracted by Magic with capacitance only and its
 fingers merged, and the other blocks are schematics, the comparator bench's
-comparator and latch included. The run of 21:11 behind the table is of the
+comparator and latch included. The run of 21:07 behind the table is of the
 design as it stands, with the self-biased stage of design notes Section 22
 and 2.8 pF of divider compensation. The step bench runs the encoder as
 transistors. Its decision margin at these crossings (comparator 2, from

@@ -133,7 +133,7 @@ capacitance only, in all fifteen positions, with the divider, bias mirror,
 ladder foot and top level as schematics with estimated wire loads and the
 encoder as synthesised kit cells. "Schematic" means the xschem netlists.
 "Model" means the real-number model. "CI" is the run of `.ci/run` on a
-fresh clone at 15:09, which runs `signoff run` on every configuration.
+fresh clone at 21:14, which runs `signoff run` on every configuration.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ fresh clone at 15:09, which runs `signoff run` on every configuration.
      - CI, convert bench
    * - threshold error, rising and falling
      - 8 mV
-     - 4.23 / 5.83 / 4.91 mV
+     - 4.18 / 6.09 / 3.18 mV
      - extracted
      - CI, ramp bench
    * - code error on the ramp, 250 MS/s
@@ -161,27 +161,27 @@ fresh clone at 15:09, which runs `signoff run` on every configuration.
      - CI, ramp bench
    * - step 1.20 V to 1.05 V, right code and flag
      - 4 cycles
-     - 4 / 4 / 4 cycles
+     - 4 / 4 / 3 cycles
      - extracted
      - CI, step bench
    * - power at 1.2 V, 250 MS/s
      - 4.2 mW
-     - 4.05 mW (tt only)
+     - 4.09 mW (tt only)
      - extracted
      - CI, power bench
    * - start-up to a steady right code
      - 500 ns
-     - 108 / 0 / 36 ns
+     - 108 / 11 / 32 ns
      - extracted
      - CI, startup bench
    * - threshold sigma, 30 seeds, slice 0
      - 5 mV
-     - 3.73 mV (tt only)
+     - 3.87 mV (tt only)
      - extracted
      - CI, slice bench
    * - model against transistors, rising ramp
      - 8 mV
-     - 2.74 / 2.96 / 2.23 mV
+     - 2.74 / 3.11 / 2.19 mV
      - model and extracted
      - CI, model bench
    * - logic bench failures, reset unknowns
@@ -201,12 +201,22 @@ fresh clone at 15:09, which runs `signoff run` on every configuration.
      - CI, flow bench
    * - comparator decision at 1.3 mV after a 75 mV step
      - 3 ns
-     - 7.44 / 9.68 / 7.28 ns
+     - 6.76 / 8.89 / 6.78 ns
      - schematic
      - CI, comparator bench
+   * - self-bias nodes at the end of start-up
+     - 20 mV
+     - 0.03 / 0.08 / 0.00 mV
+     - extracted
+     - CI, startup bench
+   * - decision margin of the step, 10 seeds
+     - 1.5 ns, every seed
+     - 0.89 ns worst (ss_cold only)
+     - extracted
+     - CI, step_mismatch bench
    * - stretch: threshold sigma
      - 3.5 mV
-     - 3.73 mV
+     - 3.87 mV
      - extracted
      - CI, slice bench
    * - stretch: code error at 500 MS/s
@@ -215,10 +225,11 @@ fresh clone at 15:09, which runs `signoff run` on every configuration.
      - extracted
      - CI, ramp500 bench
 
-Every row is met except the comparator decision, a row of the project's own
-that stands in the pending list (Section 11), and the stretch sigma. The
-threshold sigma at ss_cold and ff_hot is 3.65 mV and 3.80 mV (extracted,
-`make sigma-corners`, run of 06:12).
+Every row is met except two rows of the project's own that stand in the
+pending list (Section 11), the comparator decision and the decision margin
+of the step over mismatch, and the stretch sigma. The threshold sigma at
+ss_cold and ff_hot is 3.87 mV and 3.84 mV (extracted, `make sigma-corners`,
+run of 21:03).
 
 .. image:: threshold_error.png
 
@@ -246,6 +257,49 @@ at tt with the first step down and back up.
 
 .. image:: step_response.png
 
+The comparator that decides last on this step is comparator 2, which keeps
+10.8 mV of overdrive (at the rail) at the final 1.049 V. Its decision
+margin is the time from its OUTB crossing mid-rail to the falling CLKS edge
+that the fourth register edge takes. The table gives its events on nominal
+devices, counted from the step (extracted, CI, step bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event after the step
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VSENSE crosses TAP2
+     - 1.26 ns
+     - 1.12 ns
+     - 1.39 ns
+   * - DECP - DECN crosses zero
+     - 5.15 ns
+     - 5.30 ns
+     - 5.06 ns
+   * - OUTB crosses mid-rail
+     - 6.42 ns
+     - 7.66 ns
+     - 5.97 ns
+   * - latch closes
+     - 10.41 ns
+     - 10.47 ns
+     - 10.35 ns
+   * - decision margin
+     - 3.98 ns
+     - 2.81 ns
+     - 4.38 ns
+
+Over mismatch at ss_cold the margin falls by about 0.55 ns for each mV of
+comparator 2's offset below zero at its inputs. On ten fixed seeds it lies
+between 0.89 and 3.63 ns, and the two seeds below 1.5 ns (offsets of -3.75
+and -2.56 mV) register the code one cycle late, at the fifth edge
+(extracted, CI, step_mismatch bench). The latch and the inverter need about
+1 ns at ss_cold, so 1.5 ns is the margin that the step_mismatch row asks
+for. Every seed settled on the right code. The step over mismatch runs at
+ss_cold only, where the comparator is slowest.
+
 After RST_N is released, the encoder needs two rising edges to release its
 own reset and a third to register the first sample. CODE reads 0 and
 BROWNOUT 1 until then.
@@ -262,11 +316,39 @@ logic there.
 6 Power
 -------
 
-The monitor takes 4.05 mW at tt, 1.2 V and 250 MS/s, with the divider, the
-bias mirror, the ladder's 0.39 mW from VREF and the logic included
-(extracted, CI, power bench). At 1.2 V comparator 9 sits at its threshold,
-the worst case for the comparators' current. The power bench measures the
-monitor as a whole and gives no split between its blocks.
+The monitor takes 4.09 mW at tt, 1.2 V and 250 MS/s, with the divider, the
+bias mirror, the ladder's draw from VREF and the logic included (extracted,
+CI, power bench). At 1.2 V comparator 9 sits at its threshold, the worst
+case for the comparators' current. The split by block in the table below
+comes from the power_blocks bench (extracted, `signoff sim` at tt, run of
+21:17, part of `make estimates`), which meters the analog core and the
+encoder apart and runs a second divider and a second bias mirror alone on
+the same rail. The bias line counts the 10 uA of IBIAS as drawn from the
+rail, as the power row does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at tt
+   * - sense divider, 1.5 mA
+     - 1.785 mW
+   * - fifteen slices (comparators and latches) and the clock buffer
+     - 1.829 mW
+   * - ladder, 0.6 mA from VREF
+     - 0.394 mW
+   * - bias mirror and IBIAS
+     - 0.042 mW
+   * - encoder and output registers
+     - 0.034 mW
+   * - sum
+     - 4.084 mW
+
+The sum agrees with the power row's 4.09 mW within 0.01 mW, the second
+divider and bias mirror lowering the rail behind its 0.5 ohm source a
+little. The divider takes 44 % of the
+power, and its current can fall only with the capacitance on VSENSE (design
+notes, Section 22).
 
 7 Noise
 -------
@@ -279,7 +361,7 @@ comparator 0 at 1.02 V and comparator 14 at 1.30 V. The output is the
 preamp's difference DECP - DECN, and the noise is integrated from 1 kHz to
 pi/2 times the preamp's -3 dB frequency. The kit's rhigh and rppd models
 make thermal and flicker noise in ngspice, and their share is listed. The
-figures come from `make estimates`, which runs the noise bench at each
+figures come from `make estimates` (run of 21:54), which runs the noise bench at each
 corner with `signoff sim`, on the comparator schematic without latch or
 wire loads. `signoff run` leaves the bench out, because no row reads it.
 
@@ -291,21 +373,21 @@ wire loads. `signoff run` leaves the bench out, because no row reads it.
      - ss_cold
      - ff_hot
    * - comparator 0 at 1.02 V, at its inputs
-     - 155 uV
-     - 135 uV
-     - 185 uV
-   * - of which divider (rhigh) and ladder (rppd)
-     - 19 and 20 uV
-     - 19 and 18 uV
-     - 18 and 22 uV
-   * - comparator 14 at 1.30 V, at its inputs
-     - 186 uV
+     - 148 uV
+     - 123 uV
      - 173 uV
-     - 207 uV
+   * - of which divider (rhigh) and ladder (rppd)
+     - 19 and 19 uV
+     - 18 and 17 uV
+     - 17 and 21 uV
+   * - comparator 14 at 1.30 V, at its inputs
+     - 181 uV
+     - 169 uV
+     - 198 uV
    * - worst, referred to the rail
-     - 371 uV
-     - 346 uV
-     - 415 uV
+     - 363 uV
+     - 338 uV
+     - 395 uV
 
 The noise adds less than 0.03 mV to the threshold sigma when both are
 summed as squares.
@@ -331,7 +413,7 @@ pair is tied to its own common source, so that a rail step does not couple
 into the taps.
 
 The table gives the tail currents of the pairs bench (schematic comparator,
-`make estimates` at each corner).
+`make estimates` at each corner, run of 21:54).
 
 .. list-table::
    :header-rows: 1
@@ -358,14 +440,16 @@ The table gives the tail currents of the pairs bench (schematic comparator,
      - 26.2 uA
 
 The self-biased stage loses most at a low rail, because its NMOS and PMOS
-thresholds nearly add up to the rail. Its devices are long-channel for a
-lower threshold. At 1.0 V, ss and -40 C it runs on 2.47 uA at its trip
-point against 9.32 uA at tt and 20.0 uA at ff_hot, with a small-signal
-gain of 35.1 from the decision nodes to its output against 27.7 and 22.8
-(schematic, CI, comparator bench, which biases the stage at its trip point
-with a 1.0 V rail at every corner). The lower current costs speed, not
-gain, and the comparator's decision time at ss_cold is the longest of the
-three corners (Section 11).
+thresholds nearly add up to the rail. At ss and -40 C the current of a
+short NMOS falls steeply with its length, so each input device takes the
+length of most current per unit of gate load there, 0.35 um for the NMOS
+and 0.18 um for the PMOS. At 1.0 V, ss and -40 C the stage runs on 2.35 uA
+at its trip point against 10.2 uA at tt and 21.3 uA at ff_hot, with a
+small-signal gain of 30.1 from the decision nodes to its output against
+23.7 and 20.0 (schematic, CI, comparator bench, which biases the stage at
+its trip point with a 1.0 V rail at every corner). The lower current costs
+speed, not gain, and the comparator's decision time at ss_cold is the
+longest of the three corners (Section 11).
 
 The ladder is a low-impedance rppd line of 16.5 ohm units at 0.6 mA, with
 no tap capacitors, because the kickback of fifteen comparators on a rail
@@ -375,8 +459,8 @@ step must settle within 4.5 ns.
 --------
 
 The slice (comparator, ladder unit and latch) is drawn by one Magic Tcl
-script. It measures 95.0 x 32.6 um, and fifteen slices abut into a column of
-488.7 um with the ladder running straight through. The input pairs are in
+script. It measures 94.7 x 31.6 um, and fifteen slices abut into a column of
+473.7 um with the ladder running straight through. The input pairs are in
 common centroid with dummies, and the mirror and decision pairs are
 interdigitated. The slice passes the kit's KLayout DRC and netgen LVS on its
 own and as a column of three, and every row above runs its extraction.
@@ -395,33 +479,41 @@ delay_fixed + delay_regen ln(1 mV / overdrive), and the latches and the
 project's own encoder follow. The model bench characterises every
 parameter at the corner, runs the model and the analog core on the same
 rising ramp, and prints the largest difference of the fifteen transitions.
-It agrees with the extracted core within 2.74, 2.96 and 2.23 mV at tt,
+It agrees with the extracted core within 2.74, 3.11 and 2.19 mV at tt,
 ss_cold and ff_hot (CI, model bench), against 8 mV. The transitions of
 both are read on the ramp's 2 mV samples, so each carries up to 1 mV of
 that resolution. With the planted short foot (45 foot units in place of
-50) the model, whose taps are the designed ratios, disagrees by 22.2 to
-23.8 mV, which is how a ladder that is not what was designed shows.
+50) the model, whose taps are the designed ratios, disagrees by 22.2 to 23.8 mV,
+which is how a ladder that is not what was designed shows.
 
 Records too long for the transistor benches use the model, with the
-parameters of the CI run's model bench at each corner. On a ramp of
-0.2 mV a cycle both ways, every threshold lies within 2.9 mV of nominal at
-every corner, and the code is within 1 LSB. On a train of 72 column-ADC
-droops below 1.21 V, 1 to 8 LSB deep and 2 to 10 cycles long with 1 ns
-edges, the deepest registered code equals the ideal code of the droop's
-bottom for every droop at every corner. doc/model_records.rst holds the
-tables (model, `python/model_records.py`, the script of
-`make model-records`).
+parameters of the model bench at each corner (`make model-records`, run of
+21:41). On a ramp of 0.2 mV a cycle both ways, every threshold lies within
+2.7 mV of nominal at every corner, and the code is within 1 LSB. On a
+train of 72 column-ADC droops below 1.21 V, 1 to 8 LSB deep and 2 to 10
+cycles long with 1 ns edges, the deepest registered code equals the ideal
+code of the droop's bottom for every droop at tt and ff_hot. At ss_cold
+the droop 8 LSB deep and 2 cycles long reads 1 LSB short, and the other 71
+read their ideal code. Its bottom at 1.05 V lasts about as long as
+comparator 2 needs to decide there on the step (7.7 ns), and the record
+was not taken further. doc/model_records.rst holds the tables (model,
+`python/model_records.py`, the script of `make model-records`). These
+records come from the model alone and were not run on transistors.
 
 11 Open items
 -------------
 
-One row of the project's own is not met. The comparator decides in 7.4 ns
-at tt, 9.7 ns at ss_cold and 7.3 ns at ff_hot, after a 75 mV input step, to
-1.3 mV of overdrive, against 3 ns. The step row is met with that
-comparator, so the decision line of the timing budget is borrowed from its
-margin. Four attempts are recorded in the design notes, Section 7.
+Two rows of the project's own are not met. The comparator decides in
+6.76 ns at tt, 8.89 ns at ss_cold and 6.78 ns at ff_hot, after a 75 mV
+input step, to 1.3 mV of overdrive, against 3 ns (schematic, CI,
+comparator bench). The step row is met with that comparator on nominal
+devices, so the decision line of the timing budget is borrowed from its
+margin. Over mismatch at ss_cold two seeds of ten keep 0.89 and 0.93 ns of
+decision margin against 1.5 ns and register the code one cycle late
+(Section 5). The attempts on both are recorded in the design notes,
+Sections 7 and 22.
 
 The extracted slice meets the slice's own threshold row at every corner,
 but signoff counts the row as schematic while the divider, bias mirror,
 ladder foot and ladder units outside the slice are not drawn, so it stays
-on the pending list. The stretch sigma of 3.5 mV is missed at 3.73 mV.
+on the pending list. The stretch sigma of 3.5 mV is missed at 3.87 mV.

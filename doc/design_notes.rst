@@ -948,7 +948,11 @@ nominal devices, and seeds are signoff's fixed seeds 1 to 10.
      - 1.87 mV, not run
      - 3.53 mW
 
-Attempt 1 is taken into the schematic and the layout script. It meets the
+Attempt 1 is taken into the schematic and the layout script. With the
+top level's wire loads cut to the links between blocks (the slice's own
+tap strap and column runs had been counted twice), the CI run of 21:14
+gave 7.66 ns and 2.81 ns on nominal devices, 0.89 to 3.63 ns on the ten
+seeds with seeds 5 and 7 short, 4.09 mW and 3.87 mV. It meets the
 margin on eight seeds of ten and on nominal devices gains 1.2 ns, with the
 VSENSE load and lines unchanged, the slice 1 um shorter (pitch 31.58 um)
 and DRC and LVS clean. It misses the 7 ns goal by 0.7 ns. The others were
@@ -1001,3 +1005,8 @@ the swing grew. After these attempts step_mismatch stays in signoff/pending
 with the figures of attempt 1. Comparator 2's margin now
 depends on its offset, so the remaining levers are sigma itself and a
 preamp that keeps its gain without short mirrors.
+
+The step_mismatch bench runs 27 cycles and a 200-point sweep of the held
+rail for its offsets, which takes about 10 s of each run. One sample took
+about 115 s at ss_cold in `signoff sim` on an otherwise quiet machine (runs
+of 19:32), so the row's ten samples cost about 19 core-minutes of CI.

@@ -34,34 +34,35 @@ the model.
 The monitor's rows run the drawn slice (comparator, ladder unit and latch)
 in all fifteen positions, as Magic extracts it with capacitance only and
 with the fingers of each device merged. The divider, bias mirror, ladder
-foot and top level are SPICE and xschem netlists with estimated wire
-loads, and the synthesised encoder runs as kit standard cells, in ngspice 45
-on the kit's PSP and resistor models. The figures under "Extracted slice"
-come from the CI run of `.ci/run` on a fresh clone of 15:09. Those under
-"Schematic slice" come from `make schematic-rows` (run of 06:18), which
-runs the same benches on the slice's xschem schematic, without the slice's
-wiring. That run predates the encoder's two-flop reset release, which the
-extracted column includes.
+foot and top level are SPICE and xschem netlists with estimated wire loads
+between blocks, and the synthesised encoder runs as kit standard cells, in
+ngspice 45 on the kit's PSP and resistor models. The figures come from the
+CI run of `.ci/run` on a fresh clone at 21:14. The comparator bench runs
+the comparator and latch schematics. The schematic column of earlier
+results is dropped, because its run predated the encoder's reset change and
+the present comparator.
 
 The rows of signoff/ache_gauge.toml read as follows, at tt, ss_cold and
-ff_hot. The last row is the project's own.
+ff_hot. The last three rows are the project's own.
 
-| Row | Limit | Extracted slice | Schematic slice | Bench | Status |
-|---|---|---|---|---|---|
-| function_typical | 0 wrong codes | 0 of 70 | 0 of 70 | convert | met |
-| function_corners | 0 wrong codes | 0 / 0 / 0 of 70 | 0 / 0 / 0 | convert | met |
-| threshold_error | 8 mV | 4.23 / 5.83 / 4.91 mV | 4.23 / 3.99 / 3.02 mV | ramp | met |
-| ramp_code_error | 1 LSB | 1 / 1 / 1 LSB | 1 / 1 / 1 LSB | ramp | met |
-| step_latency | 4 cycles | 4 / 4 / 4 | 3 / 4 / 3 | step | met |
-| power | 4.2 mW | 4.05 mW | 3.89 mW | power | met |
-| startup | 500 ns | 108 / 0 / 36 ns | not run | startup | met |
-| threshold_sigma | 5 mV | 3.73 mV | 3.65 mV | slice, 30 seeds | met |
-| threshold_sigma_stretch | 3.5 mV (stretch) | 3.73 mV | 3.65 mV | slice, 30 seeds | not met |
-| rate_500 | 1 LSB (stretch) | 1 LSB | 1 LSB | ramp500 | met |
-| model_agreement | 8 mV | 2.74 / 2.96 / 2.23 mV | | model | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | logic | met |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | +0.093 ns, +0.103 ns, 0 | | flow | met |
-| comparator_decision | 3 ns | 7.44 / 9.68 / 7.28 ns (schematic comparator) | | comparator | not met |
+| Row | Limit | tt / ss_cold / ff_hot | Bench | Status |
+|---|---|---|---|---|
+| function_typical | 0 wrong codes | 0 | convert | met |
+| function_corners | 0 wrong codes | 0 / 0 / 0 | convert | met |
+| threshold_error | 8 mV | 4.18 / 6.09 / 3.18 mV | ramp | met |
+| ramp_code_error | 1 LSB | 1 / 1 / 1 LSB | ramp | met |
+| step_latency | 4 cycles | 4 / 4 / 3 | step | met |
+| power | 4.2 mW | 4.09 mW (tt) | power | met |
+| startup | 500 ns | 108 / 11 / 32 ns | startup | met |
+| threshold_sigma | 5 mV | 3.87 mV (tt, 30 seeds) | slice | met |
+| threshold_sigma_stretch | 3.5 mV (stretch) | 3.87 mV | slice | not met |
+| rate_500 | 1 LSB (stretch) | 1 LSB (tt) | ramp500 | met |
+| model_agreement | 8 mV | 2.74 / 3.11 / 2.19 mV | model | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic | met |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | +0.093 ns, +0.103 ns, 0 | flow | met |
+| startup_bias | 20 mV | 0.03 / 0.08 / 0.00 mV | startup | met |
+| step_mismatch | at least 1.5 ns, every sample | 0.89 ns (ss_cold, worst of 10 seeds) | step_mismatch | not met |
+| comparator_decision | 3 ns | 6.76 / 8.89 / 6.78 ns (schematic comparator) | comparator | not met |
 
 The flow bench places and routes the encoder through the kit's stock
 OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
@@ -73,37 +74,69 @@ core, drawn slice included, on the rising ramp (model/, doc/datasheet.rst,
 Section 10). The logic bench, the reset test and the flow have no analog
 corner and run once.
 
-The CI run took 1097 s of wall time and 81.5 core-minutes of processor time
-(`times` in .ci/run, on 8 cores), with four planted faults caught
-(crossed_taps by function_typical, short_foot by model_agreement at 22.2
-to 23.8 mV, brownout_compare by logic_bench with 161 failures, shorted_unit
-by the slice's LVS). Its longest single run was the ramp at ss_cold, at
-374 s. A second CI run at 15:51, after the model bench and the records
-came to share one model runner and the datasheet was written, gave the
-same figures in 1078 s and 80.3 core-minutes.
+The start-up bench brings the rail from 0 V to the code centre nearest vdd
+in 100 ns (1.21, 1.01 and 1.31 V) and judges every self-bias node against a
+run from the operating point 296 ns later (row startup_bias). At ss_cold
+the ideal code at 1.01 V is reset's code 0, so the rail then moves to
+1.03 V and the code is timed from there, and at tt and ff_hot it is timed
+from the rail first reaching its level.
+
+The step_mismatch bench holds the worst-phase step down alone, over ten
+fixed mismatch seeds at ss_cold. Its row judges the decision margin, the
+time from the last comparator whose state the step changes crossing
+mid-rail at OUTB to the falling CLKS edge that register edge 4 takes, and
+the bench fails a sample whose code 20 cycles after the step is outside the
+8 mV limit. Every sample settled on code 2. The table gives each seed.
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| decision margin (ns) | 2.80 | 2.48 | 1.87 | 2.48 | 0.93 | 3.63 | 0.89 | 3.36 | 2.53 | 2.30 |
+| latency (cycles) | 4 | 4 | 4 | 4 | 5 | 4 | 5 | 4 | 4 | 4 |
+| comparator 1 offset at its inputs (mV) | +0.79 | -5.85 | -0.97 | -1.62 | +0.97 | +2.56 | +1.43 | -0.82 | -3.28 | -0.29 |
+| comparator 2 offset at its inputs (mV) | -0.78 | -1.67 | -2.28 | 0.00 | -3.75 | +0.13 | -2.56 | -0.83 | -0.11 | -0.87 |
+
+Seeds 5 and 7, whose comparator 2 has the most negative offset, miss the
+1.5 ns and register the code one cycle late, so the row stays in
+signoff/pending after four recorded attempts (design notes, Section 22).
+The bench took 10 runs of about 2 minutes each, 20 of CI's core-minutes.
+
+The CI run caught the four planted faults: crossed_taps by function_typical
+(4 wrong codes), short_foot by model_agreement (22.2 to 23.8 mV),
+brownout_compare by logic_bench (161 failures) and shorted_unit by the
+slice's LVS. It took 2730 s of wall time and 203 core-minutes of processor
+time (`times` in .ci/run, on 8 cores), with `make model-records` and
+`make estimates` running beside it on the same machine, which stretched
+every run: its longest, the ramp at ss_cold, took 1106 s against 374 s in
+the quiet CI run of 15:09.
 
 signoff reports these rows as met on the schematic, because the divider,
 bias mirror, ladder foot and top level have no layout of their own. The
-startup bench probes the self-bias nodes under the extracted slice's flat
-names, so it runs on the drawn slice only. The comparator bench runs the
-comparator and latch schematics.
+step, step_mismatch and startup benches probe the slice's inner nets under
+the extracted slice's flat names, so they run on the drawn slice only.
 
 The step bench's lines, referred to the rail, with the extracted slice in
-the same CI run, are these.
+the same CI run, are these. The events are those of comparator 2 after the
+first step down, on nominal devices, counted from the step.
 
 | Figure | Line | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VSENSE 4.5 ns after the step down, from its final value | within 1 mV | +0.35 mV | -0.48 mV | -0.20 mV |
-| VSENSE 4.5 ns after the step up | within 1 mV | -0.94 mV | +0.86 mV | -1.13 mV |
-| worst tap 4.5 ns after the step down | 0.5 mV | 1.28 mV | 1.53 mV | 1.15 mV |
-| worst tap 9.5 ns after the step down | | 0.28 mV | 0.36 mV | 0.15 mV |
-| comparator 1 margin at its inputs | above 0 | 4.24 mV | 4.00 mV | 4.00 mV |
-| VBN excursion | | 6.71 mV | 6.51 mV | 6.99 mV |
+| VSENSE 4.5 ns after the step down, from its final value | within 1 mV | +0.30 mV | -0.62 mV | -0.21 mV |
+| VSENSE 4.5 ns after the step up | within 1 mV | -1.03 mV | +0.81 mV | -1.13 mV |
+| worst tap 4.5 ns after the step down | 0.5 mV | 1.30 mV | 1.50 mV | 1.19 mV |
+| worst tap 9.5 ns after the step down | | 0.26 mV | 0.30 mV | 0.15 mV |
+| comparator 1 margin at its inputs | above 0 | 4.23 mV | 3.85 mV | 4.00 mV |
+| VBN excursion | | 6.89 mV | 6.68 mV | 7.18 mV |
+| VSENSE crosses TAP2 | | 1.26 ns | 1.12 ns | 1.39 ns |
+| DECP - DECN crosses zero | | 5.15 ns | 5.30 ns | 5.06 ns |
+| OUTB crosses mid-rail | 7 ns at ss_cold (goal) | 6.42 ns | 7.66 ns | 5.97 ns |
+| latch closes (falling CLKS) | | 10.41 ns | 10.47 ns | 10.35 ns |
+| decision margin (decision_margin_ns) | | 3.98 ns | 2.81 ns | 4.38 ns |
 
-VSENSE misses its line after the step up at ff_hot by 0.13 mV, and no single compensation meets all six cases (design notes,
-Section 13). The taps miss their 0.5 mV line 4.5 ns after the step, which
-the step row absorbs. Their recovery has a tail of about 1.8 ns from the
-comparators' common sources (design notes, Section 6).
+VSENSE misses its line after the step up at tt by 0.03 mV and at ff_hot by
+0.13 mV, and no single compensation meets all six cases (design notes,
+Sections 13 and 22). The taps miss their 0.5 mV line 4.5 ns after the step,
+which the step row absorbs. Their recovery has a tail of about 1.8 ns from
+the comparators' common sources (design notes, Section 6).
 
 The noise bench gives an estimate of the comparator's input-referred noise,
 because ngspice has no periodic noise analysis and its devices make no noise
@@ -117,44 +150,44 @@ from 1 kHz to pi/2 times the preamp's -3 dB frequency from an .ac run of the
 same deck. The bench turns KLU off with `.option sparse`, because ngspice
 refuses .noise under KLU. The kit's rhigh and rppd models make both thermal
 and flicker noise in ngspice, and the table gives their share. The figures
-come from `make estimates` (run of 15:40), because `signoff run` leaves out
+come from `make estimates` (run of 21:54), because `signoff run` leaves out
 benches whose figures no row reads.
 
 | Figure (rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| comparator 0 at 1.02 V, input noise | 155 uV | 135 uV | 185 uV |
-| of which divider (rhigh) | 19.2 uV | 18.5 uV | 18.2 uV |
-| of which ladder (rppd) | 20.3 uV | 18.5 uV | 21.9 uV |
-| comparator 14 at 1.30 V, input noise | 186 uV | 173 uV | 207 uV |
-| of which divider (rhigh) | 19.0 uV | 17.4 uV | 19.8 uV |
-| of which ladder (rppd) | 1.3 uV | 1.2 uV | 1.3 uV |
-| noise bandwidth, comparator 0 / 14 | 148 / 163 MHz | 147 / 156 MHz | 147 / 183 MHz |
-| worst, referred to the rail | 371 uV | 346 uV | 415 uV |
+| comparator 0 at 1.02 V, input noise | 148 uV | 123 uV | 173 uV |
+| of which divider (rhigh) | 18.6 uV | 17.7 uV | 17.3 uV |
+| of which ladder (rppd) | 19.4 uV | 17.0 uV | 20.6 uV |
+| comparator 14 at 1.30 V, input noise | 181 uV | 169 uV | 198 uV |
+| of which divider (rhigh) | 18.7 uV | 17.3 uV | 19.2 uV |
+| of which ladder (rppd) | 1.2 uV | 1.2 uV | 1.2 uV |
+| noise bandwidth, comparator 0 / 14 | 137 / 157 MHz | 123 / 151 MHz | 131 / 173 MHz |
+| worst, referred to the rail | 363 uV | 338 uV | 395 uV |
 
 The comparator's own devices make nearly all of it. The self-biased stage
 adds little: with the output taken at OUTB, at that stage's own trip point
-0.5 mV away, a separate run of the deck at tt gave 161 uV against 155 uV in
-the same band. Tap 0 sits 51 units
+0.5 mV away, a separate run of the deck at tt with the earlier self-biased
+stage gave 161 uV against 155 uV in the same band. Tap 0 sits 51 units
 above VSS and 14 below VREF, so its ladder noise is far above that of tap
 14 at the VREF pin. Referred to the rail, the noise adds less than 0.03 mV
-to the threshold sigma of 3.73 mV when both are summed as squares, and the
+to the threshold sigma of 3.87 mV when both are summed as squares, and the
 1.3 mV of overdrive in the comparator bench is six to seven times the input
 noise.
 
 The slice is drawn by layout/slice.tcl and signed off on its own in
 signoff/slice.toml, whose threshold bench runs the extracted slice with the
-schematic divider, bias mirror and ladder. The CI run of 15:09 gave the
+schematic divider, bias mirror and ladder. The CI run of 21:14 gave the
 figures below.
 
 | Check or row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | DRC, kit's KLayout deck, slice and column of three | 0 errors | 0 and 0 | | | passed |
 | LVS, netgen, slice and column of three | match | match and match | | | passed |
-| threshold_error of slice 0 (extracted slice) | 8 mV | 4.17 mV | 4.96 mV | 2.57 mV | met, pending as not wholly extracted |
+| threshold_error of slice 0 (extracted slice) | 8 mV | 4.18 mV | 4.96 mV | 2.57 mV | met, pending as not wholly extracted |
 | layout fault shorted_unit | caught | caught by LVS | | | passed |
 
-The slice measures 95.0 x 32.6 um, and fifteen abut into a column of
-488.7 um with the ladder running straight through. A column of three
+The slice measures 94.7 x 31.6 um, and fifteen abut into a column of
+473.7 um with the ladder running straight through. A column of three
 slices, built by layout/column.py, takes the same DRC and LVS, so the joins
 are checked too. doc/slice_layout.png shows the slice.
 
@@ -162,8 +195,8 @@ The threshold error on the ramp is mostly the comparator's delay on a ramp
 of 2 mV a cycle, so rising and falling transitions part by the hysteresis
 that the ramp bench prints. At 1.2 V comparator 9 sits at its threshold,
 the worst case for the power figure. Sigma at ss_cold and ff_hot comes
-from `make sigma-corners` (extracted slice, 30 seeds, run of 06:12):
-3.65 mV and 3.80 mV. The crossings of the ranges are in doc/crossings.rst,
+from `make sigma-corners` (extracted slice, 30 seeds, run of 21:03):
+3.87 mV and 3.84 mV. The crossings of the ranges are in doc/crossings.rst,
 and the history of every missed row in doc/design_notes.rst.
 
 The bench reference is 0.650 V behind 1 ohm. The ladder draws 0.6 mA from
@@ -195,17 +228,16 @@ FLOW_HOME, as the machine provides them). Each installs the Python packages it n
 
 `bash .ci/run` installs what CI needs, prints signoff/pending and runs
 `make test`. `make flow` runs the encoder's OpenROAD flow as the flow bench
-does, with its results under build/flow. Seven targets run outside CI and
+does, with its results under build/flow. Six targets run outside CI and
 record their results in doc/ or in this file.
 
 | Target | What it does |
 |---|---|
 | `make crossings` | comparator, slice and step benches at five crossings of process, supply, temperature and passives, written to doc/crossings.rst |
 | `make sigma-corners` | the 30-seed slice run at ss_cold and ff_hot |
-| `make schematic-rows` | the monitor's benches on the slice's schematic, for the results table |
 | `make ladder-rc` | resistance of one ladder pitch of the drawn column against the schematic unit |
 | `make model-records` | the model bench at each corner, then the model alone on a fine ramp both ways and on a train of column-ADC droops, written to doc/model_records.rst |
-| `make estimates` | the noise estimate and the input pairs' tail currents at each corner, which no row reads and `signoff run` leaves out |
+| `make estimates` | the noise estimate and the input pairs' tail currents at each corner, and the power of each block at tt, which no row reads and `signoff run` leaves out |
 | `make plots` | the PNGs of doc/ (comparator schematic, threshold error, step response, threshold histogram) from the runs of `signoff run`, or from the folders given in RAMP_RUNS, STEP_RUN and SLICE_RUNS |
 
 ## 3 Sign-off
