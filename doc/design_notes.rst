@@ -169,6 +169,22 @@ about 130 to 180 core-minutes, around the 150 aimed at, and up to about
 90 minutes on two cores. A second CI run at 15:51 gave the same figures in 1078 s and
 80.3 core-minutes, its longest run again the ramp at ss_cold (366 s).
 
+The CI run of 22:05 (`.ci/run` alone on a fresh clone, with the
+step_mismatch bench and the longer start-up bench of Sections 21 and 22)
+took 2224 s of wall time and 186 core-minutes. Each bench ran about twice
+as long as in the CI run of 15:09, on another machine: convert 344 s at tt, ramp 779 / 777 /
+716 s, ramp500 647 s, step 237 s at ss_cold, startup 410 / 382 s at tt and
+ss_cold, power 158 s, the model bench 495 / 496 / 475 s, each of the ten
+step_mismatch samples 118 to 129 s (20.5 core-minutes in all) and each
+slice sample about 15 s. The planted faults took 917 s of wall time, most
+of it the short foot's model bench at three corners. By these times the
+benches come to about 185 core-minutes against the 150 that CI is held
+to. The largest shares are the model bench with its fault (about 50), the
+ramps (about 50), convert with its fault (about 23) and the step over
+mismatch (about 20). The cheaper target for the model fault that the
+architecture names, a bench of the model alone with a row of its own,
+would take about 25 of them.
+
 Trapezoidal integration
 ~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -105,9 +105,14 @@ The CI run caught the four planted faults: crossed_taps by function_typical
 brownout_compare by logic_bench (161 failures) and shorted_unit by the
 slice's LVS. It took 2730 s of wall time and 203 core-minutes of processor
 time (`times` in .ci/run, on 8 cores), with `make model-records` and
-`make estimates` running beside it on the same machine, which stretched
-every run: its longest, the ramp at ss_cold, took 1106 s against 374 s in
-the quiet CI run of 15:09.
+`make estimates` running beside it on the same machine. A second CI run on
+a fresh clone at 22:05, alone on the machine, gave the same figures in
+2224 s of wall time and 186 core-minutes, above the 150 core-minutes that
+CI is held to. Its longest single run was the ramp at ss_cold, 777 s. The
+same benches ran about twice as fast on the machine of the CI run of 15:09
+(ramp at ss_cold 374 s, 81.5 core-minutes for all but the step_mismatch
+bench and the longer start-up), so the cost depends on the machine as much
+as on the benches. Design notes, Section 1, gives the cost of each bench.
 
 signoff reports these rows as met on the schematic, because the divider,
 bias mirror, ladder foot and top level have no layout of their own. The
