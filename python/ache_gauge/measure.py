@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .model_fit import value_at
 from .table import MeasureError
 from .transfer import (CODE_CENTRES, LSB, THRESHOLDS, flag_right, ideal_code,
                        logic_high, registered_outputs)
@@ -253,12 +254,6 @@ def _crossings(time, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def _level_at(time, level, when):
-    if not time[0] <= when <= time[-1]:
-        raise MeasureError(f"{when:.6g} s lies outside the waveforms")
-    return float(np.interp(when, time, level))
-
-
 def decision(waves, samples, bo_code, period, start, register_edge=DECISION_EDGE,
              settle_cycles=SETTLE_CYCLES):
     """Time from the last comparator decision to the latch closing for edge N."""
@@ -292,8 +287,8 @@ def decision(waves, samples, bo_code, period, start, register_edge=DECISION_EDGE
     last_time, last_index = None, None
     for index, key in outputs:
         level = waves[key] - 0.5 * rail
-        before = _level_at(time, level, start) > 0
-        after = _level_at(time, level, settled_at) > 0
+        before = value_at(time, level, start) > 0
+        after = value_at(time, level, settled_at) > 0
         if before == after:
             continue
         window = (time >= start) & (time <= settled_at)

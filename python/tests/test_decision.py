@@ -197,7 +197,7 @@ def test_waves_ending_before_the_settled_time_fail(tmp_path):
     samples = read_table(samples_table(tmp_path), MONITOR_COLUMNS)
     waves = read_table(waves_table(tmp_path, TURNS), ("time", "vpin", "clks"))
     short = {key: value[waves["time"] < 80e-9] for key, value in waves.items()}
-    with pytest.raises(MeasureError, match="outside the waveforms"):
+    with pytest.raises(MeasureError, match="1.059e-07 s lies outside the run"):
         measure.decision(short, samples, BO_CODE, PERIOD, STEP)
 
 
