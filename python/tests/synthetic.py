@@ -11,7 +11,7 @@ LOGIC_DROP = 0.03
 def write_table(path, columns):
     names = list(columns)
     data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    lines = [" " + "".join(f"{name:<16s}" for name in names)]
+    lines = [" " + " ".join(f"{name:<16s}" for name in names)]
     lines += [" " + "".join(f"{value:.8e}  " for value in row) for row in data]
     path.write_text("\n".join(lines) + "\n")
     return path
