@@ -13,7 +13,12 @@ VRAIL RAIL 0 PWL(0 1.0 {3*period} 1.0 {163*period} 1.32 {323*period} 1.0 {326*pe
 
 .tran {period} {326*period}
 
+* With any XSPICE instance ngspice lowers trtol from 7 to 1 for the whole
+* circuit, which took 80 % more time points. xtrtol keeps 7, as in every
+* other bench; the bridges and Icarus work on event times, not on the
+* analog truncation error.
 .control
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
