@@ -127,6 +127,15 @@ build/layout/slice.gds: layout/slice.tcl layout/extblock.py
 	@grep -a "slice size" $(@D)/magic.log
 	$(KLAYOUTPY) layout/extblock.py $(@D)/slice_magic.gds $@
 
+# The bias mirror, drawn under the column beside the ladder foot
+layout: build/layout/bias_mirror.gds
+
+build/layout/bias_mirror.gds: layout/bias_mirror.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bias_mirror.tcl bias_mirror_magic.gds > bias_mirror.log 2>&1
+	@grep -a "bias_mirror size" $(@D)/bias_mirror.log
+	$(KLAYOUTPY) layout/extblock.py $(@D)/bias_mirror_magic.gds $@
+
 # Three abutted slices, so that DRC and LVS see the joins of the column.
 build/layout/column.gds: build/layout/slice.gds layout/column.py
 	$(KLAYOUTPY) layout/column.py $< $@
