@@ -182,8 +182,18 @@ ladder-rc: build/layout/slice.gds
 	@grep -E '^[a-z_]+ = ' $(RCDIR)/ngspice.log
 	@test `grep -cE '^[a-z_]+ = [-0-9.e+]+$$' $(RCDIR)/ngspice.log` -eq 6
 
-# Picture of the slice for the documents, committed with its generator.
+# Pictures of the slice and of the column with the drawn leaves, committed
+# with their generators.
 doc/slice_layout.png: build/layout/slice.gds layout/plot_slice.py
+	$(KLAYOUTPY) layout/plot_slice.py $< $@
+
+CORE_LEAVES := build/layout/slice.gds build/layout/ladder_foot.gds \
+               build/layout/bias_mirror.gds build/layout/sense_divider.gds
+
+build/layout/core_floorplan.gds: $(CORE_LEAVES) layout/core_floorplan.py
+	$(KLAYOUTPY) layout/core_floorplan.py $(CORE_LEAVES) $@
+
+doc/core_layout.png: build/layout/core_floorplan.gds layout/plot_slice.py
 	$(KLAYOUTPY) layout/plot_slice.py $< $@
 
 # ------------------------------------------------------------------------------
@@ -228,6 +238,6 @@ plot-deps:
 	@$(PYTHON) -c 'import matplotlib, cairosvg, PIL' 2>/dev/null \
 	    || $(PYTHON) -m pip install --quiet matplotlib cairosvg pillow
 
-plots: plot-deps doc/slice_layout.png
+plots: plot-deps doc/slice_layout.png doc/core_layout.png
 	$(PYTHON) python/plots.py --doc doc --schematic xschem/comparator.sch \
 	    --ramp $(RAMP_RUNS) --step $(STEP_RUN) --slice $(SLICE_RUNS) $(if $(RUN_LABEL),--label "$(RUN_LABEL)")

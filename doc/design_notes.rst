@@ -202,6 +202,44 @@ The ramps have no edge on the rail, so they run without the 100 ps step
 limit of the other decks. On the schematic at ss_cold that limit had added
 13 % to 60 cycles of the ramp (159 s against 141 s).
 
+Time-step tolerance with the cosimulated encoder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ramp benches cost 1.65 times as much per cycle as the analog core alone,
+although Icarus runs the encoder. ngspice logs "Reducing trtol to 1 for
+xspice 'A' devices": with any XSPICE instance in the circuit it lowers the
+truncation-error tolerance of the whole transient from 7 to 1. On 40 cycles
+of the ramp at tt, the same deck took 3434 time points and 90 s of analysis
+as it stood, 3433 time points with the clock bridge's delay at 50 ps instead
+of 1 ps, 1907 time points and 57 s with the XSPICE instances taken out, and
+1941 time points and 53 s with `set xtrtol=7`, which keeps the tolerance of
+every other bench. The codes of the 40 cycles were the same. The ramps now
+set xtrtol = 7. The whole ramp at the three corners (`signoff sim`, three at
+once, 00:05) gave threshold errors of 4.19, 6.10 and 3.19 mV against 4.18,
+6.09 and 3.18 mV before, in about 420 s at ss_cold against 777 s.
+
+The step_mismatch bench was tried with the cosimulated encoder too. Its DC
+sweep for the static offsets comes after the transient, and d_cosim cannot
+start the Icarus run a second time ("This VVP simulation has already run
+and can not be reused"), so the bench keeps the encoder on transistors.
+
+Ladder fault on a short bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted fault of the ladder foot reran the model bench at three corners,
+23 core-minutes of the 186 of the CI run of 22:05. The model's taps are
+VREF times the designed ratios, so a foot that is not what was designed
+shows first as taps away from the model's. The taps bench runs the whole
+monitor for six cycles at a held rail, averages each tap over the sixth
+cycle, and its post runs the model in Icarus for its own taps at the same
+VREF (model/ache_gauge_model_taps.sv). Row model_taps holds the largest
+difference to 1 mV at the tap. The ladder as designed reads 0.53 mV at
+every corner, at tap 0. The drawn slice unit is 20.1 um wide so that with
+its straps it equals the schematic unit, and a capacitance-only extraction
+leaves the straps out, so each of the fifteen extracted units is 0.5 %
+below the foot's schematic units, which puts tap 0 0.54 mV high. The fault
+reads 11.1 mV. Each run takes about 37 s.
+
 2 Lost time step on the long benches
 ------------------------------------
 
