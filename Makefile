@@ -115,11 +115,13 @@ MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUTPY ?= $(or $(PYTHON_EXE),python3)
 LAYOUT    := build/layout/slice.gds build/layout/slice_lvs.spice \
              build/layout/column.gds build/layout/column_lvs.spice
+LEAVES    := build/layout/ladder_foot.gds build/layout/bias_mirror.gds \
+             build/layout/sense_divider.gds
 
 .PHONY: layout ladder-rc
 all: layout
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(LEAVES)
 
 build/layout/slice.gds: layout/slice.tcl layout/extblock.py
 	@mkdir -p $(@D)
@@ -127,14 +129,32 @@ build/layout/slice.gds: layout/slice.tcl layout/extblock.py
 	@grep -a "slice size" $(@D)/magic.log
 	$(KLAYOUTPY) layout/extblock.py $(@D)/slice_magic.gds $@
 
-# The bias mirror, drawn under the column beside the ladder foot
-layout: build/layout/bias_mirror.gds
+# ------------------------------------------------------------------------------
+# Leaves below the column
+# ------------------------------------------------------------------------------
+# The foot's fifty units, drawn as the slice's unit and strap
+build/layout/ladder_foot.gds: layout/ladder_foot.tcl layout/extblock.py
+	@mkdir -p $(@D)/ladder_foot
+	cd $(@D)/ladder_foot && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ladder_foot.tcl \
+	    ladder_foot_magic.gds > magic.log 2>&1
+	@grep -a "ladder_foot size" $(@D)/ladder_foot/magic.log
+	$(KLAYOUTPY) layout/extblock.py $(@D)/ladder_foot/ladder_foot_magic.gds $@
 
+# The bias mirror under the column's through-lines, right of the foot
 build/layout/bias_mirror.gds: layout/bias_mirror.tcl layout/extblock.py
-	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bias_mirror.tcl bias_mirror_magic.gds > bias_mirror.log 2>&1
-	@grep -a "bias_mirror size" $(@D)/bias_mirror.log
-	$(KLAYOUTPY) layout/extblock.py $(@D)/bias_mirror_magic.gds $@
+	@mkdir -p $(@D)/bias_mirror
+	cd $(@D)/bias_mirror && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bias_mirror.tcl \
+	    bias_mirror_magic.gds > magic.log 2>&1
+	@grep -a "bias_mirror size" $(@D)/bias_mirror/magic.log
+	$(KLAYOUTPY) layout/extblock.py $(@D)/bias_mirror/bias_mirror_magic.gds $@
+
+# The sense divider below the mirror
+build/layout/sense_divider.gds: layout/sense_divider.tcl layout/extblock.py
+	@mkdir -p $(@D)/sense_divider
+	cd $(@D)/sense_divider && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sense_divider.tcl \
+	    sense_divider_magic.gds > magic.log 2>&1
+	@grep -a "sense_divider size" $(@D)/sense_divider/magic.log
+	$(KLAYOUTPY) layout/extblock.py $(@D)/sense_divider/sense_divider_magic.gds $@
 
 # Three abutted slices, so that DRC and LVS see the joins of the column.
 build/layout/column.gds: build/layout/slice.gds layout/column.py
@@ -158,17 +178,19 @@ build/layout/slice_lvs.spice: build/xschem/comparator.spice build/xschem/dlatch.
 	cat $^ > $@
 
 # ------------------------------------------------------------------------------
-# Resistance of one ladder pitch, outside CI
+# Resistance of one ladder pitch and of the foot, outside CI
 # ------------------------------------------------------------------------------
 RCDIR := build/layout/ladder_rc
 NGSPICE_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-ladder-rc: build/layout/slice.gds
+ladder-rc: build/layout/slice.gds build/layout/ladder_foot.gds
 	@mkdir -p $(RCDIR)
 	cd $(RCDIR) && for count in 2 3; do \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ladder_rc.tcl \
 	        $(CURDIR)/build/layout/slice.gds $$count column$$count.spice > magic$$count.log 2>&1 || exit 1; \
 	done
+	cd $(RCDIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ladder_rc.tcl \
+	    $(CURDIR)/build/layout/ladder_foot.gds foot foot.spice > magic_foot.log 2>&1
 	{ echo ".lib $(NGSPICE_MODELS)/cornerRES.lib res_typ"; \
 	  echo ".subckt unit_drawn a b"; \
 	  sed -n '1,/ rppd /s/^X[^ ]* *[^ ]* *[^ ]* *[^ ]* *\(rppd.*\)/XR a b 0 \1/p' $(RCDIR)/column3.spice; \
@@ -180,7 +202,7 @@ ladder-rc: build/layout/slice.gds
 	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice \
 	    ngspice -b layout/ladder_rc.sp > $(RCDIR)/ngspice.log 2>&1
 	@grep -E '^[a-z_]+ = ' $(RCDIR)/ngspice.log
-	@test `grep -cE '^[a-z_]+ = [-0-9.e+]+$$' $(RCDIR)/ngspice.log` -eq 6
+	@test `grep -cE '^[a-z_]+ = [-0-9.e+]+$$' $(RCDIR)/ngspice.log` -eq 13
 
 # Pictures of the slice and of the column with the drawn leaves, committed
 # with their generators.
@@ -194,7 +216,7 @@ build/layout/core_floorplan.gds: $(CORE_LEAVES) layout/core_floorplan.py
 	$(KLAYOUTPY) layout/core_floorplan.py $(CORE_LEAVES) $@
 
 doc/core_layout.png: build/layout/core_floorplan.gds layout/plot_slice.py
-	$(KLAYOUTPY) layout/plot_slice.py $< $@
+	$(KLAYOUTPY) layout/plot_slice.py $< $@ 600
 
 # ------------------------------------------------------------------------------
 # Model records, outside CI

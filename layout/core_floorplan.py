@@ -8,11 +8,16 @@ import klayout.db as db
 
 SLICES = 15
 
-# Offsets in um of each leaf's own origin. Every leaf is drawn in the
-# slice's x, so only the bias mirror and the divider move down, below the
-# column's bottom edge, and the divider also below the mirror.
-MIRROR_HEIGHT  = 21.26
-DIVIDER_HEIGHT = 44.7
+# Offsets in um of each leaf's own origin. The leaves are drawn in the
+# slice's x and below y = 0, except the mirror, which sits under the column's
+# bottom edge, and the divider, whose VSS, VDD and VSENSE lines at its own
+# x = 0.6, 1.8 and 3.0 meet the column's at 26.2, 27.4 and 28.6 below the
+# mirror.
+OFFSETS = {
+    "ladder_foot":   (0.0, 0.0),
+    "bias_mirror":   (0.0, -21.26),
+    "sense_divider": (25.6, -21.26 - 45.5),
+}
 
 
 def copy_top(target, path, name):
@@ -36,13 +41,9 @@ def build(paths, target_path):
     for row in range(SLICES):
         core.insert(db.CellInstArray(cells["slice"].cell_index(), db.Trans(0, row * pitch)))
 
-    def place(name, dy_um):
+    for name, (dx, dy) in OFFSETS.items():
         core.insert(db.CellInstArray(cells[name].cell_index(),
-                                     db.Trans(0, int(round(dy_um / layout.dbu)))))
-
-    place("ladder_foot", 0.0)
-    place("bias_mirror", -MIRROR_HEIGHT)
-    place("sense_divider", -MIRROR_HEIGHT - DIVIDER_HEIGHT)
+                                     db.Trans(int(round(dx / layout.dbu)), int(round(dy / layout.dbu)))))
 
     options = db.SaveLayoutOptions()
     options.select_cell(core.cell_index())

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# extblock.py  adds EXTBlock over poly resistors in Magic's GDS
+# extblock.py  adds EXTBlock and rhigh's nSD in Magic's GDS
 # ------------------------------------------------------------------------------
 
 import sys
@@ -9,6 +9,8 @@ import klayout.db as db
 GATPOLY = (5, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
+PSD = (14, 0)
+NSD = (7, 0)
 ENCLOSURE_UM = 0.18
 
 
@@ -28,6 +30,10 @@ def add_extblock(source, target):
         block = (poly.interacting(marker) + marker).merged().sized(grow)
         cell.shapes(layout.layer(*EXTBLOCK)).insert(block)
         found += 1
+
+        # Magic writes rhigh without its nSD, which lies on its pSD.
+        if cell.name.startswith("rhigh"):
+            cell.shapes(layout.layer(*NSD)).insert(db.Region(cell.shapes(layout.layer(*PSD))))
     if not found:
         raise SystemExit(f"{source}: no poly resistor marker {POLYRES}")
     layout.write(target)

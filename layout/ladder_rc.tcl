@@ -1,45 +1,74 @@
 # ------------------------------------------------------------------------------
-# ladder_rc.tcl  resistance extraction of a column of ladder units
+# ladder_rc.tcl  resistance extraction of ladder columns and the foot
 # ------------------------------------------------------------------------------
 
-# Arguments after the script: slice GDS, number of slices, output netlist.
+# Arguments after the script: slice GDS and number of slices, or foot GDS and
+# the word foot, then the output netlist.
 lassign [lrange $argv end-2 end] gds count out
 
 drc off
 gds read $gds
-load slice
-select top cell
-lassign [box values] x0 y0 x1 y1
-set pitch [expr {$y1 - $y0}]
-box -1000um -1000um -1000um -1000um
-findlabel VSS
-set cut [expr {[lindex [box values] 0] - 0.6}]
-if {$cut < 0} { error "no VSS line found in $gds" }
 
 # ------------------------------------------------------------------------------
-# Column of abutted slices, cut down to the ladder
+# Column of abutted slices cut down to the ladder, or the drawn foot
 # ------------------------------------------------------------------------------
-cellname create column
-load column
-for {set i 0} {$i < $count} {incr i} {
-    box 0um [expr {$i * $pitch}]um 0um [expr {$i * $pitch}]um
-    getcell slice
+if {$count eq "foot"} {
+    # FOOT and VSS lie 0.5 um inside the ends of their straps, as the
+    # slice's TAP and TAP_DN do, so TOP and BOTTOM go 0.2 um from the ends
+    # as in the column.
+    load ladder_foot
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    set ends {}
+    foreach name {FOOT VSS} {
+        box -1000um -1000um -1000um -1000um
+        findlabel $name
+        lassign [box values] x y
+        if {$x == -1000} { error "no $name label found in $gds" }
+        lappend ends $x $y
+    }
+    lassign $ends top_x top bottom_x bottom
+    set top    [expr {$top + 0.3}]
+    set bottom [expr {$bottom - 0.3}]
+    flatten foot_rc
+    load foot_rc
+    box [expr {$x0 - 10}]um [expr {$y0 - 10}]um [expr {$x1 + 10}]um [expr {$y1 + 10}]um
+    erase labels
+} else {
+    load slice
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    set pitch [expr {$y1 - $y0}]
+    box -1000um -1000um -1000um -1000um
+    findlabel VSS
+    set cut [expr {[lindex [box values] 0] - 0.6}]
+    if {$cut < 0} { error "no VSS line found in $gds" }
+
+    cellname create column
+    load column
+    for {set i 0} {$i < $count} {incr i} {
+        box 0um [expr {$i * $pitch}]um 0um [expr {$i * $pitch}]um
+        getcell slice
+    }
+    flatten column_rc$count
+    load column_rc$count
+    set far [expr {$count * $pitch + 10}]
+    box ${cut}um -10um 1000um ${far}um
+    erase
+    box -10um -10um 1000um ${far}um
+    erase labels
+
+    # Ends of the column only
+    set top_x    [expr {$cut / 2}]
+    set bottom_x $top_x
+    set top      [expr {$count * $pitch - 0.2}]
+    set bottom   0.2
 }
-flatten column_rc$count
-load column_rc$count
-set far [expr {$count * $pitch + 10}]
-box ${cut}um -10um 1000um ${far}um
-erase
-box -10um -10um 1000um ${far}um
-erase labels
 
-# Ends of the column only.
-set strap_x [expr {$cut / 2}]
-set top [expr {$count * $pitch - 0.2}]
-box ${strap_x}um 0.2um ${strap_x}um 0.2um
+box ${bottom_x}um ${bottom}um ${bottom_x}um ${bottom}um
 label BOTTOM c m2
 port make 1
-box ${strap_x}um ${top}um ${strap_x}um ${top}um
+box ${top_x}um ${top}um ${top_x}um ${top}um
 label TOP c m2
 port make 2
 
@@ -89,10 +118,20 @@ dict for {node siemens} $terminals {
     if {$siemens <= 0} { error "no contact resistance found at $node" }
     set cuts [expr {$cuts + 1.0 / $siemens}]
 }
+set units [llength [lsearch -all -regexp $lines { rppd }]]
 set inner [expr {[dict size $terminals] / 2}]
-if {$inner != $count - 2} { error "found $inner inner units in a column of $count" }
+if {$inner != $units - 2} { error "found $inner inner units of $units" }
 set param [open $out a]
-puts $param ".param cut_ohm_$count = $cuts"
+if {$count eq "foot"} {
+    # The end units' cuts lie in the end resistors, so every unit takes the
+    # inner units' mean.
+    set cuts [expr {$cuts * $units / $inner}]
+    puts $param ".param cut_ohm_foot = $cuts"
+    puts "foot of $units units, contact cuts $cuts ohm"
+} else {
+    if {$units != $count} { error "found $units units in a column of $count" }
+    puts $param ".param cut_ohm_$count = $cuts"
+    puts "pitch $pitch um, $count slices, contact cuts of $inner inner units $cuts ohm"
+}
 close $param
-puts "pitch $pitch um, $count slices, contact cuts of $inner inner units $cuts ohm"
 quit -noprompt

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# plot_slice.py  draws doc/slice_layout.png from the slice GDS
+# plot_slice.py  draws a layout picture for the documents from a GDS
 # ------------------------------------------------------------------------------
 
 import os
@@ -11,7 +11,7 @@ WIDTH_PX = 1400
 HIDDEN = {(189, 4), (63, 0), (52, 0), (28, 0), (14, 0), (111, 0)}
 
 
-def plot(gds, png, lyp):
+def plot(gds, png, lyp, width=WIDTH_PX):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     if lyp:
@@ -29,15 +29,16 @@ def plot(gds, png, lyp):
         it.next()
 
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
-    height = int(WIDTH_PX * box.height() / box.width()) + 1
-    view.resize(WIDTH_PX, height)
+    height = int(width * box.height() / box.width()) + 1
+    view.resize(width, height)
     view.zoom_box(box)
-    view.save_image(png, WIDTH_PX, height)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_slice.py SLICE.gds OUT.png")
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_slice.py LAYOUT.gds OUT.png [WIDTH_PX]")
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     props = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-    plot(sys.argv[1], sys.argv[2], props if os.path.exists(props) else None)
+    width = int(sys.argv[3]) if len(sys.argv) == 4 else WIDTH_PX
+    plot(sys.argv[1], sys.argv[2], props if os.path.exists(props) else None, width)

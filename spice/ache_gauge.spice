@@ -43,17 +43,19 @@ XCLKBUF CLKS CLK VDD VSS sg13g2_buf_4
 * ------------------------------------------------------------------------------
 * Estimated wiring between blocks, 0.1 fF/um
 * ------------------------------------------------------------------------------
-* The column's own runs of VSENSE, the bias lines, CLKS and the ladder are in
-* the extracted slices. These are the links that no drawn block holds, with
-* the divider, the bias mirror and the clock buffer placed at the foot of the
-* column and the encoder beside it. The THERM links keep one assumed length
-* until a floorplan of the drawn core sets each.
-CWSENSE VSENSE   VSS 5f   $ 50 um divider to column
-CWVBN   VBN      VSS 5f   $ 50 um bias mirror to column
-CWVBP   VBP      VSS 5f
-CWVBC   VBC      VSS 5f
+* Floorplan, in the slice's x with y = 0 at the bottom of slice 0: the column
+* of fifteen slices above (94.7 x 473.7 um), the ladder foot below its ladder
+* strap (x -84.4 to 21.1, y -315.8 to 0), the bias mirror below the column's
+* through-lines (x 22.3 to 81.8, y -21.3 to 0) and the divider below the
+* mirror (x 25.6 to 305.1, y -66.0 to -21.3). The foot and the mirror abut
+* the column, so TAP_FOOT, VBN, VBP and VBC have no wire of their own. VSENSE
+* rises from the divider through the mirror's height, and IBIAS crosses the
+* divider on Metal5 to the mirror's pin. The drawn blocks carry the rest of
+* their wiring. The clock buffer and the encoder are not drawn and keep
+* assumed lengths.
+CWSENSE VSENSE   VSS 2f   $ 21 um through the bias mirror
+CWIBIAS IBIAS    VSS 5f   $ 45 um across the divider
 CWCLKS  CLKS     VSS 15f  $ 50 um to the column, 100 um to the registers
-CWFOOT  TAP_FOOT VSS 5f   $ 50 um foot strap
 CWTH0   THERM_0  VSS 10f  $ 100 um slice edge to encoder, assumed for each
 CWTH1   THERM_1  VSS 10f
 CWTH2   THERM_2  VSS 10f

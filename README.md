@@ -196,6 +196,23 @@ The slice measures 94.7 x 31.6 um, and fifteen abut into a column of
 slices, built by layout/column.py, takes the same DRC and LVS, so the joins
 are checked too. doc/slice_layout.png shows the slice.
 
+The sense divider is drawn by layout/sense_divider.tcl and signed off in
+signoff/sense_divider.toml. Each half is four rhigh fingers of 20 x 23.5 um,
+placed A B B A A B B A between two shorted dummies. The block measures
+279.7 x 44.7 um, and VSS, VDD and VSENSE reach its top edge on Metal4 in
+the column's order, pitch and widths. The compensation capacitor sits next
+to the ports, so that the comparators' kickback returns to it over a few
+squares of metal. Its row holds VSENSE, referred to the rail, within 1 mV of
+its final value 4.5 ns after the rail steps from 1.20 V to 1.05 V and back,
+with the fifteen extracted slices and the schematic bias mirror and ladder
+foot as its load. One run of that configuration gave the figures below.
+
+| Check or row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| DRC, kit's KLayout deck | 0 errors | 0 | | | passed |
+| LVS, netgen | match | match | | | passed |
+| sense_settling (drawn divider, extracted slices) | 1 mV | 0.91 mV | 0.57 mV | 0.81 mV | met, pending as not wholly extracted |
+
 The threshold error on the ramp is mostly the comparator's delay on a ramp
 of 2 mV a cycle, so rising and falling transitions part by the hysteresis
 that the ramp bench prints. At 1.2 V comparator 9 sits at its threshold,
@@ -263,7 +280,7 @@ The sources are arranged as follows.
 |---|---|
 | xschem/ | leaf cells: comparator, dlatch, sense_divider, ladder_foot, bias_mirror |
 | spice/ | slice, column of three and top level (ache_gauge) |
-| layout/ | Magic script of the slice, its GDS fix-up, the column of three, ladder extraction and picture |
+| layout/ | Magic scripts of the slice and the sense divider, their GDS fix-up, the column of three, ladder extraction and picture |
 | rtl/, flow/ | encoder in SystemVerilog, its Yosys script, and its OpenROAD configuration and constraints |
 | model/ | real-number model, its ramp testbench, the encoder's self-checking bench, its reset test and their run script |
 | benches/ | ngspice decks of the sign-off rows |
