@@ -45,9 +45,9 @@ XCLKBUF CLKS CLK VDD VSS sg13g2_buf_4
 * ------------------------------------------------------------------------------
 * Floorplan, in the slice's x with y = 0 at the bottom of slice 0: the column
 * of fifteen slices above (94.7 x 473.7 um), the ladder foot below its ladder
-* strap (x -84.4 to 21.1, y -315.8 to 0), the bias mirror below the column's
+* strap (x -84.1 to 20.8, y -325.8 to 0), the bias mirror below the column's
 * through-lines (x 22.3 to 81.8, y -21.3 to 0) and the divider below the
-* mirror (x 25.6 to 305.1, y -66.0 to -21.3). The foot and the mirror abut
+* mirror (x 25.8 to 305.5, y -66.0 to -21.3). The foot and the mirror abut
 * the column, so TAP_FOOT, VBN, VBP and VBC have no wire of their own. VSENSE
 * rises from the divider through the mirror's height, and IBIAS crosses the
 * divider on Metal5 to the mirror's pin. The drawn blocks carry the rest of
