@@ -233,12 +233,15 @@ shows first as taps away from the model's. The taps bench runs the whole
 monitor for six cycles at a held rail, averages each tap over the sixth
 cycle, and its post runs the model in Icarus for its own taps at the same
 VREF (model/ache_gauge_model_taps.sv). Row model_taps holds the largest
-difference to 1 mV at the tap. The ladder as designed reads 0.53 mV at
-every corner, at tap 0. The drawn slice unit is 20.1 um wide so that with
-its straps it equals the schematic unit, and a capacitance-only extraction
-leaves the straps out, so each of the fifteen extracted units is 0.5 %
-below the foot's schematic units, which puts tap 0 0.54 mV high. The fault
-reads 11.1 mV. Each run takes about 37 s.
+difference to 1 mV at the tap. With the foot's schematic the ladder read
+0.53 mV at every corner, at tap 0. The drawn slice unit is 20.1 um wide so
+that with its straps it equals the schematic unit, and a capacitance-only
+extraction leaves the straps out, so each of the fifteen extracted units
+was 0.5 % below the foot's schematic units, which put tap 0 0.54 mV high
+(Section 23). The planted fault first labelled one foot unit open in the
+schematic and read 11.1 mV. Once the foot was drawn, the fault became a
+foot unit drawn 18.1 um wide instead of 20.1 um (narrow_foot), which read
+10.9 mV at tt in `signoff sim`. Each run takes about 37 s.
 
 2 Lost time step on the long benches
 ------------------------------------
@@ -1064,3 +1067,67 @@ The step_mismatch bench runs 27 cycles and a 200-point sweep of the held
 rail for its offsets, which takes about 10 s of each run. One sample took
 about 115 s at ss_cold in `signoff sim` on an otherwise quiet machine (runs
 of 19:32), so the row's ten samples cost about 19 core-minutes of CI.
+
+23 The leaves drawn
+-------------------
+
+The divider, the ladder foot and the bias mirror are drawn by one Magic
+script each and signed off in configurations of their own. Each row loads
+the block with its next stage. The failures on the way were these.
+
+The divider's compensation capacitor first sat at the far end of the
+fingers, behind a thin VSENSE line of about 15 ohm. The capacitance-only
+extraction met the settling row (0.91 mV at tt), but an extraction with wire
+resistance read 1.03 mV, because the comparators' kickback returns to the
+capacitor through that line. The capacitor now sits beside the ports, and
+both extractions agree (0.92 mV with resistance). Two earlier drawings had
+ratio errors of -2.5 mV and +13 mV at the rail, the second from a single
+via of about 9 ohm in the VSS feed. The feeds of VDD and VSS are now
+balanced, and a resistance extraction solved for the DC ratio outside CI
+gives -0.03 mV. A larger capacitor (43.8 um square) moved the worst case
+from tt to ss_cold (0.96 mV) and was not kept.
+
+The foot's row first took the plan's line of 0.5 mV at the rail 4.5 ns
+after the step. The drawn foot read 1.30, 1.51 and 1.12 mV at tt, ss_cold
+and ff_hot, and the foot's schematic in the same bench 1.29, 1.49 and
+1.11 mV, so the foot adds at most 0.03 mV and the rest is the tail that
+follows the comparators' common sources (Section 6), which the step bench
+shows too. The row now judges the taps at 9.5 ns, when the comparators
+must hold their decision, against the same 0.5 mV. The foot's VSS first
+ended in a bar, whose label lay differently from the column's, and `make
+ladder-rc` read the foot 0.87 ohm low. VSS now leaves where the slice has
+its TAP_DN. Magic's resistance extraction adds its own contact cuts, about
+25.5 ohm over the foot, on top of the heads that the rppd model holds, so
+it would simulate the foot about 3 % high. The foot keeps a
+capacitance-only extraction, and its resistance stays with `make
+ladder-rc`.
+
+The bias mirror's first drawing ran VBP beside VBC and VBN all the way to
+the capacitors, and the tail row read 14.7 % at ss_cold against 15 %. The
+tracks were reordered so that VBP, which follows the rail, runs apart from
+the lines that hold to VSS.
+
+With the drawn foot, the threshold of slice 0 moved about 1 mV further from
+1.02 V (slice configuration, 5.17, 6.96 and 3.56 mV against 4.18, 4.96 and
+2.57 mV). The slice's drawn unit is 20.1 um wide, so that with its straps
+it equals the schematic unit, but a capacitance-only extraction leaves the
+straps out, and the schematic foot's units were 0.5 % larger than the
+extracted slice units. That put tap 0 0.54 mV high, which hid about 1.1 mV
+of slice 0's own offset at the rail. The drawn foot has the slice's unit,
+so the taps now keep the designed ratios in simulation (taps bench), and
+the threshold rows carry the comparator's offset as it is.
+
+24 Cost of the deepest-droop hold
+---------------------------------
+
+The hold needs ten more flops (running minimum, DEEPEST, the first valid
+code and CLEAR's last value) and a 4-bit compare. Synthesised with the
+project's script, the encoder grows from 76 cells and 660 transistors to
+116 cells and 1186. Every bench that runs the encoder on transistors
+(convert, step, step_mismatch, startup, power, taps) would take about 40 %
+more time per cycle, about 30 core-minutes of CI. With trtol at 7
+(Section 1), a cycle of the whole circuit with the cosimulated encoder took
+1.3 s at tt, against 4.3 s with the encoder on transistors and the 100 ps
+step limit of the convert bench. The hold therefore waits for a split of the
+benches in which only those that need the kit cells' own timing keep them
+on transistors.
