@@ -13,7 +13,7 @@
 
 VRAIL RAIL 0 {vdd}
 
-.tran {period} {40*period} 0 100p
+.tran {period} {40*period} 0 200p
 
 * ------------------------------------------------------------------------------
 * Average over 32 cycles after 8 of settling

@@ -21,7 +21,7 @@
 VRAIL RAIL 0 PWL(0 {supply_ramp > 0 ? 0 : level} {max(supply_ramp, 1p)} {level}
 + 400n {level} 401n {final})
 
-.tran 4n 448n 0 100p uic
+.tran 4n 448n 0 200p uic
 
 .control
 run

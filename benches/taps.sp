@@ -13,7 +13,7 @@ VRAIL RAIL 0 {vdd}
 
 * Reset ends after 1.25 cycles and the ladder settles in a few ns, so the
 * post averages the sixth cycle, over which the comparators' kicks cancel.
-.tran {period} {6*period} 0 100p
+.tran {period} {6*period} 0 200p
 
 .control
 save v(vref) v(xdut.xcore.tap_0) v(xdut.xcore.tap_1) v(xdut.xcore.tap_2)
