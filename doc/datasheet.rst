@@ -458,14 +458,66 @@ step must settle within 4.5 ns.
 9 Layout
 --------
 
-The slice (comparator, ladder unit and latch) is drawn by one Magic Tcl
-script. It measures 94.7 x 31.6 um, and fifteen slices abut into a column of
-473.7 um with the ladder running straight through. The input pairs are in
-common centroid with dummies, and the mirror and decision pairs are
-interdigitated. The slice passes the kit's KLayout DRC and netgen LVS on its
-own and as a column of three, and every row above runs its extraction.
+Every analog block is drawn, each by one Magic Tcl script, and simulated
+from Magic's extraction with capacitance only. The slice (comparator, ladder
+unit and latch) measures 94.7 x 31.6 um, and fifteen slices abut into a
+column of 473.7 um with the ladder running straight through. The input pairs
+are in common centroid with dummies, and the mirror and decision pairs are
+interdigitated. The leaves sit below the column, in the floorplan that the
+table gives, in the slice's x with y = 0 at the bottom of slice 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 30 36
+
+   * - Block
+     - Size
+     - Place
+     - Matching
+   * - slice column
+     - 94.7 x 473.7 um
+     - x 0 to 95, y 0 to 473.7
+     - input pairs in common centroid, mirror and decision pairs
+       interdigitated
+   * - ladder_foot
+     - 104.9 x 325.8 um
+     - x -84.1 to 20.8, y -325.8 to 0
+     - fifty units drawn as the slice's unit and strap, in five columns of
+       ten at the slice pitch; column 0 continues the slice's ladder strap
+   * - bias_mirror
+     - 59.5 x 21.3 um
+     - x 22.3 to 81.8, y -21.3 to 0
+     - MB1 with MB2 and MB3 with MB4 as the tails' unit fingers, A B B A
+       between dummies, decoupling beside them; VBN, VBP, VBC, VSS and VDD
+       rise on Metal4 into the column's through-lines
+   * - sense_divider
+     - 279.7 x 44.7 um
+     - x 25.8 to 305.5, y -66.0 to -21.3
+     - each half as four rhigh fingers of 20 x 23.5 um, A B B A A B B A
+       between shorted dummies, compensation capacitor beside the ports;
+       VSS, VDD and VSENSE rise through the mirror's height
+
+The foot and the mirror abut the column, so the top level keeps estimated
+wire loads only for VSENSE through the mirror's height (21 um, 2 fF), IBIAS
+across the divider on Metal5 (45 um, 5 fF) and the links to the clock buffer
+and the encoder, which are the kit's cells and not drawn here. Each block
+passes the kit's KLayout DRC and netgen LVS in its own configuration, and
+the slice also as a column of three. Every row of the monitor runs the four
+drawn blocks extracted. The joins of the foot with slice 0 and of the
+mirror and divider with the column are placed in the floorplan picture, and
+only the foot's join had a DRC run of its own (one slice above the foot,
+0 errors, outside CI).
+
+`make ladder-rc` extracts the resistance of one ladder pitch and of the
+drawn foot with Magic, outside CI. The run of 00:55 gave a unit with its
+strap of 16.4906 ohm against 16.4985 ohm for the schematic unit, a drawn
+foot of 824.155 ohm against 824.925 ohm for fifty schematic units (-0.40 ohm
+from the pitch error, -0.37 ohm from the four folds), and a worst tap error
+of the whole ladder of -0.097 mV at the rail, at tap 0.
 
 .. image:: slice_layout.png
+
+.. image:: core_layout.png
 
 10 Model
 --------

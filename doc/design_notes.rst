@@ -221,7 +221,28 @@ once, 00:05) gave threshold errors of 4.19, 6.10 and 3.19 mV against 4.18,
 The step_mismatch bench was tried with the cosimulated encoder too. Its DC
 sweep for the static offsets comes after the transient, and d_cosim cannot
 start the Icarus run a second time ("This VVP simulation has already run
-and can not be reused"), so the bench keeps the encoder on transistors.
+and can not be reused"), which signoff counts as a failed run.
+
+Step over mismatch on the analog core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of 01:09, with every leaf drawn, took 174 core-minutes, 23 of
+them the ten samples of step_mismatch on the whole monitor. The row's figure
+and the code that the registers take are both set where the latches close,
+so the bench now holds the analog core with the encoder's pin loads (a kit
+inverter on each latch output, and the Liberty capacitance of the seven
+register clock pins on CLKS as a cap_cmim), and the post reads each word
+that the latches hold between a falling and the next rising CLKS edge and
+takes the code through the encoder's own function (vote of each bit with its
+neighbours, one-hot lines, OR of their numbers). On nominal devices it gave
+latencies of 4, 4 and 3 cycles at tt, ss_cold and ff_hot, as the step bench
+does, and decision margins of 3.80, 2.53 and 4.18 ns (`signoff sim`, 02:38).
+Its transient took about 25 s instead of about 100 s, and the DC sweep for
+the offsets, with 0.5 mV steps instead of 0.25 mV, about 20 s.
+
+The model bench's characterisation sweeps at 2 mV a cycle instead of 1 mV,
+which takes 40 of its 120 cycles off; the sweep lag that the delay fit gives
+takes the trips back to their static values as before.
 
 Ladder fault on a short bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -184,7 +184,11 @@ architecture (V).
      - The transistor side of the model bench is the analog core alone
        (ache_gauge_core) on the rising ramp, with transitions taken from
        THERM. The bench took 238 to 257 s a corner in the CI run of 15:09.
-     - model bench (row model_agreement) and the fault short_foot
+       The fault of the ladder foot now aims at the taps bench, whose row
+       model_taps compares the ladder's taps with the model's own in six
+       cycles.
+     - model bench (row model_agreement); taps bench (row model_taps) and
+       the fault narrow_foot
    * - C8
      - 30 seeds gave 3.65 mV while 60 other seeds gave 4.86 and 3.59 mV, so
        the sigma margin to 5 mV is about 18 %, and a 30-seed estimate has
@@ -358,9 +362,11 @@ architecture (V).
        between a read and its CLEAR, and a long CLEAR restarts the window
        every cycle.
      - serious
-     - Not built yet. CLEAR acts once on its first cycle high, DEEPEST reads
-       0 during reset, and the running minimum is taken from the CODE
-       register.
+     - Not built yet. CLEAR is to act once on its first cycle high, DEEPEST
+       to read 0 during reset, and the running minimum to be taken from the
+       CODE register. The hold would take the encoder from 660 to 1186
+       transistors, which the CI cost does not hold yet (design notes,
+       Section 24).
      - not built yet (signoff/pending, deepest-hold)
    * - E4
      - Start-up judged at 1.03 V at ss_cold would never show start-up at
@@ -373,9 +379,15 @@ architecture (V).
      - A row on the foot's resistance from a capacitance-only extraction
        returns the designed value by construction.
      - moderate
-     - Not built yet. A leaf row must be one that the drawn leaf could fail,
-       and a resistance row needs a resistance extraction of that leaf.
-     - not built yet (signoff/pending, leaf layouts)
+     - Each leaf's row is one that its drawn capacitance moves: VSENSE
+       settling for the divider, the taps at the decision deadline for the
+       foot, the tail currents through a rail step for the mirror. Magic's
+       resistance extraction adds its own contact cuts on the foot's rppd
+       units, so the foot is extracted with capacitance only and its
+       resistance stays with `make ladder-rc`, which now covers the drawn
+       foot.
+     - signoff/sense_divider.toml, ladder_foot.toml and bias_mirror.toml;
+       `make ladder-rc`
 
 One concern was raised without a failing case: the hold race at the rising
 edge, where the latches open while the output registers capture. The flow's

@@ -91,6 +91,9 @@ def build_parser():
                           help="time of the step in seconds")
     decision.add_argument("--waves", type=Path,
                           help="waveforms to read instead of $SIGNOFF_DIR/decision.txt")
+    decision.add_argument("--from-latches", action="store_true",
+                          help="read the registered code from the latch outputs in the "
+                               "waveforms, for a bench without the encoder")
     startup = benches.add_parser("startup", parents=[common, coded],
                                  help="rail ramps up from 0 V")
     startup.add_argument("--level-time", type=float, required=True,
@@ -132,6 +135,13 @@ def bias_path(path):
 # ------------------------------------------------------------------------------
 
 def measure_bench(arguments):
+    if arguments.bench == "decision" and arguments.from_latches:
+        waves_path = arguments.waves if arguments.waves else run_folder() / WAVES_NAME
+        waves = read_table(waves_path, DECISION_COLUMNS)
+        table = measure.latched_samples(waves, arguments.period, arguments.bo_code)
+        return measure.decision(waves, table, arguments.bo_code, arguments.period,
+                                arguments.step)
+
     required = SLICE_COLUMNS if arguments.bench == "slice" else MONITOR_COLUMNS
     table = read_table(samples_path(arguments), required)
     check_grid(table["time"], arguments.period)

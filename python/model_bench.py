@@ -55,13 +55,14 @@ CORE_PWL = ((0.0, 1.20), (STEP_EDGE, 1.20), (STEP_EDGE + 1e-9, 1.05),
 # Each comparator works at its own tap voltage, found by an operating point
 # of the same cells first. Its supply sits at twice that voltage, the rail at
 # which it decides. The sense rail (twice VSENSE) sweeps +-20 mV around it at
-# 1 mV a cycle and back, then steps by 150 mV up to three overdrives.
+# 2 mV a cycle and back, then steps by 150 mV up to three overdrives. The
+# trips on the sweep are taken back by the lag that the delay fit gives.
 SWEEP_START = 3 * PERIOD
-SWEEP_TURN  = 43 * PERIOD
-SWEEP_STOP  = 83 * PERIOD
-STEPS_START = 84 * PERIOD
+SWEEP_TURN  = 23 * PERIOD
+SWEEP_STOP  = 43 * PERIOD
+STEPS_START = 44 * PERIOD
 STEP_CYCLES = 12
-CHAR_CYCLES = 84 + STEP_CYCLES * len(OVERDRIVE)
+CHAR_CYCLES = 44 + STEP_CYCLES * len(OVERDRIVE)
 
 
 def step_edge(index):

@@ -8,8 +8,8 @@ import numpy as np
 
 from .model_fit import value_at
 from .table import MeasureError
-from .transfer import (CODE_CENTRES, LSB, THRESHOLDS, flag_right, ideal_code,
-                       logic_high, registered_outputs)
+from .transfer import (CODE_CENTRES, CODE_COLUMNS, LSB, THRESHOLDS, flag_right,
+                       ideal_code, logic_high, registered_outputs)
 
 # The extra nanovolt keeps a rail printed exactly 2 mV off its centre settled.
 SETTLE_TOLERANCE  = 2e-3 + 1e-9
@@ -23,6 +23,7 @@ SLICE_NOMINAL     = 1.02
 DECISION_EDGE     = 4
 SETTLE_CYCLES     = 20
 OUTB_PREFIX       = "outb"
+THERM_PREFIX      = "therm"
 
 
 @dataclass
@@ -252,6 +253,65 @@ def _crossings(time, level, rising):
                            else (~above[1:] & above[:-1]))
     fraction = level[index] / (level[index] - level[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def encoder_code(bits):
+    """Code that the encoder registers for one latched thermometer word:
+    each bit voted with its neighbours, the one-hot lines of the voted word,
+    and the OR of their line numbers, as the RTL does."""
+    bits = [bool(bit) for bit in bits]
+    padded = [True] + bits + [False]
+    voted = [(padded[i] + padded[i + 1] + padded[i + 2]) >= 2 for i in range(len(bits))]
+    edges = [True] + voted + [False]
+    code = 0
+    for line in range(1, len(bits) + 1):
+        if edges[line] and not edges[line + 1]:
+            code |= line
+    return code
+
+
+def latched_samples(waves, period, bo_code):
+    """Registered code and flag, one row a cycle, from the latch outputs.
+
+    The latches hold from the falling clock edge until the next rising one,
+    when the output registers take the word, so each word is read halfway
+    between the two. Row k sits at k periods, the first grid time after its
+    register edge, as the samples of the full monitor do."""
+    time, rail = waves["time"], waves["vpin"]
+    latches = sorted((int(key[len(THERM_PREFIX):]), key) for key in waves
+                     if key.startswith(THERM_PREFIX) and key[len(THERM_PREFIX):].isdigit())
+    if [index for index, _ in latches] != list(range(len(THRESHOLDS))):
+        raise MeasureError(f"the waveforms need {THERM_PREFIX}0 to "
+                           f"{THERM_PREFIX}{len(THRESHOLDS) - 1}")
+    if "clks" not in waves:
+        raise MeasureError("the waveforms hold no clks column")
+    clock = waves["clks"] - 0.5 * rail
+    edges = _crossings(time, clock, True)
+    falling = _crossings(time, clock, False)
+    if falling.size:
+        edges = edges[edges > falling[0]]
+    if edges.size < 2:
+        raise MeasureError(f"only {edges.size} rising clock edges after a falling one")
+
+    rows = np.ceil(edges / period - 1e-6).astype(int)
+    if np.any(np.diff(rows) != 1):
+        raise MeasureError("the rising clock edges are not one period apart")
+    sample_time = rows * period
+    keep = sample_time <= time[-1]
+    edges, sample_time = edges[keep], sample_time[keep]
+
+    code = np.zeros(len(edges), dtype=int)
+    for row, edge in enumerate(edges):
+        held = 0.5 * (falling[falling < edge][-1] + edge)
+        supply = value_at(time, rail, held)
+        word = [value_at(time, waves[key], held) > 0.5 * supply for _, key in latches]
+        code[row] = encoder_code(word)
+    vpin = np.interp(sample_time, time, rail)
+    samples = {"time": sample_time, "vpin": vpin}
+    for weight, key in enumerate(CODE_COLUMNS):
+        samples[key] = np.where((code >> weight) & 1, vpin, 0.0)
+    samples["brownout"] = np.where(code < bo_code, vpin, 0.0)
+    return samples
 
 
 def decision(waves, samples, bo_code, period, start, register_edge=DECISION_EDGE,
