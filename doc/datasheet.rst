@@ -128,12 +128,14 @@ error below.
 The table gives every row of the sign-off at its three corners: tt (typical,
 1.2 V, 27 C), ss_cold (slow, 1.0 V, -40 C, worst-case passives) and ff_hot
 (fast, 1.32 V, 105 C, best-case passives). Each figure names its run and
-its view. "Extracted" means the drawn slice, as Magic extracts it with
-capacitance only, in all fifteen positions, with the divider, bias mirror,
-ladder foot and top level as schematics with estimated wire loads and the
-encoder as synthesised kit cells. "Schematic" means the xschem netlists.
-"Model" means the real-number model. "CI" is the run of `.ci/run` on a
-fresh clone at 21:14, which runs `signoff run` on every configuration.
+its view. "Extracted" means every analog block drawn (the slice in all
+fifteen positions, the divider, the ladder foot and the bias mirror), as
+Magic extracts it with capacitance only, under a SPICE top level with
+estimated loads on the links between blocks, and the encoder, clock buffer
+and bench cells as the kit's standard cells from their SPICE netlists.
+"Schematic" means the xschem netlists. "Model" means the real-number model.
+"CI" is the run of `.ci/run` on a fresh clone at 02:50, which runs
+`signoff run` on every configuration.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +153,7 @@ fresh clone at 21:14, which runs `signoff run` on every configuration.
      - CI, convert bench
    * - threshold error, rising and falling
      - 8 mV
-     - 4.18 / 6.09 / 3.18 mV
+     - 4.32 / 5.93 / 3.07 mV
      - extracted
      - CI, ramp bench
    * - code error on the ramp, 250 MS/s
@@ -176,12 +178,17 @@ fresh clone at 21:14, which runs `signoff run` on every configuration.
      - CI, startup bench
    * - threshold sigma, 30 seeds, slice 0
      - 5 mV
-     - 3.87 mV (tt only)
+     - 3.73 mV (tt only)
      - extracted
      - CI, slice bench
+   * - ladder taps against the model's taps
+     - 1 mV
+     - 0.008 / 0.009 / 0.008 mV
+     - model and extracted
+     - CI, taps bench
    * - model against transistors, rising ramp
      - 8 mV
-     - 2.74 / 3.11 / 2.19 mV
+     - 0.75 / 2.99 / 2.08 mV
      - model and extracted
      - CI, model bench
    * - logic bench failures, reset unknowns
@@ -206,17 +213,17 @@ fresh clone at 21:14, which runs `signoff run` on every configuration.
      - CI, comparator bench
    * - self-bias nodes at the end of start-up
      - 20 mV
-     - 0.03 / 0.08 / 0.00 mV
+     - 0.04 / 0.11 / 0.01 mV
      - extracted
      - CI, startup bench
    * - decision margin of the step, 10 seeds
      - 1.5 ns, every seed
-     - 0.89 ns worst (ss_cold only)
-     - extracted
+     - -34.5 ns worst (ss_cold only)
+     - extracted analog core
      - CI, step_mismatch bench
    * - stretch: threshold sigma
      - 3.5 mV
-     - 3.87 mV
+     - 3.73 mV
      - extracted
      - CI, slice bench
    * - stretch: code error at 500 MS/s
@@ -228,8 +235,11 @@ fresh clone at 21:14, which runs `signoff run` on every configuration.
 Every row is met except two rows of the project's own that stand in the
 pending list (Section 11), the comparator decision and the decision margin
 of the step over mismatch, and the stretch sigma. The threshold sigma at
-ss_cold and ff_hot is 3.87 mV and 3.84 mV (extracted, `make sigma-corners`,
-run of 21:03).
+ss_cold and ff_hot is 3.87 mV and 3.84 mV (extracted slice with the leaves
+on their schematics, `make sigma-corners`, run of 21:03, not run again since
+the leaves were drawn). Each 30-seed figure is one draw: with the bias
+mirror drawn and the others schematic, the CI run of 00:31 read 4.37 mV at
+tt, because a changed netlist hands each device other random numbers.
 
 .. image:: threshold_error.png
 
@@ -271,33 +281,35 @@ devices, counted from the step (extracted, CI, step bench).
      - ss_cold
      - ff_hot
    * - VSENSE crosses TAP2
-     - 1.26 ns
-     - 1.12 ns
-     - 1.39 ns
+     - 1.40 ns
+     - 1.16 ns
+     - 1.56 ns
    * - DECP - DECN crosses zero
-     - 5.15 ns
-     - 5.30 ns
-     - 5.06 ns
+     - 5.34 ns
+     - 5.52 ns
+     - 5.22 ns
    * - OUTB crosses mid-rail
-     - 6.42 ns
-     - 7.66 ns
-     - 5.97 ns
+     - 6.60 ns
+     - 7.93 ns
+     - 6.16 ns
    * - latch closes
      - 10.41 ns
      - 10.47 ns
      - 10.35 ns
    * - decision margin
-     - 3.98 ns
-     - 2.81 ns
-     - 4.38 ns
+     - 3.81 ns
+     - 2.54 ns
+     - 4.19 ns
 
-Over mismatch at ss_cold the margin falls by about 0.55 ns for each mV of
-comparator 2's offset below zero at its inputs. On ten fixed seeds it lies
-between 0.89 and 3.63 ns, and the two seeds below 1.5 ns (offsets of -3.75
-and -2.56 mV) register the code one cycle late, at the fifth edge
-(extracted, CI, step_mismatch bench). The latch and the inverter need about
-1 ns at ss_cold, so 1.5 ns is the margin that the step_mismatch row asks
-for. Every seed settled on the right code. The step over mismatch runs at
+Over mismatch at ss_cold the margin falls as comparator 2's offset at its
+inputs goes below zero. On ten fixed seeds (analog core with the encoder's
+pin loads, CI, step_mismatch bench) it lies between -34.5 and 3.78 ns. The
+seeds with offsets of -2.0 and -1.8 mV keep 1.23 and 0.83 ns and register
+the code one cycle late, at the fifth edge, and the seed with -4.1 mV leaves
+comparator 2 so little overdrive that it decides 45 ns after the step and
+the code follows at the nineteenth edge. The latch and the inverter need
+about 1 ns at ss_cold, so 1.5 ns is the margin that the step_mismatch row
+asks for. Every seed settled on code 2, which the 8 mV limit allows. The step over mismatch runs at
 ss_cold only, where the comparator is slowest.
 
 After RST_N is released, the encoder needs two rising edges to release its
@@ -320,8 +332,10 @@ The monitor takes 4.09 mW at tt, 1.2 V and 250 MS/s, with the divider, the
 bias mirror, the ladder's draw from VREF and the logic included (extracted,
 CI, power bench). At 1.2 V comparator 9 sits at its threshold, the worst
 case for the comparators' current. The split by block in the table below
-comes from the power_blocks bench (extracted, `signoff sim` at tt, run of
-21:17, part of `make estimates`), which meters the analog core and the
+comes from the power_blocks bench (extracted slice with the leaves on their
+schematics, `signoff sim` at tt, run of 21:17, part of `make estimates`,
+not run again since the leaves were drawn; the power row moved from 4.09
+to 4.086 mW with them), which meters the analog core and the
 encoder apart and runs a second divider and a second bias mirror alone on
 the same rail. The bias line counts the 10 uA of IBIAS as drawn from the
 rail, as the power row does.
@@ -361,7 +375,8 @@ comparator 0 at 1.02 V and comparator 14 at 1.30 V. The output is the
 preamp's difference DECP - DECN, and the noise is integrated from 1 kHz to
 pi/2 times the preamp's -3 dB frequency. The kit's rhigh and rppd models
 make thermal and flicker noise in ngspice, and their share is listed. The
-figures come from `make estimates` (run of 21:54), which runs the noise bench at each
+figures come from `make estimates` (run of 21:54, with the leaves on their
+schematics, before they were drawn), which runs the noise bench at each
 corner with `signoff sim`, on the comparator schematic without latch or
 wire loads. `signoff run` leaves the bench out, because no row reads it.
 
@@ -534,13 +549,17 @@ rising ramp, and prints the largest difference of the fifteen transitions.
 It agrees with the extracted core within 2.74, 3.11 and 2.19 mV at tt,
 ss_cold and ff_hot (CI, model bench), against 8 mV. The transitions of
 both are read on the ramp's 2 mV samples, so each carries up to 1 mV of
-that resolution. With the planted short foot (45 foot units in place of
-50) the model, whose taps are the designed ratios, disagrees by 22.2 to 23.8 mV,
-which is how a ladder that is not what was designed shows.
+that resolution. The model's taps are VREF times the designed ratios, and
+the taps bench holds the transistors' ladder to them within 1 mV at the tap
+(0.008 / 0.009 / 0.008 mV at tt, ss_cold and ff_hot, CI, extracted). The planted narrow
+foot, whose units are drawn 18.1 um wide instead of 20.1 um, reads
+10.94 mV there, which is how a ladder that is not what was designed
+shows.
 
 Records too long for the transistor benches use the model, with the
 parameters of the model bench at each corner (`make model-records`, run of
-21:41). On a ramp of 0.2 mV a cycle both ways, every threshold lies within
+21:41, before the leaves were drawn and before the characterisation swept
+at 2 mV a cycle; it was not run again). On a ramp of 0.2 mV a cycle both ways, every threshold lies within
 2.7 mV of nominal at every corner, and the code is within 1 LSB. On a
 train of 72 column-ADC droops below 1.21 V, 1 to 8 LSB deep and 2 to 10
 cycles long with 1 ns edges, the deepest registered code equals the ideal
@@ -565,7 +584,8 @@ decision margin against 1.5 ns and register the code one cycle late
 (Section 5). The attempts on both are recorded in the design notes,
 Sections 7 and 22.
 
-The extracted slice meets the slice's own threshold row at every corner,
-but signoff counts the row as schematic while the divider, bias mirror,
-ladder foot and ladder units outside the slice are not drawn, so it stays
-on the pending list. The stretch sigma of 3.5 mV is missed at 3.87 mV.
+The deepest-droop hold (DEEPEST[3:0] and CLEAR) is not built. Its ten
+flops and compare would take the encoder from 660 to 1186 transistors and
+every bench that runs the encoder on transistors about 40 % longer, which
+the CI cost does not hold yet (design notes, Section 24). The stretch sigma
+of 3.5 mV is missed at 3.73 mV.

@@ -185,6 +185,24 @@ mismatch (about 20). The cheaper target for the model fault that the
 architecture names, a bench of the model alone with a row of its own,
 would take about 25 of them.
 
+The CI run of 01:09 (`.ci/run` alone on a fresh clone, every leaf drawn,
+the ladder fault on the taps bench, the ramps at trtol 7) took 1928 s of
+wall time and 174 core-minutes. Its benches ran slower than in the run of
+22:05 on the same machine (the start-up bench, whose step limit went from
+100 to 200 ps, took as long as before), and the three leaf configurations
+added about 10 core-minutes, mostly the kit's DRC of every drawn block in
+each. The CI run of 02:50, with step_mismatch on the analog core and the
+characterisation at 2 mV a cycle, took 1636 s of wall time and 136.6
+core-minutes (`times`), under the 150 core-minutes. Its benches took these
+times of ngspice: the model bench 22.8 core-minutes (about 210 s of
+characterisation and 230 s of the analog core a corner), the ramps 20.8
+(410 to 421 s each), start-up 17.7 (327 to 373 s), convert 12.8, step 10.0,
+step_mismatch 9.1 (ten samples of about 55 s), the 30 slice samples 7.4,
+ramp500 6.5 (389 s), the planted faults 5.7, power 2.3, the flow 1.9, taps
+1.6 and the leaves' benches 2.5. The longest single run of ngspice was the
+ramp at tt, 421 s. On a machine of two cores the same work would take about
+70 minutes.
+
 Trapezoidal integration
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1084,10 +1102,10 @@ with the figures of attempt 1. Comparator 2's margin now
 depends on its offset, so the remaining levers are sigma itself and a
 preamp that keeps its gain without short mirrors.
 
-The step_mismatch bench runs 27 cycles and a 200-point sweep of the held
-rail for its offsets, which takes about 10 s of each run. One sample took
-about 115 s at ss_cold in `signoff sim` on an otherwise quiet machine (runs
-of 19:32), so the row's ten samples cost about 19 core-minutes of CI.
+The step_mismatch bench first ran the whole monitor for 27 cycles and a
+200-point sweep of the held rail for its offsets, about 115 s a sample at
+ss_cold (runs of 19:32). It now runs the analog core with the encoder's pin
+loads and a 100-point sweep, about 55 s a sample (Section 1).
 
 23 The leaves drawn
 -------------------

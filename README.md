@@ -45,29 +45,32 @@ those cells are the kit's own and are listed without a layout, and they are
 the only schematic parts of those runs. The comparator bench runs the
 comparator and latch schematics on their own, because the drawn cell is the
 whole slice. The figures come from the CI run of `.ci/run` on a fresh clone
-at @CI_TIME@ (extracted blocks, kit cells from their netlists).
+at 02:50 (extracted blocks, kit cells from their netlists).
 
 The rows of signoff/ache_gauge.toml read as follows, at tt, ss_cold and
-ff_hot. The last three rows are the project's own.
+ff_hot. The last four rows are the project's own. The column "Analog
+blocks" says how the bench holds them: "extracted" is every block drawn and
+extracted, with the kit's standard cells from their netlists.
 
-| Row | Limit | tt / ss_cold / ff_hot | Bench | Status |
-|---|---|---|---|---|
-| function_typical | 0 wrong codes | 0 | convert | met |
-| function_corners | 0 wrong codes | 0 / 0 / 0 | convert | met |
-| threshold_error | 8 mV | 4.18 / 6.09 / 3.18 mV | ramp | met |
-| ramp_code_error | 1 LSB | 1 / 1 / 1 LSB | ramp | met |
-| step_latency | 4 cycles | 4 / 4 / 3 | step | met |
-| power | 4.2 mW | 4.09 mW (tt) | power | met |
-| startup | 500 ns | 108 / 11 / 32 ns | startup | met |
-| threshold_sigma | 5 mV | 3.87 mV (tt, 30 seeds) | slice | met |
-| threshold_sigma_stretch | 3.5 mV (stretch) | 3.87 mV | slice | not met |
-| rate_500 | 1 LSB (stretch) | 1 LSB (tt) | ramp500 | met |
-| model_agreement | 8 mV | 2.74 / 3.11 / 2.19 mV | model | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic | met |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | +0.093 ns, +0.103 ns, 0 | flow | met |
-| startup_bias | 20 mV | 0.03 / 0.08 / 0.00 mV | startup | met |
-| step_mismatch | at least 1.5 ns, every sample | 0.89 ns (ss_cold, worst of 10 seeds) | step_mismatch | not met |
-| comparator_decision | 3 ns | 6.76 / 8.89 / 6.78 ns (schematic comparator) | comparator | not met |
+| Row | Limit | tt / ss_cold / ff_hot | Bench | Analog blocks | Status |
+|---|---|---|---|---|---|
+| function_typical | 0 wrong codes | 0 | convert | extracted | met |
+| function_corners | 0 wrong codes | 0 / 0 / 0 | convert | extracted | met |
+| threshold_error | 8 mV | 4.32 / 5.93 / 3.07 mV | ramp | extracted | met |
+| ramp_code_error | 1 LSB | 1 / 1 / 1 LSB | ramp | extracted | met |
+| step_latency | 4 cycles | 4 / 4 / 3 | step | extracted | met |
+| power | 4.2 mW | 4.09 mW (tt) | power | extracted | met |
+| startup | 500 ns | 108 / 11 / 32 ns | startup | extracted | met |
+| threshold_sigma | 5 mV | 3.73 mV (tt, 30 seeds) | slice | extracted | met |
+| threshold_sigma_stretch | 3.5 mV (stretch) | 3.73 mV | slice | extracted | not met |
+| rate_500 | 1 LSB (stretch) | 1 LSB (tt) | ramp500 | extracted | met |
+| model_agreement | 8 mV | 0.75 / 2.99 / 2.08 mV | model | extracted, against the model | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic | none (RTL and gates) | met |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | +0.093 ns, +0.103 ns, 0 | flow | none (routed encoder) | met |
+| model_taps | 1 mV | 0.008 / 0.009 / 0.008 mV | taps | extracted, against the model | met |
+| startup_bias | 20 mV | 0.04 / 0.11 / 0.01 mV | startup | extracted | met |
+| step_mismatch | at least 1.5 ns, every sample | -34.5 ns (ss_cold, worst of 10 seeds) | step_mismatch | extracted analog core | not met |
+| comparator_decision | 3 ns | 6.76 / 8.89 / 6.78 ns | comparator | comparator and latch schematics | not met |
 
 The flow bench places and routes the encoder through the kit's stock
 OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
@@ -87,64 +90,70 @@ the ideal code at 1.01 V is reset's code 0, so the rail then moves to
 from the rail first reaching its level.
 
 The step_mismatch bench holds the worst-phase step down alone, over ten
-fixed mismatch seeds at ss_cold. Its row judges the decision margin, the
-time from the last comparator whose state the step changes crossing
-mid-rail at OUTB to the falling CLKS edge that register edge 4 takes, and
-the bench fails a sample whose code 20 cycles after the step is outside the
-8 mV limit. Every sample settled on code 2. The table gives each seed.
+fixed mismatch seeds at ss_cold, on the analog core with the encoder's pin
+loads. Its row judges the decision margin, the time from the last comparator
+whose state the step changes crossing mid-rail at OUTB to the falling CLKS
+edge that register edge 4 takes. The post reads the code that the registers
+take from the latch outputs, through the encoder's function, and fails a
+sample whose code 20 cycles after the step is outside the 8 mV limit. On
+nominal devices it gives latencies of 4, 4 and 3 cycles at tt, ss_cold and
+ff_hot, as the step bench does. Every sample settled on code 2. The table
+gives each seed.
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| decision margin (ns) | 2.80 | 2.48 | 1.87 | 2.48 | 0.93 | 3.63 | 0.89 | 3.36 | 2.53 | 2.30 |
-| latency (cycles) | 4 | 4 | 4 | 4 | 5 | 4 | 5 | 4 | 4 | 4 |
-| comparator 1 offset at its inputs (mV) | +0.79 | -5.85 | -0.97 | -1.62 | +0.97 | +2.56 | +1.43 | -0.82 | -3.28 | -0.29 |
-| comparator 2 offset at its inputs (mV) | -0.78 | -1.67 | -2.28 | 0.00 | -3.75 | +0.13 | -2.56 | -0.83 | -0.11 | -0.87 |
+| decision margin (ns) | 3.72 | 3.68 | 1.23 | -34.52 | 0.83 | 3.45 | 3.40 | 2.27 | 3.78 | 2.49 |
+| latency (cycles) | 4 | 4 | 5 | 19 | 5 | 4 | 4 | 4 | 4 | 4 |
+| comparator 1 offset at its inputs (mV) | -4.02 | +1.03 | +1.47 | -3.89 | -1.19 | -4.02 | -2.16 | -0.21 | +2.52 | +2.30 |
+| comparator 2 offset at its inputs (mV) | +3.07 | +1.09 | -2.01 | -4.06 | -1.85 | +2.58 | +0.47 | -0.71 | +2.10 | +0.09 |
 
-Seeds 5 and 7, whose comparator 2 has the most negative offset, miss the
-1.5 ns and register the code one cycle late, so the row stays in
-signoff/pending after four recorded attempts (design notes, Section 22).
-The bench took 10 runs of about 2 minutes each, 20 of CI's core-minutes.
+Seeds 3, 4 and 5, whose comparator 2 has the most negative offsets, miss
+the 1.5 ns. Seeds 3 and 5 register the code one cycle late. Seed 4's
+comparator 2 keeps so little overdrive that it decides 45 ns after the step
+and the code follows 19 cycles after it, still the code that the 8 mV limit
+allows. The row stays in signoff/pending after four recorded attempts
+(design notes, Section 22). The seeds are other draws than in the earlier
+runs, because the bench's netlist changed: the whole monitor's ten seeds of
+the CI run of 01:09, with every leaf drawn, gave -0.37 to 3.52 ns with two
+seeds short.
 
 The CI run caught the four planted faults: crossed_taps by function_typical
-(4 wrong codes), short_foot by model_agreement (22.2 to 23.8 mV),
-brownout_compare by logic_bench (161 failures) and shorted_unit by the
-slice's LVS. It took 2730 s of wall time and 203 core-minutes of processor
-time (`times` in .ci/run, on 8 cores), with `make model-records` and
-`make estimates` running beside it on the same machine. A second CI run on
-a fresh clone at 22:05, alone on the machine, gave the same figures in
-2224 s of wall time and 186 core-minutes, above the 150 core-minutes that
-CI is held to. Its longest single run was the ramp at ss_cold, 777 s. The
-same benches ran about twice as fast on the machine of the CI run of 15:09
-(ramp at ss_cold 374 s, 81.5 core-minutes for all but the step_mismatch
-bench and the longer start-up), so the cost depends on the machine as much
-as on the benches. Design notes, Section 1, gives the cost of each bench.
+(4 wrong codes), narrow_foot, the foot's units drawn 18.1 um wide, by
+model_taps (10.94 mV at every corner), brownout_compare by logic_bench
+(161 failures) and shorted_unit by the slice's LVS. It took 1636 s of
+wall time and 136.6 core-minutes of processor time (`times` in .ci/run,
+on 8 cores, alone on the machine), against the 150 core-minutes that CI is
+held to. Its longest single run was the ramp at tt, 421 s of ngspice (the model bench at tt took 462 s in three runs of ngspice). The same work ran at
+different speeds on this machine from run to run (design notes, Section 1,
+gives the cost of each bench), and on a machine of two cores it would take
+about 70 minutes.
 
-signoff reports these rows as met on the schematic, because the divider,
-bias mirror, ladder foot and top level have no layout of their own. The
-step, step_mismatch and startup benches probe the slice's inner nets under
-the extracted slice's flat names, so they run on the drawn slice only.
+The step, step_mismatch and startup benches probe the slice's inner nets
+under the extracted slice's flat names, so they run on the drawn slice only.
 
-The step bench's lines, referred to the rail, with the extracted slice in
+The step bench's lines, referred to the rail, with every block extracted in
 the same CI run, are these. The events are those of comparator 2 after the
 first step down, on nominal devices, counted from the step.
 
 | Figure | Line | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VSENSE 4.5 ns after the step down, from its final value | within 1 mV | +0.30 mV | -0.62 mV | -0.21 mV |
-| VSENSE 4.5 ns after the step up | within 1 mV | -1.03 mV | +0.81 mV | -1.13 mV |
-| worst tap 4.5 ns after the step down | 0.5 mV | 1.30 mV | 1.50 mV | 1.19 mV |
-| worst tap 9.5 ns after the step down | | 0.26 mV | 0.30 mV | 0.15 mV |
-| comparator 1 margin at its inputs | above 0 | 4.23 mV | 3.85 mV | 4.00 mV |
-| VBN excursion | | 6.89 mV | 6.68 mV | 7.18 mV |
-| VSENSE crosses TAP2 | | 1.26 ns | 1.12 ns | 1.39 ns |
-| DECP - DECN crosses zero | | 5.15 ns | 5.30 ns | 5.06 ns |
-| OUTB crosses mid-rail | 7 ns at ss_cold (goal) | 6.42 ns | 7.66 ns | 5.97 ns |
+| VSENSE 4.5 ns after the step down, from its final value | within 1 mV | +0.42 mV | -0.37 mV | -0.16 mV |
+| VSENSE 4.5 ns after the step up | within 1 mV | -1.16 mV | +0.55 mV | -1.16 mV |
+| worst tap 4.5 ns after the step down | 0.5 mV | 1.31 mV | 1.53 mV | 1.20 mV |
+| worst tap 9.5 ns after the step down | | 0.26 mV | 0.32 mV | 0.14 mV |
+| comparator 1 margin at its inputs | above 0 | 4.73 mV | 4.84 mV | 4.49 mV |
+| VBN excursion | | 7.06 mV | 6.83 mV | 7.37 mV |
+| VSENSE crosses TAP2 | | 1.40 ns | 1.16 ns | 1.56 ns |
+| DECP - DECN crosses zero | | 5.34 ns | 5.52 ns | 5.22 ns |
+| OUTB crosses mid-rail | 7 ns at ss_cold (goal) | 6.60 ns | 7.93 ns | 6.16 ns |
 | latch closes (falling CLKS) | | 10.41 ns | 10.47 ns | 10.35 ns |
-| decision margin (decision_margin_ns) | | 3.98 ns | 2.81 ns | 4.38 ns |
+| decision margin (decision_margin_ns) | | 3.81 ns | 2.54 ns | 4.19 ns |
 
-VSENSE misses its line after the step up at tt by 0.03 mV and at ff_hot by
-0.13 mV, and no single compensation meets all six cases (design notes,
-Sections 13 and 22). The taps miss their 0.5 mV line 4.5 ns after the step,
+With the drawn leaves, thresholds 1 and 2 sit about 1 mV lower at the rail
+(design notes, Section 23), so comparator 1 keeps about 0.6 mV more margin
+and comparator 2 about 0.3 ns less. VSENSE misses its line after the step
+up at tt and ff_hot by 0.16 mV, and no single compensation meets all six
+cases (design notes, Sections 13 and 22). The taps miss their 0.5 mV line 4.5 ns after the step,
 which the step row absorbs. Their recovery has a tail of about 1.8 ns from
 the comparators' common sources (design notes, Section 6).
 
@@ -160,7 +169,8 @@ from 1 kHz to pi/2 times the preamp's -3 dB frequency from an .ac run of the
 same deck. The bench turns KLU off with `.option sparse`, because ngspice
 refuses .noise under KLU. The kit's rhigh and rppd models make both thermal
 and flicker noise in ngspice, and the table gives their share. The figures
-come from `make estimates` (run of 21:54), because `signoff run` leaves out
+come from `make estimates` (run of 21:54, with the leaves on their schematics,
+before they were drawn), because `signoff run` leaves out
 benches whose figures no row reads.
 
 | Figure (rms) | tt | ss_cold | ff_hot |
@@ -180,7 +190,7 @@ adds little: with the output taken at OUTB, at that stage's own trip point
 stage gave 161 uV against 155 uV in the same band. Tap 0 sits 51 units
 above VSS and 14 below VREF, so its ladder noise is far above that of tap
 14 at the VREF pin. Referred to the rail, the noise adds less than 0.03 mV
-to the threshold sigma of 3.87 mV when both are summed as squares, and the
+to the threshold sigma of 3.73 mV when both are summed as squares, and the
 1.3 mV of overdrive in the comparator bench is six to seven times the input
 noise.
 
@@ -189,15 +199,15 @@ analog, with the kit's KLayout DRC, netgen LVS, Magic's extraction with
 capacitance only and one row that loads the block with its next stage. The
 slice's row runs slice 0 with the drawn divider, bias mirror and foot. The
 rows of the leaves are the project's own, each chosen so that the drawn
-block's capacitance moves it. The CI run of @CI_TIME@ gave the figures
+block's capacitance moves it. The CI run of 02:50 gave the figures
 below.
 
 | Configuration | DRC, LVS | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| slice.toml | 0 errors, match (slice and column of three) | threshold_error of slice 0 | 8 mV | @SL_TT@ | @SL_SS@ | @SL_FF@ | met, SIGNOFF PASS |
-| sense_divider.toml | 0 errors, match | sense_settling: VSENSE 4.5 ns after the rail steps down and up, worse direction, at the rail, analog core as load | 1 mV | @SD_TT@ | @SD_SS@ | @SD_FF@ | met, SIGNOFF PASS |
-| ladder_foot.toml | 0 errors, match | tap_deadline: worst tap, FOOT first, 9.5 ns after the step down, at the rail, fifteen slices above | 0.5 mV | @LF_TT@ | @LF_SS@ | @LF_FF@ | met, SIGNOFF PASS |
-| bias_mirror.toml | 0 errors, match | tail_kick: worst tail current from 1 to 9.5 ns after a 150 mV rail step, against its settled value, fifteen comparators' tails, pairs and cascodes as load | 15 % | @BM_TT@ | @BM_SS@ | @BM_FF@ | met, SIGNOFF PASS |
+| slice.toml | 0 errors, match (slice and column of three) | threshold_error of slice 0 | 8 mV | 5.17 mV | 6.96 mV | 3.56 mV | met, SIGNOFF PASS |
+| sense_divider.toml | 0 errors, match | sense_settling: VSENSE 4.5 ns after the rail steps down and up, worse direction, at the rail, analog core as load | 1 mV | 0.92 mV | 0.57 mV | 0.82 mV | met, SIGNOFF PASS |
+| ladder_foot.toml | 0 errors, match | tap_deadline: worst tap, FOOT first, 9.5 ns after the step down, at the rail, fifteen slices above | 0.5 mV | 0.26 mV | 0.35 mV | 0.13 mV | met, SIGNOFF PASS |
+| bias_mirror.toml | 0 errors, match | tail_kick: worst tail current from 1 to 9.5 ns after a 150 mV rail step, against its settled value, fifteen comparators' tails, pairs and cascodes as load | 15 % | 7.5 % | 14.2 % | 6.2 % | met, SIGNOFF PASS |
 
 The slice measures 94.7 x 31.6 um, and fifteen abut into a column of
 473.7 um with the ladder running straight through. The foot's fifty units
@@ -219,8 +229,10 @@ The threshold error on the ramp is mostly the comparator's delay on a ramp
 of 2 mV a cycle, so rising and falling transitions part by the hysteresis
 that the ramp bench prints. At 1.2 V comparator 9 sits at its threshold,
 the worst case for the power figure. Sigma at ss_cold and ff_hot comes
-from `make sigma-corners` (extracted slice, 30 seeds, run of 21:03):
-3.87 mV and 3.84 mV. The crossings of the ranges are in doc/crossings.rst,
+from `make sigma-corners` (extracted slice with the leaves on their
+schematics, 30 seeds, run of 21:03):
+3.87 mV and 3.84 mV. The crossings of the ranges are in doc/crossings.rst
+(run of 21:07, also before the leaves were drawn),
 and the history of every missed row in doc/design_notes.rst.
 
 The bench reference is 0.650 V behind 1 ohm. The ladder draws 0.6 mA from
