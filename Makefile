@@ -123,7 +123,7 @@ all: layout
 
 layout: $(LAYOUT) $(LEAVES)
 
-build/layout/slice.gds: layout/slice.tcl layout/extblock.py
+build/layout/slice.gds: layout/slice.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/slice.tcl slice_magic.gds > magic.log 2>&1
 	@grep -a "slice size" $(@D)/magic.log
@@ -132,29 +132,14 @@ build/layout/slice.gds: layout/slice.tcl layout/extblock.py
 # ------------------------------------------------------------------------------
 # Leaves below the column
 # ------------------------------------------------------------------------------
-# The foot's fifty units, drawn as the slice's unit and strap
-build/layout/ladder_foot.gds: layout/ladder_foot.tcl layout/extblock.py
-	@mkdir -p $(@D)/ladder_foot
-	cd $(@D)/ladder_foot && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ladder_foot.tcl \
-	    ladder_foot_magic.gds > magic.log 2>&1
-	@grep -a "ladder_foot size" $(@D)/ladder_foot/magic.log
-	$(KLAYOUTPY) layout/extblock.py $(@D)/ladder_foot/ladder_foot_magic.gds $@
-
-# The bias mirror under the column's through-lines, right of the foot
-build/layout/bias_mirror.gds: layout/bias_mirror.tcl layout/extblock.py
-	@mkdir -p $(@D)/bias_mirror
-	cd $(@D)/bias_mirror && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bias_mirror.tcl \
-	    bias_mirror_magic.gds > magic.log 2>&1
-	@grep -a "bias_mirror size" $(@D)/bias_mirror/magic.log
-	$(KLAYOUTPY) layout/extblock.py $(@D)/bias_mirror/bias_mirror_magic.gds $@
-
-# The sense divider below the mirror
-build/layout/sense_divider.gds: layout/sense_divider.tcl layout/extblock.py
-	@mkdir -p $(@D)/sense_divider
-	cd $(@D)/sense_divider && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sense_divider.tcl \
-	    sense_divider_magic.gds > magic.log 2>&1
-	@grep -a "sense_divider size" $(@D)/sense_divider/magic.log
-	$(KLAYOUTPY) layout/extblock.py $(@D)/sense_divider/sense_divider_magic.gds $@
+# The foot's fifty units as the slice's unit and strap, the bias mirror under
+# the column's through-lines and the sense divider below the mirror
+$(LEAVES): build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@mkdir -p $(@D)/$*
+	cd $(@D)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	    $*_magic.gds > magic.log 2>&1
+	@grep -a "$* size" $(@D)/$*/magic.log
+	$(KLAYOUTPY) layout/extblock.py $(@D)/$*/$*_magic.gds $@
 
 # Three abutted slices, so that DRC and LVS see the joins of the column.
 build/layout/column.gds: build/layout/slice.gds layout/column.py

@@ -518,10 +518,11 @@ across the divider on Metal5 (45 um, 5 fF) and the links to the clock buffer
 and the encoder, which are the kit's cells and not drawn here. Each block
 passes the kit's KLayout DRC and netgen LVS in its own configuration, and
 the slice also as a column of three. Every row of the monitor runs the four
-drawn blocks extracted. The joins of the foot with slice 0 and of the
-mirror and divider with the column are placed in the floorplan picture, and
-only the foot's join had a DRC run of its own (one slice above the foot,
-0 errors, outside CI).
+drawn blocks extracted. The floorplan of the column with its leaves
+(layout/core_floorplan.py, the source of the picture below) passed the
+kit's three KLayout decks with 0 errors in one run outside CI (03:22), so
+the joins of the foot, the mirror and the divider with the column are clean
+as placed. It has no LVS of its own: the top level stays SPICE.
 
 `make ladder-rc` extracts the resistance of one ladder pitch and of the
 drawn foot with Magic, outside CI. The run of 00:55 gave a unit with its

@@ -27,33 +27,7 @@ set fold_bar     10
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    set xa [snap [expr {min($x0, $x1)}]]
-    set xb [snap [expr {max($x0, $x1)}]]
-    set ya [snap [expr {min($y0, $y1)}]]
-    set yb [snap [expr {max($y0, $y1)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc place {cell name x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$cell $name {*}$args
-    select cell $name
-    set b [box values]
-    select clear
-    return $b
-}
-
-proc pin {name layer x y index} {
-    set xs [snap $x]
-    set ys [snap $y]
-    box ${xs}um ${ys}um ${xs}um ${ys}um
-    label $name c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # ------------------------------------------------------------------------------
 # Floorplan

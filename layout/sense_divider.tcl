@@ -30,37 +30,11 @@ set bus_gap  0.6
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    set xa [snap [expr {min($x0, $x1)}]]
-    set xb [snap [expr {max($x0, $x1)}]]
-    set ya [snap [expr {min($y0, $y1)}]]
-    set yb [snap [expr {max($y0, $y1)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc vwire {layer x y0 y1 {w 0.26}} {
-    rect $layer [expr {$x - $w / 2}] $y0 [expr {$x + $w / 2}] $y1
-}
-
-proc hwire {layer y x0 x1 {w 0.26}} {
-    rect $layer $x0 [expr {$y - $w / 2}] $x1 [expr {$y + $w / 2}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # A via array over a rectangle, 0.1 um inside it on every side
 proc cuts {via x0 y0 x1 y1} {
     rect $via [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-}
-
-proc place {cell name x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$cell $name {*}$args
-    select cell $name
-    set b [box values]
-    select clear
-    return $b
 }
 
 # ------------------------------------------------------------------------------
@@ -208,13 +182,6 @@ foreach {via lower upper} {via1 m1 m2 via2 m2 m3} {
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-proc pin {name layer x y index} {
-    set xs [snap $x]
-    set ys [snap $y]
-    box ${xs}um ${ys}um ${xs}um ${ys}um
-    label $name c $layer
-    port make $index
-}
 
 set ytop [expr {$height - 0.15}]
 pin VDD    m4 [dict get $port_x VDD] $ytop 1

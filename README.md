@@ -214,7 +214,8 @@ The slice measures 94.7 x 31.6 um, and fifteen abut into a column of
 are the slice's own unit and strap, in five columns of ten below the
 column's ladder, and the mirror and the divider sit below the column's
 through-lines. doc/slice_layout.png shows the slice and doc/core_layout.png
-the column with the leaves. The foot's row at 4.5 ns after the step, the
+the column with the leaves, a floorplan that passed the kit's three DRC
+decks with 0 errors in one run outside CI. The foot's row at 4.5 ns after the step, the
 plan's line of 0.5 mV, reads about 1.3 mV with the drawn foot or its
 schematic alike, the tail of the comparators' common sources that the step
 bench also shows, so the row judges the taps at 9.5 ns, when the
@@ -298,7 +299,7 @@ The sources are arranged as follows.
 |---|---|
 | xschem/ | leaf cells: comparator, dlatch, sense_divider, ladder_foot, bias_mirror |
 | spice/ | slice, column of three and top level (ache_gauge) |
-| layout/ | Magic scripts of the slice, the sense divider, the ladder foot and the bias mirror, their GDS fix-up, the column of three, ladder extraction, the floorplan of the column with its leaves and the pictures |
+| layout/ | Magic scripts of the slice, the sense divider, the ladder foot and the bias mirror with their shared drawing helpers, their GDS fix-up, the column of three, ladder extraction, the floorplan of the column with its leaves and the pictures |
 | rtl/, flow/ | encoder in SystemVerilog, its Yosys script, and its OpenROAD configuration and constraints |
 | model/ | real-number model, its ramp testbench, the encoder's self-checking bench, its reset test and their run script |
 | benches/ | ngspice decks of the sign-off rows |
