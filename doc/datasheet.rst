@@ -580,9 +580,9 @@ Two rows of the project's own are not met. The comparator decides in
 input step, to 1.3 mV of overdrive, against 3 ns (schematic, CI,
 comparator bench). The step row is met with that comparator on nominal
 devices, so the decision line of the timing budget is borrowed from its
-margin. Over mismatch at ss_cold two seeds of ten keep 0.89 and 0.93 ns of
-decision margin against 1.5 ns and register the code one cycle late
-(Section 5). The attempts on both are recorded in the design notes,
+margin. Over mismatch at ss_cold three seeds of ten keep 1.23, 0.83 and
+-34.5 ns of decision margin against 1.5 ns and register the code late, the
+last by 19 cycles, though every seed settles on the right code (Section 5). The attempts on both are recorded in the design notes,
 Sections 7 and 22.
 
 The deepest-droop hold (DEEPEST[3:0] and CLEAR) is not built. Its ten
