@@ -201,7 +201,18 @@ step_mismatch 9.1 (ten samples of about 55 s), the 30 slice samples 7.4,
 ramp500 6.5 (389 s), the planted faults 5.7, power 2.3, the flow 1.9, taps
 1.6 and the leaves' benches 2.5. The longest single run of ngspice was the
 ramp at tt, 421 s. On a machine of two cores the same work would take about
-70 minutes.
+70 minutes. A second run at 03:22, of the same circuits with the layout
+scripts' helpers moved to layout/draw.tcl (the same GDS, compared with
+KLayout), gave the same figures in 1919 s and 160.7 core-minutes: every
+bench took 20 to 30 % longer (ramp at tt 544 s against 421 s). The cost
+therefore lies on both sides of the 150 core-minutes on this machine. The
+levers left are the DRC of every drawn block in each of the three leaf
+configurations (about 10 core-minutes), the bias mirror's fingers unmerged
+in its extraction (sixteen devices where six would do, fifteen times over
+in the model bench's characterisation), the start-up hold to 400 ns (the
+self-bias nodes at ss_cold are within 2 mV of their operating point by
+350 ns), and the cosimulated encoder for the benches that do not need the
+kit cells' own timing (Section 24).
 
 Trapezoidal integration
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -123,10 +123,15 @@ model_taps (10.94 mV at every corner), brownout_compare by logic_bench
 (161 failures) and shorted_unit by the slice's LVS. It took 1636 s of
 wall time and 136.6 core-minutes of processor time (`times` in .ci/run,
 on 8 cores, alone on the machine), against the 150 core-minutes that CI is
-held to. Its longest single run was the ramp at tt, 421 s of ngspice (the model bench at tt took 462 s in three runs of ngspice). The same work ran at
-different speeds on this machine from run to run (design notes, Section 1,
-gives the cost of each bench), and on a machine of two cores it would take
-about 70 minutes.
+held to. Its longest single run was the ramp at tt, 421 s of ngspice (the
+model bench at tt took 462 s in three runs of ngspice). A second run at
+03:22, of the same circuits with the layout scripts' helpers shared (the
+same GDS), gave the same figures in 1919 s and 160.7 core-minutes, every
+bench 20 to 30 % slower (ramp at tt 544 s). The cost on this machine
+therefore lies on both sides of the 150 core-minutes, and the cap is not
+met with margin. Design notes, Section 1, gives the cost of each bench and
+the levers left. On a machine of two cores the work takes 70 to 80
+minutes.
 
 The step, step_mismatch and startup benches probe the slice's inner nets
 under the extracted slice's flat names, so they run on the drawn slice only.
