@@ -194,8 +194,7 @@ ladder-rc: build/layout/slice.gds build/layout/ladder_foot.gds
 doc/slice_layout.png: build/layout/slice.gds layout/plot_slice.py
 	$(KLAYOUTPY) layout/plot_slice.py $< $@
 
-CORE_LEAVES := build/layout/slice.gds build/layout/ladder_foot.gds \
-               build/layout/bias_mirror.gds build/layout/sense_divider.gds
+CORE_LEAVES := build/layout/slice.gds $(LEAVES)
 
 build/layout/core_floorplan.gds: $(CORE_LEAVES) layout/core_floorplan.py
 	$(KLAYOUTPY) layout/core_floorplan.py $(CORE_LEAVES) $@

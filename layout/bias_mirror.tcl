@@ -217,22 +217,7 @@ lappend drops [list IBIAS $res_x $res_low 2] [list VBN $res_x $res_high 2]
 # ------------------------------------------------------------------------------
 # Pins to tracks
 # ------------------------------------------------------------------------------
-set reach {}
-foreach {pins tracks dir} [list $npins $ntrack 1 $ppins $ptrack -1] {
-    foreach pin $pins {
-        lassign $pin net kind px py
-        set ty [dict get $tracks $net]
-        set end [expr {$ty + $dir * 0.19}]
-        if {$kind eq "col"} {
-            vwire m1 $px $py $end
-            stack $px $ty 1 2
-        } else {
-            vwire m3 $px $py $end
-            stack $px $ty 2 3
-        }
-        dict lappend reach "$dir $net" $px
-    }
-}
+set reach [pins_to_tracks $npins $ntrack $ppins $ptrack]
 
 foreach drop $drops {
     lassign $drop net dx dy to

@@ -52,3 +52,27 @@ proc pin {name layer x y index} {
 proc lmax {values} { return [tcl::mathfunc::max {*}$values] }
 
 proc lmin {values} { return [tcl::mathfunc::min {*}$values] }
+
+# Each pin of the NMOS row drops onto its net's track above the row, and each
+# of the PMOS row onto its track below, a column on Metal1 and a gate on
+# Metal3. A pin is {net col|gate x y}. Returns the x of every drop by
+# direction and net, for the track wires that join them.
+proc pins_to_tracks {npins ntrack ppins ptrack} {
+    set reach {}
+    foreach {pins tracks dir} [list $npins $ntrack 1 $ppins $ptrack -1] {
+        foreach pin $pins {
+            lassign $pin net kind px py
+            set ty [dict get $tracks $net]
+            set end [expr {$ty + $dir * 0.19}]
+            if {$kind eq "col"} {
+                vwire m1 $px $py $end
+                stack $px $ty 1 2
+            } else {
+                vwire m3 $px $py $end
+                stack $px $ty 2 3
+            }
+            dict lappend reach "$dir $net" $px
+        }
+    }
+    return $reach
+}

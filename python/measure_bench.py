@@ -135,10 +135,14 @@ def bias_path(path):
 # ------------------------------------------------------------------------------
 
 def measure_bench(arguments):
-    if arguments.bench == "decision" and arguments.from_latches:
+    if arguments.bench == "decision":
         waves_path = arguments.waves if arguments.waves else run_folder() / WAVES_NAME
         waves = read_table(waves_path, DECISION_COLUMNS)
-        table = measure.latched_samples(waves, arguments.period, arguments.bo_code)
+        if arguments.from_latches:
+            table = measure.latched_samples(waves, arguments.period, arguments.bo_code)
+        else:
+            table = read_table(samples_path(arguments), MONITOR_COLUMNS)
+            check_grid(table["time"], arguments.period)
         return measure.decision(waves, table, arguments.bo_code, arguments.period,
                                 arguments.step)
 
@@ -155,11 +159,6 @@ def measure_bench(arguments):
                             arguments.up_steps)
     if arguments.bench == "slice":
         return measure.slice_threshold(table, arguments.shift, arguments.nominal)
-    if arguments.bench == "decision":
-        waves_path = arguments.waves if arguments.waves else run_folder() / WAVES_NAME
-        waves = read_table(waves_path, DECISION_COLUMNS)
-        return measure.decision(waves, table, arguments.bo_code, arguments.period,
-                                arguments.step)
 
     result = measure.startup(table, arguments.bo_code, arguments.period,
                              arguments.level_time, arguments.step_time)

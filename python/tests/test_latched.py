@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 
 import measure_bench
-from ache_gauge import MeasureError, measure, read_table
+from ache_gauge import MeasureError, measure
 from ache_gauge.transfer import registered_outputs
-from synthetic import nominal_thresholds, thermometer_codes, write_table
+from synthetic import write_table
 from test_decision import BO_CODE, PERIOD, RESOLVE, STEP, STOP, TURNS, clock_at, output_at, rail_at
 
 
