@@ -149,13 +149,22 @@ build/layout/column_lvs.spice: build/layout/slice_lvs.spice spice/column.spice
 	cat $^ > $@
 
 # Magic's extraction of the slice, with the fingers of each device merged so
-# that ngspice evaluates one model per device.
+# that ngspice evaluates one model per device, and the dummies whose
+# terminals are all one net left out.
 EXTRACTED := build/layout/slice_extracted.spice
 all: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT) python/merge_fingers.py
 	$(SIGNOFF) extract signoff/slice.toml slice -D slice_extracted= --out build/signoff/extract
 	$(PYTHON) python/merge_fingers.py build/extracted/slice.spice $@
+
+# The bias mirror likewise
+MIRROR_EXTRACTED := build/layout/bias_mirror_extracted.spice
+all: $(MIRROR_EXTRACTED)
+
+$(MIRROR_EXTRACTED): build/layout/bias_mirror.gds build/xschem/bias_mirror.spice python/merge_fingers.py
+	$(SIGNOFF) extract signoff/bias_mirror.toml bias_mirror -D mirror_extracted= --out build/signoff/extract_mirror
+	$(PYTHON) python/merge_fingers.py build/extracted/bias_mirror.spice $@
 
 # The schematic of the slice with the subcircuits that it instantiates.
 build/layout/slice_lvs.spice: build/xschem/comparator.spice build/xschem/dlatch.spice spice/slice.spice

@@ -42,7 +42,10 @@ XU12 TAP12 TAP11 0 rppd w=20e-6 l=1e-6 m=1 b=0
 XU13 TAP13 TAP12 0 rppd w=20e-6 l=1e-6 m=1 b=0
 XU14 VREF  TAP13 0 rppd w=20e-6 l=1e-6 m=1 b=0
 
-.tran {period} {86*period} 0 100p
+* The rail has no edge, so the step is not limited, as in the ramps. A
+* 100 ps limit took 44 % more time points for thresholds within 0.5 mV, one
+* step of the sweep's resolution on either half.
+.tran {period} {86*period}
 
 .control
 run

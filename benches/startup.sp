@@ -13,15 +13,15 @@
 * Rail from 0 V to the nearest code centre inside 1.01 V to 1.31 V
 * ------------------------------------------------------------------------------
 * vdd = 1.20 V sits on threshold 9, so the rail stops at a code centre instead.
-* The self-bias nodes are judged at that level at 396 ns. At 1.01 V the ideal
+* The self-bias nodes are judged at that level at 346 ns. At 1.01 V the ideal
 * code is reset's code 0, so the rail then moves to 1.03 V, where the code
-* can only come from the comparators, and the code is timed from 401 ns.
+* can only come from the comparators, and the code is timed from 351 ns.
 .param level = {min(1.31, max(1.01, 1.01 + 0.02*floor((vdd - 1.01)/0.02 + 0.5 + 1e-6)))}
 .param final = {max(level, 1.03)}
 VRAIL RAIL 0 PWL(0 {supply_ramp > 0 ? 0 : level} {max(supply_ramp, 1p)} {level}
-+ 400n {level} 401n {final})
++ 350n {level} 351n {final})
 
-.tran 4n 448n 0 200p uic
+.tran 4n 398n 0 200p uic
 
 .control
 run
@@ -34,21 +34,21 @@ setplot tran1
 * self-bias nodes at the end of start-up
 * The drawn slice is extracted flat, and signoff renames inner probes only one
 * level below the deck, so the probes carry the extracted names.
-meas tran start0 find v(xdut.xcore.xs0.xcmp_selfbias) at=396n
-meas tran start1 find v(xdut.xcore.xs1.xcmp_selfbias) at=396n
-meas tran start2 find v(xdut.xcore.xs2.xcmp_selfbias) at=396n
-meas tran start3 find v(xdut.xcore.xs3.xcmp_selfbias) at=396n
-meas tran start4 find v(xdut.xcore.xs4.xcmp_selfbias) at=396n
-meas tran start5 find v(xdut.xcore.xs5.xcmp_selfbias) at=396n
-meas tran start6 find v(xdut.xcore.xs6.xcmp_selfbias) at=396n
-meas tran start7 find v(xdut.xcore.xs7.xcmp_selfbias) at=396n
-meas tran start8 find v(xdut.xcore.xs8.xcmp_selfbias) at=396n
-meas tran start9 find v(xdut.xcore.xs9.xcmp_selfbias) at=396n
-meas tran start10 find v(xdut.xcore.xs10.xcmp_selfbias) at=396n
-meas tran start11 find v(xdut.xcore.xs11.xcmp_selfbias) at=396n
-meas tran start12 find v(xdut.xcore.xs12.xcmp_selfbias) at=396n
-meas tran start13 find v(xdut.xcore.xs13.xcmp_selfbias) at=396n
-meas tran start14 find v(xdut.xcore.xs14.xcmp_selfbias) at=396n
+meas tran start0 find v(xdut.xcore.xs0.xcmp_selfbias) at=346n
+meas tran start1 find v(xdut.xcore.xs1.xcmp_selfbias) at=346n
+meas tran start2 find v(xdut.xcore.xs2.xcmp_selfbias) at=346n
+meas tran start3 find v(xdut.xcore.xs3.xcmp_selfbias) at=346n
+meas tran start4 find v(xdut.xcore.xs4.xcmp_selfbias) at=346n
+meas tran start5 find v(xdut.xcore.xs5.xcmp_selfbias) at=346n
+meas tran start6 find v(xdut.xcore.xs6.xcmp_selfbias) at=346n
+meas tran start7 find v(xdut.xcore.xs7.xcmp_selfbias) at=346n
+meas tran start8 find v(xdut.xcore.xs8.xcmp_selfbias) at=346n
+meas tran start9 find v(xdut.xcore.xs9.xcmp_selfbias) at=346n
+meas tran start10 find v(xdut.xcore.xs10.xcmp_selfbias) at=346n
+meas tran start11 find v(xdut.xcore.xs11.xcmp_selfbias) at=346n
+meas tran start12 find v(xdut.xcore.xs12.xcmp_selfbias) at=346n
+meas tran start13 find v(xdut.xcore.xs13.xcmp_selfbias) at=346n
+meas tran start14 find v(xdut.xcore.xs14.xcmp_selfbias) at=346n
 
 * Reference run from the operating point at the same level. A monitor whose
 * self-biased stages failed to start would differ here, even where a dead

@@ -11,15 +11,18 @@ Crossings
 
 The three sign-off corners hold process, supply, temperature and passives
 together. The shortest bench of each block was also run at the crossings
-below, outside CI, from benches/crossings.toml with `signoff sim`. The
-slice is the drawn one, extracted by Magic with capacitance only and its
-fingers merged, and the other blocks are schematics, the comparator bench's
-comparator and latch included. The run of 21:07 behind the table is of the
-design as it stands, with the self-biased stage of design notes Section 22
-and 2.8 pF of divider compensation. The step bench runs the encoder as
-transistors. Its decision margin at these crossings (comparator 2, from
-OUTB crossing mid-rail to the latch closing, on nominal devices) is 2.54,
-4.37, 4.19, 4.14 and 3.97 ns in the order of the table.
+below, outside CI, from benches/crossings.toml with `signoff sim`. Every
+analog block is the drawn one, extracted by Magic with capacitance only
+(the slice and the bias mirror with their fingers merged), and the
+comparator bench's comparator and latch are schematics. The run of 06:20
+behind the table is of the design as it stands. The step bench runs the
+encoder as transistors. Its decision margin at these crossings (comparator
+2, from OUTB crossing mid-rail to the latch closing, on nominal devices) is
+2.31, 4.18, 3.94, 3.90 and 3.81 ns in the order of the table. Against the
+run of 21:07, with the leaves on their schematics, the slice's threshold
+error is 1.0 to 2.0 mV larger at every crossing, because the drawn foot no
+longer hides part of slice 0's offset (design notes, Section 23), and
+ss_cold_bcs keeps 0.75 mV of margin.
 
 .. list-table::
    :header-rows: 1
@@ -75,16 +78,16 @@ and stands in signoff/pending.
      - at most 3 ns
      - 8.89 (missed)
      - 6.78 (missed)
-     - 6.07 (missed)
+     - 6.08 (missed)
      - 6.76 (missed)
      - 6.76 (missed)
    * - slice_threshold_error
      - at most 8 mV
-     - 5.25
-     - 2.57
-     - 2.98
-     - 4.05
-     - 4.39
+     - 7.25
+     - 3.56
+     - 3.98
+     - 5.05
+     - 5.38
    * - step_latency
      - at most 4 cycles
      - 4

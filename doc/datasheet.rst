@@ -235,11 +235,11 @@ and bench cells as the kit's standard cells from their SPICE netlists.
 Every row is met except two rows of the project's own that stand in the
 pending list (Section 11), the comparator decision and the decision margin
 of the step over mismatch, and the stretch sigma. The threshold sigma at
-ss_cold and ff_hot is 3.87 mV and 3.84 mV (extracted slice with the leaves
-on their schematics, `make sigma-corners`, run of 21:03, not run again since
-the leaves were drawn). Each 30-seed figure is one draw: with the bias
-mirror drawn and the others schematic, the CI run of 00:31 read 4.37 mV at
-tt, because a changed netlist hands each device other random numbers.
+ss_cold and ff_hot is 3.78 mV and 3.85 mV (every block drawn and
+extracted, `make sigma-corners`, run of 06:16). Each 30-seed figure is one
+draw: with the bias mirror drawn and the others schematic, the CI run of
+00:31 read 4.37 mV at tt, because a changed netlist hands each device other
+random numbers.
 
 .. image:: threshold_error.png
 
@@ -520,16 +520,16 @@ passes the kit's KLayout DRC and netgen LVS in its own configuration, and
 the slice also as a column of three. Every row of the monitor runs the four
 drawn blocks extracted. The floorplan of the column with its leaves
 (layout/core_floorplan.py, the source of the picture below) passed the
-kit's three KLayout decks with 0 errors in one run outside CI (03:22), so
+kit's three KLayout decks with 0 errors in one run outside CI (06:13), so
 the joins of the foot, the mirror and the divider with the column are clean
 as placed. It has no LVS of its own: the top level stays SPICE.
 
 `make ladder-rc` extracts the resistance of one ladder pitch and of the
-drawn foot with Magic, outside CI. The run of 00:55 gave a unit with its
-strap of 16.4906 ohm against 16.4985 ohm for the schematic unit, a drawn
-foot of 824.155 ohm against 824.925 ohm for fifty schematic units (-0.40 ohm
-from the pitch error, -0.37 ohm from the four folds), and a worst tap error
-of the whole ladder of -0.097 mV at the rail, at tap 0.
+drawn foot with Magic, outside CI. The run of 05:31, with the straps' vias
+ending 2 um past the contact rows, gave a unit with its strap of
+16.5014 ohm against 16.4985 ohm for the schematic unit, a drawn foot of
+824.847 ohm against 824.925 ohm for fifty schematic units, and a worst tap
+error of the whole ladder of -0.058 mV at the rail, at tap 0.
 
 .. image:: slice_layout.png
 
@@ -559,18 +559,17 @@ shows.
 
 Records too long for the transistor benches use the model, with the
 parameters of the model bench at each corner (`make model-records`, run of
-21:41, before the leaves were drawn and before the characterisation swept
-at 2 mV a cycle; it was not run again). On a ramp of 0.2 mV a cycle both ways, every threshold lies within
-2.7 mV of nominal at every corner, and the code is within 1 LSB. On a
-train of 72 column-ADC droops below 1.21 V, 1 to 8 LSB deep and 2 to 10
-cycles long with 1 ns edges, the deepest registered code equals the ideal
-code of the droop's bottom for every droop at tt and ff_hot. At ss_cold
-the droop 8 LSB deep and 2 cycles long reads 1 LSB short, and the other 71
-read their ideal code. Its bottom at 1.05 V lasts about as long as
-comparator 2 needs to decide there on the step (7.7 ns), and the record
-was not taken further. doc/model_records.rst holds the tables (model,
-`python/model_records.py`, the script of `make model-records`). These
-records come from the model alone and were not run on transistors.
+06:05, every block drawn and extracted). On a ramp of 0.2 mV a cycle both
+ways, every threshold lies within 3.5 mV of nominal at every corner, and
+the code is within 1 LSB. On a train of 72 column-ADC droops below 1.21 V,
+1 to 8 LSB deep and 2 to 10 cycles long with 1 ns edges, the deepest
+registered code equals the ideal code of the droop's bottom for every
+droop at every corner. The run of 21:41, before the leaves were drawn, read
+the droop 8 LSB deep and 2 cycles long at ss_cold 1 LSB short, whose bottom
+at 1.05 V lasts about as long as comparator 2 needs to decide there.
+doc/model_records.rst holds the tables (model, `python/model_records.py`,
+the script of `make model-records`). These records come from the model
+alone and were not run on transistors.
 
 11 Open items
 -------------
@@ -585,8 +584,11 @@ margin. Over mismatch at ss_cold three seeds of ten keep 1.23, 0.83 and
 last by 19 cycles, though every seed settles on the right code (Section 5). The attempts on both are recorded in the design notes,
 Sections 7 and 22.
 
-The deepest-droop hold (DEEPEST[3:0] and CLEAR) is not built. Its ten
-flops and compare would take the encoder from 660 to 1186 transistors and
-every bench that runs the encoder on transistors about 40 % longer, which
-the CI cost does not hold yet (design notes, Section 24). The stretch sigma
+The deepest-droop hold (DEEPEST[3:0] and CLEAR) is not in the macro. Run
+outside it, the hold passed the logic bench, the reset test and the flow,
+but its ten flops and compare take the encoder from 660 to 1112
+transistors, and the convert bench at ss_cold then ran 41 % longer per ns
+and lost its time step at the 200 ps step limit. The benches that run the
+encoder on transistors would add about 35 core-minutes to CI, beyond its
+150 (design notes, Section 24). The stretch sigma
 of 3.5 mV is missed at 3.73 mV.

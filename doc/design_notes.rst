@@ -293,6 +293,56 @@ schematic and read 11.1 mV. Once the foot was drawn, the fault became a
 foot unit drawn 18.1 um wide instead of 20.1 um (narrow_foot), which read
 10.9 mV at tt in `signoff sim`. Each run takes about 37 s.
 
+Checks of the drawn blocks and their netlists
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three leaf configurations and the slice's each list every drawn block,
+so each ran the kit's DRC of the foot, and the foot took 126 s of the 180 s
+of one DRC run. Its fifty straps carried Via1 to Via4 as arrays over their
+whole length, 134,000 cuts a layer. Current changes metal only at a contact
+row, so the strap's arrays of the slice and the foot now end 2 um past the
+contact rows and the folds between the foot's columns carry no vias of
+their own. The foot has 17,900 cuts a layer, its DRC takes 28 s, and the
+four configurations took 181, 143, 163 and 32 s of processor time against
+374, 338, 399 and 37 s (runs of 04:37 and 05:18, each with the others
+running). The capacitance-only netlists of the slice and the foot are the
+same as before, so every figure of the four configurations stayed the same
+to the printed digit. `make ladder-rc` gives the strap of one pitch
+0.0849 ohm against 0.0741 ohm (Section 12).
+
+The bias mirror's extraction now has its fingers merged as the slice's,
+and both drop the dummies whose four terminals are one net, two in each
+slice and two in the mirror, which carry no current or charge. The whole
+monitor keeps 575 MOS in the slices and the mirror against 613. Convert at
+ss_cold lost its time step at the same 44.58 ns with and without the
+dummies and the merge (Section 24), so the change moves no waveform that
+the solver can tell apart, and the tail row read 7.54, 14.18 and 6.20 %
+before and after.
+
+The start-up bench judges the self-bias nodes 246 ns after the rail reaches
+its level instead of 296 ns, and moves the rail 50 ns earlier, which takes
+50 ns of 448 ns off each of its three runs. At ss_cold the nodes lie within
+about 2 mV of their reference by then (Section 21).
+
+The slice bench sweeps the rail at 1 mV a cycle with no edge, so it runs
+without the 100 ps step limit, as the ramps do. One sample took 3774 time
+points against 5436, and the same thirty seeds at tt 502 s against 728 s
+in all (`signoff sim`, three at once). The sigma read 3.7959 mV against
+3.7960 mV, and the largest change of a sample's threshold was 0.50 mV, half
+the sweep's step on one half, in one sample.
+
+Charge tolerance
+~~~~~~~~~~~~~~~~
+
+Matrix loading takes 99 % of a whole-circuit run, and the analog core took
+48 time points a cycle on 30 cycles at tt (1454 points, 5432 iterations,
+57 s). With `chgtol` at 1e-13 instead of ngspice's 1e-14 the same cycles
+took 907 points, and the slice configuration's thresholds moved by
+0.002 mV at most. The ramps moved by up to 0.06 mV and ran about a third
+faster, but the convert bench at ss_cold lost its time step at 72 ns
+("trouble with node vpin"), which the default tolerance does not. The
+tolerance stays at ngspice's default.
+
 2 Lost time step on the long benches
 ------------------------------------
 
@@ -677,7 +727,7 @@ only until 59.3 ns, where it stopped with "timestep too small" at VPIN on
 the rail edge back up to 1.20 V. With a 100 ps limit it completed in 214 s
 of CPU against 267 s at 50 ps with the first-cut latch, for the same
 latency. Every deck with a rail edge now limits the step to 100 ps, and the
-ramps run without a limit (Section 1).
+ramps and the slice bench run without a limit (Section 1).
 
 11 Inner probes of the drawn slice
 ----------------------------------
@@ -700,9 +750,11 @@ that the unit with its straps to the next slice equals the schematic unit,
 which the foot's fifty units also are. `make ladder-rc` extracts columns of
 two and three abutted slices with wire resistance and takes their
 difference, which is one pitch free of the end pieces. Its run on the slice
-as drawn, with the 31.58 um pitch of Section 22 (kit models at typical, run
-of 21:08), gave the figures below. The 32.58 um pitch before it gave a strap
-of 0.0754 ohm and an error of -0.0066 ohm.
+as drawn, with the 31.58 um pitch of Section 22 and the strap's vias ending
+2 um past the contact rows (Section 1, kit models at typical, run of
+05:31), gave the figures below. With vias over the whole strap the run of
+21:08 gave a strap of 0.0741 ohm and an error of -0.0079 ohm, and the
+32.58 um pitch before it a strap of 0.0754 ohm and an error of -0.0066 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -712,13 +764,19 @@ of 0.0754 ohm and an error of -0.0066 ohm.
    * - drawn unit, 20.1 x 1 um
      - 16.4165 ohm
    * - strap, metal and vias of one pitch
-     - 0.0741 ohm
+     - 0.0849 ohm
    * - unit with its strap
-     - 16.4906 ohm
+     - 16.5014 ohm
    * - schematic unit, 20 x 1 um
      - 16.4985 ohm
    * - error of one pitch
-     - -0.0079 ohm (-0.05 %)
+     - +0.0029 ohm (+0.02 %)
+   * - drawn foot, fifty units with their straps and four folds
+     - 824.847 ohm
+   * - fifty schematic units
+     - 824.925 ohm
+   * - worst tap error of the whole ladder, at the rail
+     - -0.058 mV (tap 0)
 
 Magic also reports 0.509 ohm for the poly contact cuts, which the strap
 figure leaves out because the kit's rppd model already holds its contact
@@ -727,7 +785,13 @@ simulates carries the 20.1 um unit without its strap, so each unit
 simulates about 0.08 ohm low there, which raises threshold 0 by about
 1 mV at the rail. The contact-cut figure comes from a short parse of the
 extracted netlist inside layout/ladder_rc.tcl, which has no test of its
-own.
+own. Once the foot's folds lost their vias, Magic put part of the fold
+metal into the resistors at the contacts of the four units beside the
+bottom folds (0.62 ohm a terminal against 0.25 ohm at the others), so the
+parse of the foot's own terminals read 26.99 ohm of cuts against 25.47 ohm
+and the foot 1.5 ohm lower than drawn. The foot's units have the column's
+contact rows, so the foot now takes fifty times the column's cut of one
+unit.
 
 13 The drawn slice in the monitor
 ---------------------------------
@@ -954,9 +1018,11 @@ extracted slice, run of 19:58). The stages had started but were still
 settling, because at 1.0 V, ss and -40 C the self-biased stage runs on about
 2.5 uA. The check now comes 296 ns after the rail reaches its level, as
 before, where every node lies within 0.11 mV of its reference (run of
-20:13), and the rail moves to 1.03 V at 400 ns. Code 1 then holds from the
-third rising edge after the move, 11 ns after it. Row startup_bias holds
-every node within 20 mV at every corner. A node still at its starting 0 V
+20:13), and the rail moved to 1.03 V at 400 ns. Code 1 then holds from the
+third rising edge after the move, 11 ns after it. To save time the check
+now comes 246 ns after the rail reaches its level and the rail moves at
+350 ns (Section 1). Row startup_bias holds every node within 20 mV at every
+corner. A node still at its starting 0 V
 would miss it by 0.32 to 0.40 V, its operating point at ss_cold.
 
 22 The step over mismatch at ss_cold
@@ -1170,14 +1236,27 @@ the threshold rows carry the comparator's offset as it is.
 24 Cost of the deepest-droop hold
 ---------------------------------
 
-The hold needs ten more flops (running minimum, DEEPEST, the first valid
-code and CLEAR's last value) and a 4-bit compare. Synthesised with the
-project's script, the encoder grows from 76 cells and 660 transistors to
-116 cells and 1186. Every bench that runs the encoder on transistors
-(convert, step, step_mismatch, startup, power, taps) would take about 40 %
-more time per cycle, about 30 core-minutes of CI. With trtol at 7
-(Section 1), a cycle of the whole circuit with the cosimulated encoder took
-1.3 s at tt, against 4.3 s with the encoder on transistors and the 100 ps
-step limit of the convert bench. The hold therefore waits for a split of the
-benches in which only those that need the kit cells' own timing keep them
-on transistors.
+The hold was built and run outside the product: DEEPEST[3:0] and
+CLEAR in the encoder, the model and the top level, the logic bench with
+CLEAR pulses of 1 to 8 cycles and a reset in mid-run (1014 checks, 0
+failures), the reset test (0 unknown outputs), the flow (setup slack
++0.086 ns and hold slack +0.081 ns, 0 route violations) and the convert
+bench at tt (0 wrong codes). It needs ten more flops (running minimum,
+DEEPEST, the first valid code and CLEAR's last value) and a 4-bit compare,
+and the synthesised encoder grows from 76 cells and 660 transistors to 111
+cells and 1112.
+
+On the whole monitor at ss_cold, convert took 41 % longer per ns of
+simulated time over its first 40 ns (2110 iterations and 48 s for 40 ns
+against 3137 iterations and 55 s for 64 ns), and then lost its time step at
+44.58 ns ("trouble with node vpin"), with trapezoidal integration and with
+Gear alike, at the 200 ps step limit of the convert, start-up, power and
+taps benches. With a 100 ps limit it ran to the end in 442 s. The step
+bench, already at 100 ps, completed at ss_cold with the latencies of the
+encoder without the hold. By these figures the benches that run the
+encoder on transistors (convert, step, start-up, power, taps and the
+planted fault on convert) would take about 40 % longer at 200 ps and more
+at 100 ps, about 35 core-minutes of CI more, which the 150 core-minutes do
+not hold. The hold is therefore not in the encoder. It waits for benches in
+which the cost of the kit cells on transistors falls to those that need
+their own timing and power.

@@ -362,11 +362,12 @@ architecture (V).
        between a read and its CLEAR, and a long CLEAR restarts the window
        every cycle.
      - serious
-     - Not built yet. CLEAR is to act once on its first cycle high, DEEPEST
-       to read 0 during reset, and the running minimum to be taken from the
-       CODE register. The hold would take the encoder from 660 to 1186
-       transistors, which the CI cost does not hold yet (design notes,
-       Section 24).
+     - Not in the macro yet. Built and run outside it, CLEAR acts once on
+       its first cycle high, DEEPEST reads 0 during reset, and the running
+       minimum is taken from the CODE register. It passed the logic bench
+       (0 failures of 1014 checks), the reset test and the flow, but takes
+       the encoder from 660 to 1112 transistors, which the CI cost does
+       not hold (design notes, Section 24).
      - not built yet (signoff/pending, deepest-hold)
    * - E4
      - Start-up judged at 1.03 V at ss_cold would never show start-up at

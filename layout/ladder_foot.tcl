@@ -38,6 +38,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # the column's through-lines free to leave downwards. Columns 1 and 3 run up,
 # 2 and 4 down, and VSS leaves at the bottom of column 4.
 set strap_metals {m1 m2 m3 m4 m5}
+set via_reach    2
 set unit_x0      [expr {($column_pitch - $unit_w) / 2}]
 set bottom       [expr {-$rows * $pitch}]
 
@@ -47,7 +48,8 @@ proc column_x {c} { return [expr {-$c * $::column_pitch}] }
 # Units and their straps, each row as the slice draws it
 # ------------------------------------------------------------------------------
 # Strap metals and vias exactly as in slice.tcl: Via1 stops short of the
-# contact rows, the upper vias run over them as one array each.
+# contact rows, the upper vias run over them as one array each, and every
+# array ends 2 um past its contact row.
 # Each unit takes the schematic's name, RU1 at FOOT to RU50 at VSS.
 for {set c 0} {$c < $columns} {incr c} {
     set x [column_x $c]
@@ -63,11 +65,12 @@ for {set c 0} {$c < $columns} {incr c} {
             rect $m $sx0 $y $sx1 [expr {$uy0 + 0.33}]
             rect $m $sx0 [expr {$uy1 - 0.33}] $sx1 $top
         }
+        set via_top [expr {$uy1 + $via_reach}]
         rect via1 [expr {$sx0 + 0.1}] [expr {$y + 0.1}] [expr {$sx1 - 0.1}] [expr {$uy0 - 0.1}]
-        rect via1 [expr {$sx0 + 0.1}] [expr {$uy1 + 0.1}] [expr {$sx1 - 0.1}] [expr {$top - 0.1}]
+        rect via1 [expr {$sx0 + 0.1}] [expr {$uy1 + 0.1}] [expr {$sx1 - 0.1}] $via_top
         foreach v {via2 via3 via4} {
             rect $v [expr {$sx0 + 0.1}] [expr {$y + 0.1}] [expr {$sx1 - 0.1}] [expr {$uy0 + 0.31}]
-            rect $v [expr {$sx0 + 0.1}] [expr {$uy1 - 0.31}] [expr {$sx1 - 0.1}] [expr {$top - 0.1}]
+            rect $v [expr {$sx0 + 0.1}] [expr {$uy1 - 0.31}] [expr {$sx1 - 0.1}] $via_top
         }
         dict set strap $c [list $sx0 $sx1]
         if {$r == 0} { set low_top [expr {$uy0 + 0.33}] }
@@ -79,29 +82,21 @@ for {set c 0} {$c < $columns} {incr c} {
 # Folds and the VSS end
 # ------------------------------------------------------------------------------
 # A top fold joins the upper straps of two top units across the gap, a bottom
-# fold the lower straps of two bottom units through the bar below them. The
-# upper vias stay one array with the straps that they join. Via1 of a bar
-# keeps 0.5 um from the strap's own short array, since a large array next to
-# the contact rows needs the wider spacing of V1.b1.
-proc join_straps {x0 x1 y0 y1 via1_y0 via1_y1 via_y0 via_y1} {
+# fold the lower straps of two bottom units through the bar below them. A
+# fold is five metals in parallel between the straps' own arrays, so it
+# needs no vias of its own.
+proc join_straps {x0 x1 y0 y1} {
     foreach m $::strap_metals { rect $m $x0 $y0 $x1 $y1 }
-    rect via1 [expr {$x0 + 0.1}] $via1_y0 [expr {$x1 - 0.1}] $via1_y1
-    foreach v {via2 via3 via4} { rect $v [expr {$x0 + 0.1}] $via_y0 [expr {$x1 - 0.1}] $via_y1 }
 }
 
 set bar_bottom [expr {$bottom - $fold_bar}]
-set bar_via1   [expr {$bottom - 0.4}]
-set low_via    [expr {$low_top - 0.02}]
-set high_via1  [expr {$high_bottom + 0.43}]
-set high_via   [expr {$high_bottom + 0.02}]
 for {set c 0} {$c < $columns - 1} {incr c} {
     set x0 [lindex [dict get $strap [expr {$c + 1}]] 0]
     set x1 [lindex [dict get $strap $c] 1]
     if {$c % 2 == 0} {
-        join_straps $x0 $x1 $bar_bottom $low_top \
-            [expr {$bar_bottom + 0.1}] $bar_via1 [expr {$bar_bottom + 0.1}] $low_via
+        join_straps $x0 $x1 $bar_bottom $low_top
     } else {
-        join_straps $x0 $x1 $high_bottom 0 $high_via1 -0.1 $high_via -0.1
+        join_straps $x0 $x1 $high_bottom 0
     }
 }
 

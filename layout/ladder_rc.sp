@@ -29,10 +29,13 @@ VCUT  CUT   0 {cut_ohm_3 - cut_ohm_2}
 * Drawn foot at 1 V
 * ------------------------------------------------------------------------------
 * Its ends are labelled as the column's, so what a column has beyond its
-* pitches comes off the foot too.
+* pitches comes off the foot too. Its units have the column's contact rows,
+* so the column's cuts of one unit come off each of the fifty. Magic lumps
+* the metal of a fold next to a bottom unit's contact into that terminal's
+* resistors, so the foot's own terminals overstate its cuts.
 VFOOT   TOPF     0 1
 XFOOT   0 TOPF   foot_rc
-VFCUT   FOOTCUT  0 {cut_ohm_foot}
+VFCUT   FOOTCUT  0 {50 * (cut_ohm_3 - cut_ohm_2)}
 
 .control
 set num_threads=1

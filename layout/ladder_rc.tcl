@@ -123,11 +123,7 @@ set inner [expr {[dict size $terminals] / 2}]
 if {$inner != $units - 2} { error "found $inner inner units of $units" }
 set param [open $out a]
 if {$count eq "foot"} {
-    # The end units' cuts lie in the end resistors, so every unit takes the
-    # inner units' mean.
-    set cuts [expr {$cuts * $units / $inner}]
-    puts $param ".param cut_ohm_foot = $cuts"
-    puts "foot of $units units, contact cuts $cuts ohm"
+    puts "foot of $units units, contact cuts of $inner inner units $cuts ohm"
 } else {
     if {$units != $count} { error "found $units units in a column of $count" }
     puts $param ".param cut_ohm_$count = $cuts"

@@ -457,12 +457,16 @@ foreach m $strap_metals {
 }
 # Via1 stops short of the contact rows, whose own Via1 the generator draws.
 # The upper vias run over them as one array each, since two arrays side by
-# side would need the wider spacing of V2.b1.
+# side would need the wider spacing of V2.b1. Current changes metal only at
+# a contact row, so the arrays end 2 um past it and the rest of the strap is
+# five metals in parallel, which keeps the foot's fifty straps cheap in DRC.
+set via_reach 2
+set via_top   [expr {$uy1 + $via_reach}]
 rect via1 [expr {$sx0 + 0.1}] 0.1 [expr {$sx1 - 0.1}] [expr {$uy0 - 0.1}]
-rect via1 [expr {$sx0 + 0.1}] [expr {$uy1 + 0.1}] [expr {$sx1 - 0.1}] [expr {$height - 0.1}]
+rect via1 [expr {$sx0 + 0.1}] [expr {$uy1 + 0.1}] [expr {$sx1 - 0.1}] $via_top
 foreach v [lrange $strap_vias 1 end] {
     rect $v [expr {$sx0 + 0.1}] 0.1 [expr {$sx1 - 0.1}] [expr {$uy0 + 0.31}]
-    rect $v [expr {$sx0 + 0.1}] [expr {$uy1 - 0.31}] [expr {$sx1 - 0.1}] [expr {$height - 0.1}]
+    rect $v [expr {$sx0 + 0.1}] [expr {$uy1 - 0.31}] [expr {$sx1 - 0.1}] $via_top
 }
 
 # ------------------------------------------------------------------------------

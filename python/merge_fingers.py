@@ -41,7 +41,8 @@ def joined_lines(text):
 # ------------------------------------------------------------------------------
 
 def merge(text):
-    """Return the netlist with each set of parallel fingers as one device.
+    """Return the netlist with each set of parallel fingers as one device,
+    and without the dummies whose four terminals are one net.
 
     Fingers are parallel when model, gate, bulk, size and the unordered pair
     of drain and source agree. The merged device carries m as the sum and the
@@ -60,6 +61,10 @@ def merge(text):
             continue
         where = f"line {number}"
         name, drain, gate, source, bulk, model = fields[:6]
+        # A device with all four terminals on one net carries no current and
+        # no charge, yet costs a model evaluation at every iteration.
+        if drain == gate == source == bulk:
+            continue
         params = {}
         for field in fields[6:]:
             if "=" not in field:

@@ -60,6 +60,17 @@ def test_different_gate_size_or_model_stay_apart():
     assert "X4 A B VSS rppd w=20u l=1u" in text
 
 
+def test_dummies_on_one_net_are_dropped_and_others_kept():
+    text = merge(HEAD
+                 + "X0 VSS VSS VSS VSS sg13_lv_nmos w=2u l=0.5u\n"
+                 + "X1 A A A A sg13_lv_pmos w=5u l=0.5u\n"
+                 + "X2 VSS VSS VSS A sg13_lv_nmos w=2u l=0.5u\n"
+                 + "X3 A G A A sg13_lv_nmos w=2u l=0.5u\n"
+                 + "X4 B B VSS VSS sg13_lv_nmos w=2u l=0.5u\n"
+                 + TAIL)
+    assert [fields[0] for fields in devices(text)] == ["X2", "X3", "X4"]
+
+
 def test_continuation_lines_are_read():
     text = merge(HEAD
                  + "X0 A G B VSS sg13_lv_nmos\n+ w=1u l=1u\n"

@@ -25,6 +25,20 @@ CLK ─[clock buffer]─ CLKS ───────────────┤  
 THERM[14:0], CLKS, RST_N, BO_CODE[3:0] ─[encoder]─ CODE[3:0], BROWNOUT
 ```
 
+The macro has the pins below. Logic levels are those of the rail.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | Monitored core rail, 1.0 V to 1.32 V, also the supply of every block |
+| VSS | supply | Ground |
+| VREF | input | Reference of 0.650 V for the ladder, decoupled inside by 2.4 pF |
+| IBIAS | input | Bias current of 10 uA into the pin |
+| CLK | input | Sampling clock, 250 MHz, whose falling edge samples the rail |
+| RST_N | input | Asynchronous reset, active low, released through two flip-flops |
+| BO_CODE[3:0] | input | Brown-out code, static |
+| CODE[3:0] | output | Registered code, the number of thresholds below the rail |
+| BROWNOUT | output | Registered brown-out flag, asserted while CODE < BO_CODE and during reset |
+
 doc/datasheet.rst is the monitor's datasheet: pins, operating conditions,
 results at every corner, timing, power, the noise estimate, the layout and
 the model.
@@ -84,7 +98,7 @@ corner and run once.
 
 The start-up bench brings the rail from 0 V to the code centre nearest vdd
 in 100 ns (1.21, 1.01 and 1.31 V) and judges every self-bias node against a
-run from the operating point 296 ns later (row startup_bias). At ss_cold
+run from the operating point 246 ns later (row startup_bias). At ss_cold
 the ideal code at 1.01 V is reset's code 0, so the rail then moves to
 1.03 V and the code is timed from there, and at tt and ff_hot it is timed
 from the rail first reaching its level.
@@ -227,19 +241,18 @@ bench also shows, so the row judges the taps at 9.5 ns, when the
 comparators must hold their decision. The divider's row meets its line in
 the analog core alone, while the whole circuit's step bench, with the
 encoder, reads VSENSE up to 0.15 mV further out after the step up (below).
-`make ladder-rc` (run of 00:55) gives the drawn foot 0.77 ohm below fifty
-schematic units and a worst tap error of the whole ladder of -0.097 mV at
+`make ladder-rc` (run of 05:31) gives the drawn foot 0.08 ohm below fifty
+schematic units and a worst tap error of the whole ladder of -0.058 mV at
 the rail.
 
 The threshold error on the ramp is mostly the comparator's delay on a ramp
 of 2 mV a cycle, so rising and falling transitions part by the hysteresis
 that the ramp bench prints. At 1.2 V comparator 9 sits at its threshold,
 the worst case for the power figure. Sigma at ss_cold and ff_hot comes
-from `make sigma-corners` (extracted slice with the leaves on their
-schematics, 30 seeds, run of 21:03):
-3.87 mV and 3.84 mV. The crossings of the ranges are in doc/crossings.rst
-(run of 21:07, also before the leaves were drawn),
-and the history of every missed row in doc/design_notes.rst.
+from `make sigma-corners` (every block drawn and extracted, 30 seeds, run
+of 06:16): 3.78 mV and 3.85 mV. The crossings of the ranges are in
+doc/crossings.rst (run of 06:20, every block drawn), and the history of
+every missed row in doc/design_notes.rst.
 
 The bench reference is 0.650 V behind 1 ohm. The ladder draws 0.6 mA from
 VREF, so the pin sits 0.6 mV below the source and threshold 14 moves by
