@@ -35,7 +35,7 @@ VRAIL RAIL 0 PWL(0 {1.01+lift}
 + 321n {1.29+lift} 322n {1.31+lift}
 + )
 
-.tran 4n 344n 0 200p
+.tran 4n 344n 0 100p
 
 .control
 run

@@ -4,11 +4,11 @@
 * The deck drives node RAIL and sets .param period and supply_ramp; the figures
 * read VPIN, the rail at the monitor's VDD pin.
 *
-* The step benches, whose rail moves 150 mV in 1 ns, limit the time step to
-* 100 ps. Without a limit the step bench lost its time step at VPIN on the
-* rail edge back up. The convert, start-up, power and taps benches, whose
-* rail moves 20 mV at most, limit it to 200 ps, and the ramps have no edge
-* on the rail and no limit.
+* The step and convert benches, whose rail moves in 1 ns edges, limit the
+* time step to 100 ps. Without a limit the step bench lost its time step at
+* VPIN on the rail edge back up, and at 200 ps the convert bench lost it at
+* tt and ss_cold. The start-up, power and taps benches limit it to 200 ps,
+* and the ramps have no edge on the rail and no limit.
 
 .include benches/supplies.inc
 

@@ -392,6 +392,14 @@ final CI run completed at every corner, the 30 mismatch samples included.
 The transmission-gate latch (Section 10) later removed the floating node,
 and trapezoidal integration replaced Gear (Section 1).
 
+The convert bench later ran with a 200 ps limit, as the start-up, power and
+taps benches do. Once the bias mirror's fingers were merged and the dummies
+on one net dropped, which changes no figure, the CI run of 06:37 lost the
+time step on convert at tt (327 ns) and ss_cold (248 ns), again at VPIN,
+while the other decks at 200 ps completed. The bench steps the rail by
+20 mV in 1 ns sixteen times, more edges than any other deck at 200 ps, so
+it limits the step to 100 ps again, as the step benches do.
+
 3 Slow start of the bias lines
 ------------------------------
 
@@ -1250,8 +1258,8 @@ On the whole monitor at ss_cold, convert took 41 % longer per ns of
 simulated time over its first 40 ns (2110 iterations and 48 s for 40 ns
 against 3137 iterations and 55 s for 64 ns), and then lost its time step at
 44.58 ns ("trouble with node vpin"), with trapezoidal integration and with
-Gear alike, at the 200 ps step limit of the convert, start-up, power and
-taps benches. With a 100 ps limit it ran to the end in 442 s. The step
+Gear alike, at the 200 ps step limit that the convert bench then had. With
+a 100 ps limit it ran to the end in 442 s. The step
 bench, already at 100 ps, completed at ss_cold with the latencies of the
 encoder without the hold. By these figures the benches that run the
 encoder on transistors (convert, step, start-up, power, taps and the
