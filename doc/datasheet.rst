@@ -134,7 +134,7 @@ Magic extracts it with capacitance only, under a SPICE top level with
 estimated loads on the links between blocks, and the encoder, clock buffer
 and bench cells as the kit's standard cells from their SPICE netlists.
 "Schematic" means the xschem netlists. "Model" means the real-number model.
-"CI" is the run of `.ci/run` on a fresh clone at 02:50, which runs
+"CI" is the run of `.ci/run` on a fresh clone at 07:09, which runs
 `signoff run` on every configuration.
 
 .. list-table::
@@ -173,12 +173,12 @@ and bench cells as the kit's standard cells from their SPICE netlists.
      - CI, power bench
    * - start-up to a steady right code
      - 500 ns
-     - 108 / 11 / 32 ns
+     - 108 / 9 / 32 ns
      - extracted
      - CI, startup bench
    * - threshold sigma, 30 seeds, slice 0
      - 5 mV
-     - 3.73 mV (tt only)
+     - 3.80 mV (tt only)
      - extracted
      - CI, slice bench
    * - ladder taps against the model's taps
@@ -213,17 +213,17 @@ and bench cells as the kit's standard cells from their SPICE netlists.
      - CI, comparator bench
    * - self-bias nodes at the end of start-up
      - 20 mV
-     - 0.04 / 0.11 / 0.01 mV
+     - 0.52 / 2.09 / 0.05 mV
      - extracted
      - CI, startup bench
    * - decision margin of the step, 10 seeds
      - 1.5 ns, every seed
-     - -34.5 ns worst (ss_cold only)
+     - -0.24 ns worst (ss_cold only)
      - extracted analog core
      - CI, step_mismatch bench
    * - stretch: threshold sigma
      - 3.5 mV
-     - 3.73 mV
+     - 3.80 mV
      - extracted
      - CI, slice bench
    * - stretch: code error at 500 MS/s
@@ -301,16 +301,17 @@ devices, counted from the step (extracted, CI, step bench).
      - 2.54 ns
      - 4.19 ns
 
-Over mismatch at ss_cold the margin falls as comparator 2's offset at its
-inputs goes below zero. On ten fixed seeds (analog core with the encoder's
-pin loads, CI, step_mismatch bench) it lies between -34.5 and 3.78 ns. The
-seeds with offsets of -2.0 and -1.8 mV keep 1.23 and 0.83 ns and register
-the code one cycle late, at the fifth edge, and the seed with -4.1 mV leaves
-comparator 2 so little overdrive that it decides 45 ns after the step and
-the code follows at the nineteenth edge. The latch and the inverter need
-about 1 ns at ss_cold, so 1.5 ns is the margin that the step_mismatch row
-asks for. Every seed settled on code 2, which the 8 mV limit allows. The step over mismatch runs at
-ss_cold only, where the comparator is slowest.
+Over mismatch at ss_cold the margin falls as the offsets of comparators 1
+and 2 at their inputs go below zero. On ten fixed seeds (analog core with
+the encoder's pin loads, CI, step_mismatch bench) it lies between -0.24
+and 3.62 ns. The seeds whose comparators have -4.3 and -2.3 mV and -2.6
+and -1.4 mV of offset keep -0.24 and 1.17 ns and register the code at the
+sixth and fifth edges. A third seed keeps 2.00 ns and still registers at
+the fifth edge, so the OUTB crossing alone does not fix the edge that the
+latch makes. The latch and the inverter need about 1 ns at ss_cold, so
+1.5 ns is the margin that the step_mismatch row asks for. Every seed
+settled on code 2, which the 8 mV limit allows. The step over mismatch
+runs at ss_cold only, where the comparator is slowest.
 
 After RST_N is released, the encoder needs two rising edges to release its
 own reset and a third to register the first sample. CODE reads 0 and
@@ -512,6 +513,10 @@ table gives, in the slice's x with y = 0 at the bottom of slice 0.
        between shorted dummies, compensation capacitor beside the ports;
        VSS, VDD and VSENSE rise through the mirror's height
 
+Each unit's strap to the next unit is Metal1 to Metal5 the width of the
+unit, with its via arrays only within 2 um of the contact rows, in the
+slice and the foot alike.
+
 The foot and the mirror abut the column, so the top level keeps estimated
 wire loads only for VSENSE through the mirror's height (21 um, 2 fF), IBIAS
 across the divider on Metal5 (45 um, 5 fF) and the links to the clock buffer
@@ -579,10 +584,11 @@ Two rows of the project's own are not met. The comparator decides in
 input step, to 1.3 mV of overdrive, against 3 ns (schematic, CI,
 comparator bench). The step row is met with that comparator on nominal
 devices, so the decision line of the timing budget is borrowed from its
-margin. Over mismatch at ss_cold three seeds of ten keep 1.23, 0.83 and
--34.5 ns of decision margin against 1.5 ns and register the code late, the
-last by 19 cycles, though every seed settles on the right code (Section 5). The attempts on both are recorded in the design notes,
-Sections 7 and 22.
+margin. Over mismatch at ss_cold two seeds of ten keep -0.24 and 1.17 ns
+of decision margin against 1.5 ns and register the code two and one cycles
+late, and a third registers one cycle late with 2.00 ns, though every seed
+settles on the right code (Section 5). The attempts on both are recorded
+in the design notes, Sections 7 and 22.
 
 The deepest-droop hold (DEEPEST[3:0] and CLEAR) is not in the macro. Run
 outside it, the hold passed the logic bench, the reset test and the flow,
@@ -591,4 +597,4 @@ transistors, and the convert bench at ss_cold then ran 41 % longer per ns
 and lost its time step at the 200 ps step limit. The benches that run the
 encoder on transistors would add about 35 core-minutes to CI, beyond its
 150 (design notes, Section 24). The stretch sigma
-of 3.5 mV is missed at 3.73 mV.
+of 3.5 mV is missed at 3.80 mV.

@@ -331,6 +331,22 @@ in all (`signoff sim`, three at once). The sigma read 3.7959 mV against
 3.7960 mV, and the largest change of a sample's threshold was 0.50 mV, half
 the sweep's step on one half, in one sample.
 
+With these changes and the convert bench back at a 100 ps step limit
+(Section 2), the CI run of 07:09 (`.ci/run` alone on a fresh clone) took
+1494 s of wall time and 139.0 core-minutes (`times`), every figure as in
+the run of 02:50 except start-up, judged 50 ns earlier (settling in 9 ns
+at ss_cold against 11 ns, self-bias within 0.52, 2.09 and 0.05 mV), and the
+30-seed sigma and the step over mismatch, whose seeds are other draws. Its
+benches took these times of ngspice: the
+model bench 27.0 core-minutes (about 235 s of characterisation and 280 s
+of the analog core a corner), the ramps 21.1 (about 420 s each), start-up
+19.2, convert 14.8 (about 300 s each against about 270 s at 200 ps in the
+run of 06:37), step_mismatch 11.0 (ten samples of about 66 s), step 10.1,
+ramp500 8.2 (490 s, the longest single run), the 30 slice samples 5.9,
+power 2.3, taps 1.7, the flow 2.7 of wall time on two cores and the planted
+faults 6.4 of wall time. The three leaf configurations and the slice's took
+about 3 core-minutes in all.
+
 Charge tolerance
 ~~~~~~~~~~~~~~~~
 
@@ -1191,6 +1207,16 @@ The step_mismatch bench first ran the whole monitor for 27 cycles and a
 200-point sweep of the held rail for its offsets, about 115 s a sample at
 ss_cold (runs of 19:32). It now runs the analog core with the encoder's pin
 loads and a 100-point sweep, about 55 s a sample (Section 1).
+
+With the dummies dropped and the mirror's fingers merged (Section 1), each
+device gets other random numbers, and the CI run of 07:09 drew ten other
+seeds: margins of 2.38, 2.56, 2.00, -0.24, 3.62, 3.60, 2.16, 1.17, 3.48
+and 3.35 ns, latencies of 4, 4, 5, 6, 4, 4, 4, 5, 4 and 4 cycles, and
+code 2 on every seed. Seed 3 kept 2.00 ns and still registered one cycle
+late, while seed 1 with 2.38 ns did not, so on this draw the mid-rail
+crossing of OUTB does not by itself fix the edge that the latch makes at
+ss_cold, and 1.5 ns of margin is not enough on every seed. The waveforms
+of seed 3 were not examined further.
 
 23 The leaves drawn
 -------------------

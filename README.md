@@ -59,7 +59,7 @@ those cells are the kit's own and are listed without a layout, and they are
 the only schematic parts of those runs. The comparator bench runs the
 comparator and latch schematics on their own, because the drawn cell is the
 whole slice. The figures come from the CI run of `.ci/run` on a fresh clone
-at 02:50 (extracted blocks, kit cells from their netlists).
+at 07:09 (extracted blocks, kit cells from their netlists).
 
 The rows of signoff/ache_gauge.toml read as follows, at tt, ss_cold and
 ff_hot. The last four rows are the project's own. The column "Analog
@@ -74,16 +74,16 @@ extracted, with the kit's standard cells from their netlists.
 | ramp_code_error | 1 LSB | 1 / 1 / 1 LSB | ramp | extracted | met |
 | step_latency | 4 cycles | 4 / 4 / 3 | step | extracted | met |
 | power | 4.2 mW | 4.09 mW (tt) | power | extracted | met |
-| startup | 500 ns | 108 / 11 / 32 ns | startup | extracted | met |
-| threshold_sigma | 5 mV | 3.73 mV (tt, 30 seeds) | slice | extracted | met |
-| threshold_sigma_stretch | 3.5 mV (stretch) | 3.73 mV | slice | extracted | not met |
+| startup | 500 ns | 108 / 9 / 32 ns | startup | extracted | met |
+| threshold_sigma | 5 mV | 3.80 mV (tt, 30 seeds) | slice | extracted | met |
+| threshold_sigma_stretch | 3.5 mV (stretch) | 3.80 mV | slice | extracted | not met |
 | rate_500 | 1 LSB (stretch) | 1 LSB (tt) | ramp500 | extracted | met |
 | model_agreement | 8 mV | 0.75 / 2.99 / 2.08 mV | model | extracted, against the model | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic | none (RTL and gates) | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | +0.093 ns, +0.103 ns, 0 | flow | none (routed encoder) | met |
 | model_taps | 1 mV | 0.008 / 0.009 / 0.008 mV | taps | extracted, against the model | met |
-| startup_bias | 20 mV | 0.04 / 0.11 / 0.01 mV | startup | extracted | met |
-| step_mismatch | at least 1.5 ns, every sample | -34.5 ns (ss_cold, worst of 10 seeds) | step_mismatch | extracted analog core | not met |
+| startup_bias | 20 mV | 0.52 / 2.09 / 0.05 mV | startup | extracted | met |
+| step_mismatch | at least 1.5 ns, every sample | -0.24 ns (ss_cold, worst of 10 seeds) | step_mismatch | extracted analog core | not met |
 | comparator_decision | 3 ns | 6.76 / 8.89 / 6.78 ns | comparator | comparator and latch schematics | not met |
 
 The flow bench places and routes the encoder through the kit's stock
@@ -116,36 +116,34 @@ gives each seed.
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| decision margin (ns) | 3.72 | 3.68 | 1.23 | -34.52 | 0.83 | 3.45 | 3.40 | 2.27 | 3.78 | 2.49 |
-| latency (cycles) | 4 | 4 | 5 | 19 | 5 | 4 | 4 | 4 | 4 | 4 |
-| comparator 1 offset at its inputs (mV) | -4.02 | +1.03 | +1.47 | -3.89 | -1.19 | -4.02 | -2.16 | -0.21 | +2.52 | +2.30 |
-| comparator 2 offset at its inputs (mV) | +3.07 | +1.09 | -2.01 | -4.06 | -1.85 | +2.58 | +0.47 | -0.71 | +2.10 | +0.09 |
+| decision margin (ns) | 2.38 | 2.56 | 2.00 | -0.24 | 3.62 | 3.60 | 2.16 | 1.17 | 3.48 | 3.35 |
+| latency (cycles) | 4 | 4 | 5 | 6 | 4 | 4 | 4 | 5 | 4 | 4 |
+| comparator 1 offset at its inputs (mV) | +1.24 | -1.89 | -2.54 | -4.27 | -2.16 | -3.33 | -1.86 | -2.64 | +0.92 | +1.52 |
+| comparator 2 offset at its inputs (mV) | -0.57 | +0.16 | -2.04 | -2.32 | +1.97 | +1.84 | -1.49 | -1.43 | +0.68 | +0.31 |
 
-Seeds 3, 4 and 5, whose comparator 2 has the most negative offsets, miss
-the 1.5 ns. Seeds 3 and 5 register the code one cycle late. Seed 4's
-comparator 2 keeps so little overdrive that it decides 45 ns after the step
-and the code follows 19 cycles after it, still the code that the 8 mV limit
-allows. The row stays in signoff/pending after four recorded attempts
-(design notes, Section 22). The seeds are other draws than in the earlier
-runs, because the bench's netlist changed: the whole monitor's ten seeds of
-the CI run of 01:09, with every leaf drawn, gave -0.37 to 3.52 ns with two
-seeds short.
+Seeds 4 and 8, whose comparators 1 and 2 both have negative offsets, miss
+the 1.5 ns, and register the code two and one cycles late. Seed 3 keeps
+2.00 ns and still registers one cycle late, so on this draw 1.5 ns of
+margin does not by itself give the fourth edge. Every seed settles on the
+code that the 8 mV limit allows. The row stays in signoff/pending after
+four recorded attempts (design notes, Section 22). The seeds are other
+draws than in the CI run of 02:50 (-34.5 to 3.78 ns, three seeds short),
+because dropping the dummies and merging the mirror's fingers hands each device
+other random numbers.
 
 The CI run caught the four planted faults: crossed_taps by function_typical
 (4 wrong codes), narrow_foot, the foot's units drawn 18.1 um wide, by
 model_taps (10.94 mV at every corner), brownout_compare by logic_bench
-(161 failures) and shorted_unit by the slice's LVS. It took 1636 s of
-wall time and 136.6 core-minutes of processor time (`times` in .ci/run,
-on 8 cores, alone on the machine), against the 150 core-minutes that CI is
-held to. Its longest single run was the ramp at tt, 421 s of ngspice (the
-model bench at tt took 462 s in three runs of ngspice). A second run at
-03:22, of the same circuits with the layout scripts' helpers shared (the
-same GDS), gave the same figures in 1919 s and 160.7 core-minutes, every
-bench 20 to 30 % slower (ramp at tt 544 s). The cost on this machine
-therefore lies on both sides of the 150 core-minutes, and the cap is not
-met with margin. Design notes, Section 1, gives the cost of each bench and
-the levers left. On a machine of two cores the work takes 70 to 80
-minutes.
+(161 failures) and shorted_unit by the slice's LVS. It took 1494 s of wall
+time and 139.0 core-minutes of processor time (`times` in .ci/run, on 8
+cores, alone on the machine), against the 150 core-minutes that CI is held
+to. Its longest single run of ngspice was ramp500 at tt, 490 s. Two runs
+of the circuits before the cost changes of design notes Section 1 gave
+each other's figures in 136.6 and 160.7 core-minutes, every bench 20 to
+30 % slower in the second, so the machine's speed moves the cost by about
+a fifth from run to run, about the margin left to the 150 core-minutes.
+Design notes, Section 1, gives the cost of each bench. On a machine of two
+cores the work takes about 75 minutes.
 
 The step, step_mismatch and startup benches probe the slice's inner nets
 under the extracted slice's flat names, so they run on the drawn slice only.
@@ -209,7 +207,7 @@ adds little: with the output taken at OUTB, at that stage's own trip point
 stage gave 161 uV against 155 uV in the same band. Tap 0 sits 51 units
 above VSS and 14 below VREF, so its ladder noise is far above that of tap
 14 at the VREF pin. Referred to the rail, the noise adds less than 0.03 mV
-to the threshold sigma of 3.73 mV when both are summed as squares, and the
+to the threshold sigma of 3.80 mV when both are summed as squares, and the
 1.3 mV of overdrive in the comparator bench is six to seven times the input
 noise.
 
@@ -218,7 +216,7 @@ analog, with the kit's KLayout DRC, netgen LVS, Magic's extraction with
 capacitance only and one row that loads the block with its next stage. The
 slice's row runs slice 0 with the drawn divider, bias mirror and foot. The
 rows of the leaves are the project's own, each chosen so that the drawn
-block's capacitance moves it. The CI run of 02:50 gave the figures
+block's capacitance moves it. The CI run of 07:09 gave the figures
 below.
 
 | Configuration | DRC, LVS | Row | Limit | tt | ss_cold | ff_hot | Status |
