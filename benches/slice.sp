@@ -43,8 +43,8 @@ XU13 TAP13 TAP12 0 rppd w=20e-6 l=1e-6 m=1 b=0
 XU14 VREF  TAP13 0 rppd w=20e-6 l=1e-6 m=1 b=0
 
 * The rail has no edge, so the step is not limited, as in the ramps. A
-* 100 ps limit took 44 % more time points for thresholds within 0.5 mV, one
-* step of the sweep's resolution on either half.
+* 100 ps limit took 44 % more time points, and the thresholds agreed within
+* 0.5 mV, half a step of the sweep.
 .tran {period} {86*period}
 
 .control

@@ -86,6 +86,13 @@ extracted, with the kit's standard cells from their netlists.
 | step_mismatch | at least 1.5 ns, every sample | -0.24 ns (ss_cold, worst of 10 seeds) | step_mismatch | extracted analog core | not met |
 | comparator_decision | 3 ns | 6.76 / 8.89 / 6.78 ns | comparator | comparator and latch schematics | not met |
 
+The deepest-droop hold, DEEPEST[3:0] with a CLEAR for the sequencer, is not
+in the macro and stands in signoff/pending. Built and run outside it, the
+hold passed the logic bench, the reset test and the flow, but took the
+encoder from 660 to 1112 transistors, and the benches that run the encoder
+on transistors would add about 35 core-minutes to CI (design notes,
+Section 24).
+
 The flow bench places and routes the encoder through the kit's stock
 OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners and a 5 % derate, and the slacks are the worst of both
@@ -121,15 +128,16 @@ gives each seed.
 | comparator 1 offset at its inputs (mV) | +1.24 | -1.89 | -2.54 | -4.27 | -2.16 | -3.33 | -1.86 | -2.64 | +0.92 | +1.52 |
 | comparator 2 offset at its inputs (mV) | -0.57 | +0.16 | -2.04 | -2.32 | +1.97 | +1.84 | -1.49 | -1.43 | +0.68 | +0.31 |
 
-Seeds 4 and 8, whose comparators 1 and 2 both have negative offsets, miss
-the 1.5 ns, and register the code two and one cycles late. Seed 3 keeps
+Seeds 4 and 8, with offsets of -4.27 and -2.32 mV and of -2.64 and
+-1.43 mV on comparators 1 and 2, miss the 1.5 ns and register the code two
+and one cycles late. Seed 3 keeps
 2.00 ns and still registers one cycle late, so on this draw 1.5 ns of
 margin does not by itself give the fourth edge. Every seed settles on the
 code that the 8 mV limit allows. The row stays in signoff/pending after
 four recorded attempts (design notes, Section 22). The seeds are other
 draws than in the CI run of 02:50 (-34.5 to 3.78 ns, three seeds short),
-because dropping the dummies and merging the mirror's fingers hands each device
-other random numbers.
+because dropping the dummies and merging the mirror's fingers hands each
+device other random numbers.
 
 The CI run caught the four planted faults: crossed_taps by function_typical
 (4 wrong codes), narrow_foot, the foot's units drawn 18.1 um wide, by
