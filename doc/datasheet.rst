@@ -594,7 +594,7 @@ The deepest-droop hold (DEEPEST[3:0] and CLEAR) is not in the macro. Run
 outside it, the hold passed the logic bench, the reset test and the flow,
 but its ten flops and compare take the encoder from 660 to 1112
 transistors, and the convert bench at ss_cold then ran 41 % longer per ns
-and lost its time step at the 200 ps step limit. The benches that run the
-encoder on transistors would add about 35 core-minutes to CI, beyond its
-150 (design notes, Section 24). The stretch sigma
-of 3.5 mV is missed at 3.80 mV.
+and lost its time step at the 200 ps step limit that it then had. The
+benches that run the encoder on transistors would add about 35
+core-minutes to CI, beyond its 150 (design notes, Section 24). The stretch
+sigma of 3.5 mV is missed at 3.80 mV.
