@@ -346,8 +346,8 @@ ramp500 8.2 (490 s, the longest single run), the 30 slice samples 5.9,
 power 2.3, taps 1.7, the flow 2.7 of wall time on two cores and the planted
 faults 6.4 of wall time. The three leaf configurations and the slice's took
 about 3 core-minutes in all. A second run at 07:41, of the same circuits
-with only documents changed, gave the same figures in 1680 s and 153.2
-core-minutes: the ramps took 1522 s against 1268 s, convert 1021 s against
+with only documents and a comment changed, gave the same figures in 1680 s
+and 153.2 core-minutes: the ramps took 1522 s against 1268 s, convert 1021 s against
 885 s, step 718 s against 603 s and the model bench about the same. The
 cost therefore still lies on both sides of the 150 core-minutes on this
 machine. The levers left are small: the model bench's characterisation

@@ -146,9 +146,9 @@ model_taps (10.94 mV at every corner), brownout_compare by logic_bench
 time and 139.0 core-minutes of processor time (`times` in .ci/run, on 8
 cores, alone on the machine), against the 150 core-minutes that CI is held
 to. Its longest single run of ngspice was ramp500 at tt, 490 s. A second
-run at 07:41, of the same circuits with only documents changed, gave the
-same figures in 1680 s and 153.2 core-minutes, the ramps 20 % and convert
-15 % slower. Two runs of the circuits before the cost changes of design
+run at 07:41, of the same circuits with only documents and a comment
+changed, gave the same figures in 1680 s and 153.2 core-minutes, the ramps
+20 % and convert 15 % slower. Two runs of the circuits before the cost changes of design
 notes Section 1 had likewise taken 136.6 and 160.7 core-minutes. The
 machine's speed moves the cost by 10 to 20 % from run to run, so it lies
 on both sides of the 150 core-minutes, and the cap is not met with
