@@ -148,12 +148,12 @@ cores, alone on the machine), against the 150 core-minutes that CI is held
 to. Its longest single run of ngspice was ramp500 at tt, 490 s. A second
 run at 07:41, of the same circuits with only documents and a comment
 changed, gave the same figures in 1680 s and 153.2 core-minutes, the ramps
-20 % and convert 15 % slower. Two runs of the circuits before the cost changes of design
-notes Section 1 had likewise taken 136.6 and 160.7 core-minutes. The
-machine's speed moves the cost by 10 to 20 % from run to run, so it lies
-on both sides of the 150 core-minutes, and the cap is not met with
-margin. Design notes, Section 1, gives the cost of each bench. On a
-machine of two cores the work takes 70 to 80 minutes.
+20 % and convert 15 % slower. Two runs of the circuits before the cost
+changes of design notes Section 1 had likewise taken 136.6 and 160.7
+core-minutes. The machine's speed moves the cost by 10 to 20 % from run to
+run, so it lies on both sides of the 150 core-minutes, and the cap is not
+met with margin. Design notes, Section 1, gives the cost of each bench. On
+a machine of two cores the work takes 70 to 80 minutes.
 
 The step, step_mismatch and startup benches probe the slice's inner nets
 under the extracted slice's flat names, so they run on the drawn slice only.
