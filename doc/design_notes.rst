@@ -313,11 +313,12 @@ to the printed digit. `make ladder-rc` gives the strap of one pitch
 The bias mirror's extraction now has its fingers merged as the slice's,
 and both drop the dummies whose four terminals are one net, two in each
 slice and two in the mirror, which carry no current or charge. The whole
-monitor keeps 575 MOS in the slices and the mirror against 613. Convert at
-ss_cold lost its time step at the same 44.58 ns with and without the
-dummies and the merge (Section 24), so the change moves no waveform that
-the solver can tell apart, and the tail row read 7.54, 14.18 and 6.20 %
-before and after.
+monitor keeps 575 MOS in the slices and the mirror against 613. With the
+deepest-droop hold in the encoder, convert at ss_cold lost its time step at
+the same 44.58 ns with and without the dummies and the merge (Section 24),
+and the tail row read 7.54, 14.18 and 6.20 % before and after. The change
+still moves the solver's steps a little: it put the convert bench at
+200 ps onto a lost time step (Section 2).
 
 The start-up bench judges the self-bias nodes 246 ns after the rail reaches
 its level instead of 296 ns, and moves the rail 50 ns earlier, which takes
@@ -337,8 +338,7 @@ With these changes and the convert bench back at a 100 ps step limit
 the run of 02:50 except start-up, judged 50 ns earlier (settling in 9 ns
 at ss_cold against 11 ns, self-bias within 0.52, 2.09 and 0.05 mV), and the
 30-seed sigma and the step over mismatch, whose seeds are other draws. Its
-benches took these times of ngspice: the
-model bench 27.0 core-minutes (about 235 s of characterisation and 280 s
+benches took these times of ngspice: the model bench 27.0 core-minutes (about 235 s of characterisation and 280 s
 of the analog core a corner), the ramps 21.1 (about 420 s each), start-up
 19.2, convert 14.8 (about 300 s each against about 270 s at 200 ps in the
 run of 06:37), step_mismatch 11.0 (ten samples of about 66 s), step 10.1,
@@ -347,10 +347,10 @@ power 2.3, taps 1.7, the flow 2.7 of wall time on two cores and the planted
 faults 6.4 of wall time. The three leaf configurations and the slice's took
 about 3 core-minutes in all. A second run at 07:41, of the same circuits
 with only documents and a comment changed, gave the same figures in 1680 s
-and 153.2 core-minutes: the ramps took 1522 s against 1268 s, convert 1021 s against
-885 s, step 718 s against 603 s and the model bench about the same. The
-cost therefore still lies on both sides of the 150 core-minutes on this
-machine. The levers left are small: the model bench's characterisation
+and 153.2 core-minutes: the ramps took 1522 s against 1268 s, convert
+1021 s against 885 s, step 718 s against 603 s and the model bench about
+the same. The cost therefore still lies on both sides of the 150
+core-minutes on this machine. The levers left are small: the model bench's characterisation
 (about 235 s a corner, of which the sweep of +-20 mV and the three
 overdrive steps of 12 cycles could be shortened), the 101-point sweep of
 the step over mismatch, and the hold of the start-up bench, which only
@@ -419,9 +419,9 @@ and trapezoidal integration replaced Gear (Section 1).
 
 The convert bench later ran with a 200 ps limit, as the start-up, power and
 taps benches do. Once the bias mirror's fingers were merged and the dummies
-on one net dropped, which changes no figure, the CI run of 06:37 lost the
-time step on convert at tt (327 ns) and ss_cold (248 ns), again at VPIN,
-while the other decks at 200 ps completed. The bench steps the rail by
+on one net dropped, which moved no figure of the other benches, the CI run
+of 06:37 lost the time step on convert at tt (327 ns) and ss_cold
+(248 ns), again at VPIN, while the other decks at 200 ps completed. The bench steps the rail by
 20 mV in 1 ns sixteen times, more edges than any other deck at 200 ps, so
 it limits the step to 100 ps again, as the step benches do.
 
