@@ -530,7 +530,7 @@ the joins of the foot, the mirror and the divider with the column are clean
 as placed. It has no LVS of its own: the top level stays SPICE.
 
 `make ladder-rc` extracts the resistance of one ladder pitch and of the
-drawn foot with Magic, outside CI. The run of 05:31, with the straps' vias
+drawn foot with Magic, outside CI. The run of 05:26, with the straps' vias
 ending 2 um past the contact rows, gave a unit with its strap of
 16.5014 ohm against 16.4985 ohm for the schematic unit, a drawn foot of
 824.847 ohm against 824.925 ohm for fifty schematic units, and a worst tap

@@ -785,7 +785,7 @@ two and three abutted slices with wire resistance and takes their
 difference, which is one pitch free of the end pieces. Its run on the slice
 as drawn, with the 31.58 um pitch of Section 22 and the strap's vias ending
 2 um past the contact rows (Section 1, kit models at typical, run of
-05:31), gave the figures below. With vias over the whole strap the run of
+05:26), gave the figures below. With vias over the whole strap the run of
 21:08 gave a strap of 0.0741 ohm and an error of -0.0079 ohm, and the
 32.58 um pitch before it a strap of 0.0754 ohm and an error of -0.0066 ohm.
 

@@ -249,7 +249,7 @@ bench also shows, so the row judges the taps at 9.5 ns, when the
 comparators must hold their decision. The divider's row meets its line in
 the analog core alone, while the whole circuit's step bench, with the
 encoder, reads VSENSE up to 0.15 mV further out after the step up (below).
-`make ladder-rc` (run of 05:31) gives the drawn foot 0.08 ohm below fifty
+`make ladder-rc` (run of 05:26) gives the drawn foot 0.08 ohm below fifty
 schematic units and a worst tap error of the whole ladder of -0.058 mV at
 the rail.
 
