@@ -121,13 +121,13 @@ dict for {node siemens} $terminals {
 set units [llength [lsearch -all -regexp $lines { rppd }]]
 set inner [expr {[dict size $terminals] / 2}]
 if {$inner != $units - 2} { error "found $inner inner units of $units" }
-set param [open $out a]
 if {$count eq "foot"} {
     puts "foot of $units units, contact cuts of $inner inner units $cuts ohm"
 } else {
     if {$units != $count} { error "found $units units in a column of $count" }
+    set param [open $out a]
     puts $param ".param cut_ohm_$count = $cuts"
+    close $param
     puts "pitch $pitch um, $count slices, contact cuts of $inner inner units $cuts ohm"
 }
-close $param
 quit -noprompt
