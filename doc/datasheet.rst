@@ -228,13 +228,25 @@ and bench cells as the kit's standard cells from their SPICE netlists.
      - CI, slice bench
    * - stretch: code error at 500 MS/s
      - 1 LSB
-     - 1 LSB (tt only)
-     - extracted
+     - 1 LSB (tt only) with the encoder in cosimulation, whose gates take
+       no time, not met on transistors
+     - extracted, encoder in cosimulation
      - CI, ramp500 bench
 
 Every row is met except two rows of the project's own that stand in the
 pending list (Section 11), the comparator decision and the decision margin
-of the step over mismatch, and the stretch sigma. The threshold sigma at
+of the step over mismatch, and the two stretch rows, the threshold sigma
+and the code error at 500 MS/s. The ramp500 bench runs the encoder's gate
+netlist in Icarus, where the gates take no time, so it leaves out the
+encoder's own path delay. On transistors at 500 MS/s the encoder does not
+settle within the 1 ns half period when a comparator changes near the
+sampling edge, and the code then misses by more than 1 LSB. In one run
+outside CI, with the whole circuit on transistors and every analog block
+extracted, at tt on the falling ramp with BO_CODE 8, comparator 1's THERM
+crossed mid-rail 434 ps after the sampling edge at a rail of 1.0345 V, and
+CODE registered 3 where the ideal code is 1. On the rising ramp of that run
+one registered BROWNOUT disagreed with its CODE for the same reason. The
+threshold sigma at
 ss_cold and ff_hot is 3.78 mV and 3.85 mV (every block drawn and
 extracted, `make sigma-corners`, run of 06:16). Each 30-seed figure is one
 draw: with the bias mirror drawn and the others schematic, the CI run of
@@ -255,8 +267,11 @@ below, apart by about the comparator's lag on both sides.
 The falling edge of CLK is the sampling instant. The latches hold from it,
 the encoder and the flag compare settle in the low half period, and the
 output registers capture on the next rising edge, so CODE and BROWNOUT
-change half a period after the sample that they show and always on the same
-edge. The latches and the registers take their clock from one buffer
+change half a period after the sample that they show, on the same edge. At
+the slow corner, -40 C and a rail near 1.0 V, BROWNOUT can follow CODE one
+cycle later when a comparator changes just before the sampling edge,
+because the flag compare then does not settle in the low half period. The
+latches and the registers take their clock from one buffer
 (sg13g2_buf_4), so the latches open no earlier than the registers sample.
 
 A rail step from 1.20 V to 1.05 V with a 1 ns edge gives the right code and
@@ -323,8 +338,8 @@ the falling edge, and +0.103 ns for hold, at the fast corner (1.32 V,
 -40 C), with a 5 % derate on both (CI, flow bench). The SDC states both edges for THERM,
 because new latch data can arrive just after the rising edge at which the
 registers capture. The rail goes down to 1.0 V, below the slow Liberty
-corner, so the transistor benches at ss_cold and 1.0 V are the proof of the
-logic there.
+corner. No bench places a comparator change just before a sampling edge
+there, and such a change can delay BROWNOUT by one cycle.
 
 6 Power
 -------
@@ -552,7 +567,7 @@ delay_fixed + delay_regen ln(1 mV / overdrive), and the latches and the
 project's own encoder follow. The model bench characterises every
 parameter at the corner, runs the model and the analog core on the same
 rising ramp, and prints the largest difference of the fifteen transitions.
-It agrees with the extracted core within 2.74, 3.11 and 2.19 mV at tt,
+It agrees with the extracted core within 0.75, 2.99 and 2.08 mV at tt,
 ss_cold and ff_hot (CI, model bench), against 8 mV. The transitions of
 both are read on the ramp's 2 mV samples, so each carries up to 1 mV of
 that resolution. The model's taps are VREF times the designed ratios, and
@@ -596,5 +611,8 @@ but its ten flops and compare take the encoder from 660 to 1112
 transistors, and the convert bench at ss_cold then ran 41 % longer per ns
 and lost its time step at the 200 ps step limit that it then had. The
 benches that run the encoder on transistors would add about 35
-core-minutes to CI, beyond its 150 (design notes, Section 24). The stretch
-sigma of 3.5 mV is missed at 3.80 mV.
+core-minutes to CI, beyond its 150 (design notes, Section 24).
+
+Both stretch rows are missed, the threshold sigma at 3.80 mV against
+3.5 mV and the code error at 500 MS/s with the encoder on transistors
+(Section 4).

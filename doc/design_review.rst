@@ -389,6 +389,13 @@ architecture (V).
        foot.
      - signoff/sense_divider.toml, ladder_foot.toml and bias_mirror.toml;
        `make ladder-rc`
+   * - E6
+     - A comparator change just before the sampling edge delays BROWNOUT a
+       cycle at ss_cold and costs 2 LSB at 500 MS/s on transistors.
+     - minor
+     - Datasheet, README and encoder comment narrowed, rate_500 stated as not
+       met.
+     - no bench
 
 One concern was raised without a failing case: the hold race at the rising
 edge, where the latches open while the output registers capture. The flow's

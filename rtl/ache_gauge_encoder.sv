@@ -86,9 +86,9 @@ module ache_gauge_encoder (
   // --------------------------------------------------------------------------
 
   // The flag is compared against the code of this cycle before the register,
-  // so code and flag always leave the same clock edge together. BROWNOUT
-  // resets high, so that it reads brown-out with CODE = 0 until the first
-  // valid sample.
+  // so code and flag leave the same clock edge whenever the compare settles
+  // within the low half period. BROWNOUT resets high, so that it reads
+  // brown-out with CODE = 0 until the first valid sample.
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       code     <= '0;

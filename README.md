@@ -77,7 +77,7 @@ extracted, with the kit's standard cells from their netlists.
 | startup | 500 ns | 108 / 9 / 32 ns | startup | extracted | met |
 | threshold_sigma | 5 mV | 3.80 mV (tt, 30 seeds) | slice | extracted | met |
 | threshold_sigma_stretch | 3.5 mV (stretch) | 3.80 mV | slice | extracted | not met |
-| rate_500 | 1 LSB (stretch) | 1 LSB (tt) | ramp500 | extracted | met |
+| rate_500 | 1 LSB (stretch) | 1 LSB (tt) with the encoder in cosimulation, whose gates take no time | ramp500 | extracted | not met |
 | model_agreement | 8 mV | 0.75 / 2.99 / 2.08 mV | model | extracted, against the model | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic | none (RTL and gates) | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | +0.093 ns, +0.103 ns, 0 | flow | none (routed encoder) | met |
@@ -268,8 +268,13 @@ VREF, so the pin sits 0.6 mV below the source and threshold 14 moves by
 
 The ramp and ramp500 benches run the encoder as its synthesised gate
 netlist in ngspice's d_cosim with Icarus, with bridge delays and input loads
-from the kit's typical Liberty, and keep ngspice's truncation tolerance at
-7 (`set xtrtol=7`), which any XSPICE instance would otherwise lower to 1 for
+from the kit's typical Liberty at the encoder's inputs and registers only.
+Inside Icarus the gates take no time, so these benches leave out the
+encoder's own path delay. On transistors at 500 MS/s the encoder does not
+settle within the 1 ns half period when a comparator changes near the
+sampling edge, and the code then misses by more than 1 LSB (datasheet,
+Section 4). Both benches keep ngspice's truncation tolerance at 7
+(`set xtrtol=7`), which any XSPICE instance would otherwise lower to 1 for
 the whole circuit. The step_mismatch bench runs the analog core with the
 encoder's pin loads and reads the registered code from the latch outputs
 through the encoder's own function. Every other whole-circuit bench runs the
