@@ -613,6 +613,10 @@ and lost its time step at the 200 ps step limit that it then had. The
 benches that run the encoder on transistors would add about 35
 core-minutes to CI, beyond its 150 (design notes, Section 24).
 
+The whole macro is not drawn. Each analog block is drawn and signed off
+alone, and the top level stays SPICE with estimated wire loads between the
+blocks (Section 9).
+
 Both stretch rows are missed, the threshold sigma at 3.80 mV against
 3.5 mV and the code error at 500 MS/s with the encoder on transistors
 (Section 4).
