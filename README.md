@@ -95,9 +95,9 @@ Section 24).
 
 The whole macro is not drawn yet and stands in signoff/pending as well.
 Every analog block is drawn and signed off alone, and the monitor's top
-level is SPICE with estimated wire loads between the blocks. The lock's
-signoff/macro.limits.toml, which holds the macro's kind, kit and corners,
-is copied into signoff/ and has no configuration yet.
+level is SPICE with estimated wire loads between the blocks. The locked
+signoff/macro.limits.toml, with the macro's kind, kit and corners, has no
+configuration that includes it yet.
 
 The flow bench places and routes the encoder through the kit's stock
 OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
