@@ -245,13 +245,13 @@ outside CI, with the whole circuit on transistors and every analog block
 extracted, at tt on the falling ramp with BO_CODE 8, comparator 1's THERM
 crossed mid-rail 434 ps after the sampling edge at a rail of 1.0345 V, and
 CODE registered 3 where the ideal code is 1. On the rising ramp of that run
-one registered BROWNOUT disagreed with its CODE for the same reason. The
-threshold sigma at
-ss_cold and ff_hot is 3.78 mV and 3.85 mV (every block drawn and
-extracted, `make sigma-corners`, run of 06:16). Each 30-seed figure is one
-draw: with the bias mirror drawn and the others schematic, the CI run of
-00:31 read 4.37 mV at tt, because a changed netlist hands each device other
-random numbers.
+one registered BROWNOUT disagreed with its CODE for the same reason.
+
+The threshold sigma at ss_cold and ff_hot is 3.78 mV and 3.85 mV (every
+block drawn and extracted, `make sigma-corners`, run of 06:16). Each
+30-seed figure is one draw: with the bias mirror drawn and the others
+schematic, the CI run of 00:31 read 4.37 mV at tt, because a changed
+netlist hands each device other random numbers.
 
 .. image:: threshold_error.png
 

@@ -356,13 +356,12 @@ overdrive steps of 12 cycles could be shortened), the 101-point sweep of
 the step over mismatch, and the hold of the start-up bench, which only
 ss_cold needs.
 
-The same circuits ran again on another machine of this kind at 21:35, as
-`.ci/run` alone on a fresh clone with only documents, a comment and the
-copied signoff/macro.limits.toml changed. It gave the same figures in
-796 s of wall time and 77.1 core-minutes. The step bench at tt took 138 s
-against about 200 s in the run of 07:09, the ramps about 250 s each and
-ramp500 229 s, the longest single run. Costs from different machines
-compare through the step bench's time at tt.
+The same circuits ran again at 21:35, as `.ci/run` alone on a fresh clone
+with only documents, a comment and the copied signoff/macro.limits.toml
+changed. It gave the same figures in 796 s of wall time and
+77.1 core-minutes. The step bench at tt took 138 s against about 200 s in
+the run of 07:09, so that machine ran about 1.5 times faster. The ramps
+took about 250 s each and ramp500 229 s, the longest single run.
 
 Charge tolerance
 ~~~~~~~~~~~~~~~~
